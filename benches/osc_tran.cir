@@ -1,0 +1,11 @@
+* tvfc whole circuit, $title
+.include $header
+.include $netlist
+$bench
+.param tth=$tth code=$code sel=$sel vsupply=$vsupply
+
+.control
+tran 2n $tstop
+wrdata $out v(osc) i(vvdd) i(vvdd_core)
+.endc
+.end

@@ -1,0 +1,7 @@
+"""Test set-up"""
+
+import pathlib
+import sys
+
+# put the checkout on the path so that plain pytest finds the tvfc package
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))

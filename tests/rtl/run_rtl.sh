@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Run the tvfc_cal testbenches
+
+set -u
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+cd "$root"
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK_ROOT
+part=${1:-all}
+out=${SIGNOFF_DIR:-build/rtl}
+mkdir -p "$out"
+cells="build/rtl/sg13g2_lgcp_1.v $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"
+status=0
+
+# Extract the clock-gate model
+echo "extracting sg13g2_lgcp_1"
+make --no-print-directory -f rtl.mk build/rtl/sg13g2_lgcp_1.v || exit 1
+
+# Run the calibration testbench
+if [ "$part" != reset ]; then
+echo "building tvfc_cal_tb"
+iverilog -g2012 -o "$out/tvfc_cal_tb.vvp" tests/rtl/tvfc_cal_tb.sv rtl/tvfc_cal.sv $cells || exit 1
+echo "running tvfc_cal_tb"
+vvp -n "$out/tvfc_cal_tb.vvp" | tee "$out/tvfc_cal_tb.log"
+summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tvfc_cal_tb.log" | tail -n 1)
+if [ -z "$summary" ]; then
+    echo "tvfc_cal_tb gave no summary"
+    exit 1
+fi
+failures=$(echo "$summary" | sed -E 's/^[0-9]+ passed, ([0-9]+) failed$/\1/')
+[ "$failures" -eq 0 ] || status=1
+echo "failures = $failures"
+fi
+
+# Run the reset test
+if [ "$part" != bench ]; then
+echo "building tvfc_cal_reset_tb"
+iverilog -g2012 -o "$out/tvfc_cal_reset_tb.vvp" tests/rtl/tvfc_cal_reset_tb.sv rtl/tvfc_cal.sv $cells || exit 1
+echo "running tvfc_cal_reset_tb"
+vvp -n "$out/tvfc_cal_reset_tb.vvp" | tee "$out/tvfc_cal_reset_tb.log"
+unknown=$(sed -n -E 's/^unknown_outputs = ([0-9]+)$/\1/p' "$out/tvfc_cal_reset_tb.log" | tail -n 1)
+if [ -z "$unknown" ]; then
+    echo "tvfc_cal_reset_tb gave no result"
+    exit 1
+fi
+[ "$unknown" -eq 0 ] || status=1
+echo "unknown_outputs = $unknown"
+fi
+
+exit $status

@@ -1,0 +1,300 @@
+"""Waveform measurement tests"""
+
+import numpy as np
+import pytest
+
+from tvfc import measure
+
+HIGH = 1.2
+EDGE = 2e-9
+STEP = 1e-9
+
+
+def pulses(rises, falls, stop):
+    """Trapezoid wave with linear edges that start at the given times, sampled on a 1 ns grid."""
+    corners = [(0.0, 0.0)]
+    corners += [(start, 0.0) for start in rises] + [(start + EDGE, HIGH) for start in rises]
+    corners += [(start, HIGH) for start in falls] + [(start + EDGE, 0.0) for start in falls]
+    corners.sort()
+    corner_times, corner_values = zip(*corners)
+    time = np.union1d(np.arange(0.0, stop, STEP), corner_times)
+    return time, np.interp(time, corner_times, corner_values)
+
+
+def square(frequency, delay, duty, cycles):
+    """Square wave of a given frequency, first rising edge and duty cycle, and its edge start times."""
+    rises = delay + np.arange(cycles) / frequency
+    falls = rises + duty / frequency
+    time, value = pulses(rises, falls, delay + (cycles + 0.5) / frequency)
+    return time, value, rises, falls
+
+
+def frequency_step(first, second, cycles):
+    """Wave that runs some cycles at one frequency, then as many at another."""
+    rises = list(0.1e-6 + np.arange(cycles) / first)
+    rises += list(rises[-1] + np.arange(1, cycles + 1) / second)
+    rises = np.array(rises)
+    falls = rises + 0.25 / second
+    time, value = pulses(rises, falls, rises[-1] + 1 / second)
+    return time, value, rises
+
+
+def write_table(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+# read_columns
+
+def test_read_columns(tmp_path):
+    path = write_table(tmp_path / "wave.txt", "0 0.5 1e-6\n1e-9 0.7 2e-6\n2e-9 0.9 3e-6\n")
+    time, value, current = measure.read_columns(path, 3)
+    np.testing.assert_array_equal(time, [0.0, 1e-9, 2e-9])
+    np.testing.assert_array_equal(value, [0.5, 0.7, 0.9])
+    np.testing.assert_array_equal(current, [1e-6, 2e-6, 3e-6])
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_columns(str(tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("text", [
+    "time value\n0 1\n1 2\n",
+    "0 1\n1 nan\n2 3\n",
+    "0 1\n",
+    "",
+    "0 1\n1\n",
+    "0 1 2\n1 2\n",
+])
+def test_read_garbled_file_fails(tmp_path, text):
+    path = write_table(tmp_path / "wave.txt", text)
+    with pytest.raises(ValueError):
+        measure.read_columns(path)
+
+
+def test_read_too_few_columns_fails(tmp_path):
+    path = write_table(tmp_path / "wave.txt", "0 1\n1 2\n")
+    with pytest.raises(ValueError):
+        measure.read_columns(path, 3)
+
+
+# crossings
+
+def test_rising_crossings_of_square_wave():
+    time, value, rises, _ = square(2.0e6, 0.13e-6, 0.3, 10)
+    found = measure.crossings(time, value, HIGH / 2)
+    np.testing.assert_allclose(found, rises + EDGE / 2, rtol=0, atol=1e-15)
+
+
+def test_falling_crossings_of_square_wave():
+    time, value, _, falls = square(2.0e6, 0.13e-6, 0.3, 10)
+    found = measure.crossings(time, value, HIGH / 2, rising=False)
+    np.testing.assert_allclose(found, falls + EDGE / 2, rtol=0, atol=1e-15)
+
+
+def test_crossing_moves_along_edge_with_level():
+    # a low level is crossed early on a rising edge and late on a falling one
+    time, value, rises, falls = square(1.0e6, 0.2e-6, 0.5, 4)
+    level = HIGH / 4
+    np.testing.assert_allclose(measure.crossings(time, value, level), rises + EDGE / 4, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(measure.crossings(time, value, level, rising=False), falls + 3 * EDGE / 4,
+                               rtol=0, atol=1e-15)
+
+
+def test_crossing_on_a_sample_counts_once():
+    assert list(measure.crossings([0, 1, 2, 3], [-1.0, 0.0, 1.0, 2.0], 0.0)) == [1.0]
+    assert list(measure.crossings([0, 1, 2, 3], [1.0, 0.0, -1.0, -2.0], 0.0, rising=False)) == [1.0]
+
+
+def test_crossings_of_garbled_input_fail():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0], [0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+
+def test_crossings_with_nan_sample_fail():
+    time, value, _, _ = square(2.0e6, 0.13e-6, 0.5, 4)
+    value[np.searchsorted(time, 0.13e-6 + 0.5e-6 + EDGE / 2)] = np.nan
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, HIGH / 2)
+
+
+# frequency and period_series
+
+def test_frequency_of_square_wave():
+    time, value, _, _ = square(2.5e6, 0.11e-6, 0.4, 20)
+    assert measure.frequency(time, value, HIGH / 2) == pytest.approx(2.5e6, rel=1e-9)
+
+
+def test_frequency_after_a_step():
+    time, value, rises = frequency_step(1.0e6, 2.0e6, 12)
+    assert measure.frequency(time, value, HIGH / 2, after=rises[12]) == pytest.approx(2.0e6, rel=1e-9)
+    assert measure.frequency(time, value, HIGH / 2, periods=4, after=0.0) == pytest.approx(2.0e6, rel=1e-9)
+
+
+def test_frequency_counts_only_the_last_periods():
+    # eight periods back from the end reach two cycles into the 1 MHz part
+    time, value, rises = frequency_step(1.0e6, 2.0e6, 6)
+    expected = 8 / (rises[-1] - rises[-9])
+    assert measure.frequency(time, value, HIGH / 2) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(8 / 5e-6, rel=1e-9)
+
+
+def test_frequency_with_too_few_edges_fails():
+    time, value, _, _ = square(2.5e6, 0.11e-6, 0.5, 8)
+    with pytest.raises(ValueError):
+        measure.frequency(time, value, HIGH / 2, periods=8)
+    time, value, rises = frequency_step(1.0e6, 2.0e6, 12)
+    with pytest.raises(ValueError):
+        measure.frequency(time, value, HIGH / 2, after=rises[-5])
+
+
+def test_frequency_of_flat_signal_fails():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    with pytest.raises(ValueError):
+        measure.frequency(time, np.full_like(time, HIGH), HIGH / 2)
+
+
+def test_frequency_with_nan_sample_fails():
+    time, value, rises, _ = square(2.5e6, 0.11e-6, 0.5, 20)
+    value[np.searchsorted(time, rises[15] + EDGE / 2)] = np.nan
+    with pytest.raises(ValueError):
+        print(f"frequency with a NaN sample {measure.frequency(time, value, HIGH / 2):.6g} Hz")
+
+
+def test_period_series_of_step():
+    time, value, rises = frequency_step(1.0e6, 2.0e6, 6)
+    ends, frequencies = measure.period_series(time, value, HIGH / 2)
+    np.testing.assert_allclose(ends, rises[1:] + EDGE / 2, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(frequencies, [1.0e6] * 5 + [2.0e6] * 6, rtol=1e-9)
+
+
+def test_period_series_with_one_edge_fails():
+    time, value, _, _ = square(1.0e6, 0.2e-6, 0.5, 1)
+    with pytest.raises(ValueError):
+        measure.period_series(time, value, HIGH / 2)
+
+
+# settle_time
+
+def test_settle_time_of_first_order_step():
+    tau = 1e-6
+    time = np.arange(0.0, 10 * tau, STEP)
+    value = 2.0 * (1 - np.exp(-time / tau))
+    assert measure.settle_time(time, value, 2.0, 0.01) == pytest.approx(tau * np.log(100), abs=STEP)
+    assert measure.settle_time(time, value, 2.0, 0.001) == pytest.approx(tau * np.log(1000), abs=STEP)
+
+
+def test_settle_time_of_negative_step():
+    tau = 1e-6
+    time = np.arange(0.0, 10 * tau, STEP)
+    value = -2.0 * (1 - np.exp(-time / tau))
+    assert measure.settle_time(time, value, -2.0, 0.01) == pytest.approx(tau * np.log(100), abs=STEP)
+
+
+def test_settle_time_after_last_excursion():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    values = [0.0, 1.5, 0.995, 0.9, 1.005, 0.995, 1.0]
+    assert measure.settle_time(times, values, 1.0, 0.01) == 4.0
+    assert measure.settle_time(times, [1.0] * 7, 1.0, 0.01) == 0.0
+
+
+def test_settle_time_with_wrong_sign_fails():
+    time = np.arange(0.0, 10e-6, STEP)
+    value = 2.0 * (1 - np.exp(-time / 1e-6))
+    with pytest.raises(ValueError):
+        measure.settle_time(time, value, -2.0, 0.01)
+
+
+def test_settle_time_of_garbled_input_fails():
+    with pytest.raises(ValueError):
+        measure.settle_time([0.0, 1.0, 2.0], [0.0, 0.5, 0.8], 1.0, 0.01)
+    with pytest.raises(ValueError):
+        measure.settle_time([], [], 1.0, 0.01)
+    with pytest.raises(ValueError):
+        measure.settle_time([0.0, 1.0, 2.0], [1.0, 1.0], 1.0, 0.01)
+
+
+def test_settle_time_with_nan_fails():
+    with pytest.raises(ValueError):
+        measure.settle_time([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, np.nan, 1.0], 1.0, 0.01)
+
+
+# linearity_error
+
+def test_linearity_error_of_quadratic():
+    # the fit to x^2 + 3x on x = -2..2 is 3x + 2, so the largest residual is 2 on a span of 12
+    x = np.arange(-2.0, 3.0)
+    assert measure.linearity_error(x, x**2 + 3 * x) == pytest.approx(100 / 6, rel=1e-9)
+    assert measure.linearity_error(x[::-1], (x**2 + 3 * x)[::-1]) == pytest.approx(100 / 6, rel=1e-9)
+
+
+def test_linearity_error_of_dense_quadratic():
+    # the least-squares line of x^2 on [0, 1] is x - 1/6, off by 1/6 at both ends
+    x = np.linspace(0.0, 1.0, 20001)
+    assert measure.linearity_error(x, 5.0 * x**2 - 1.0) == pytest.approx(100 / 6, rel=1e-3)
+
+
+def test_linearity_error_picks_worst_end():
+    # a cubic bends harder at one end, in either order of the points
+    x = np.linspace(0.0, 1.0, 11)
+    y = x + 0.2 * x**3
+    residual = y - np.polyval(np.polyfit(x, y, 1), x)
+    expected = np.max(np.abs(residual)) / (y.max() - y.min()) * 100
+    assert abs(residual[-1]) > abs(residual[0])
+    assert measure.linearity_error(x, y) == pytest.approx(expected, rel=1e-9)
+    assert measure.linearity_error(x[::-1], y[::-1]) == pytest.approx(expected, rel=1e-9)
+    assert measure.linearity_error(x, -y) == pytest.approx(expected, rel=1e-9)
+
+
+def test_linearity_error_of_line_is_zero():
+    x = np.linspace(-20.0, 85.0, 22)
+    assert measure.linearity_error(x, 0.02 * x + 1.5) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("x, y", [
+    ([0.0, 1.0], [0.0, 1.0]),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+])
+def test_linearity_error_of_garbled_input_fails(x, y):
+    with pytest.raises(ValueError):
+        measure.linearity_error(x, y)
+
+
+# worst
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, -3.0], -3.0),
+    ([-3.0, 1.0], -3.0),
+    ([3.0, -0.5], 3.0),
+    ([-0.5, 3.0], 3.0),
+    ([2.0, -2.5, 0.5], -2.5),
+    ([0.5, -2.5, 2.0], -2.5),
+])
+def test_worst_is_largest_magnitude_with_sign(values, expected):
+    assert measure.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.7], [-0.7, 0.3]])
+def test_worst_by_key(values):
+    assert measure.worst(values, key=lambda v: v) == 0.3
+    assert measure.worst(values, key=lambda v: -v) == -0.7
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        measure.worst([])
+    with pytest.raises(ValueError):
+        measure.worst(iter(()))
+
+
+@pytest.mark.parametrize("values", [[np.nan, 1.0], [1.0, np.nan]])
+def test_worst_with_nan_fails(values):
+    with pytest.raises(ValueError):
+        measure.worst(values)

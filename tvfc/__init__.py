@@ -1,0 +1,1 @@
+"""DurableThermVFC measurement, search and inversion code."""

@@ -1,0 +1,175 @@
+"""Transistor benches that run the whole circuit with a trim code"""
+
+import argparse
+import os
+import pathlib
+import re
+import string
+import subprocess
+import sys
+
+import numpy as np
+
+from . import measure, network, search
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    """Where the sign-off tool put this run's models, netlist and folder."""
+
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+        self.runs = 0
+
+    def oscillate(self, name, tth, sel, code, tstop, vdd=None):
+        """Run the whole circuit with a fixed code; return time, osc, and the two supply currents."""
+        self.runs += 1
+        out = self.folder / f"{name}.txt"
+        deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
+            title=name, header=self.header, netlist=self.netlist, root=ROOT, tth=tth, sel=int(sel), code=code,
+            vsupply=self.vdd if vdd is None else vdd, tstop=f"{tstop:g}", out=out,
+            bench=(ROOT / "benches/top_bench.inc").read_text().replace("$ROOT", str(ROOT)))
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        print(f"running {name}: thermistor {tth} C, reference {int(sel)}, code {code}", flush=True)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT, cwd=self.folder)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or ERRORS.search(text):
+            found = ERRORS.search(text)
+            raise SimulationError(f"ngspice failed in {name}: {found.group(0) if found else done.returncode}; see {log}")
+        time, osc, i_vdd, i_core = measure.read_columns(out, 4)
+        return time, osc, -i_vdd, -i_core
+
+
+def half_level():
+    return 0.5 * float(os.environ.get("SIGNOFF_VDD_CORE", "1.2"))
+
+
+def settle_window(tth):
+    """Run length for a thermistor temperature: start-up, then room for nine periods at the lowest frequency."""
+    return 34e-6 if tth < 10 else 30e-6
+
+
+def settled_frequency(ctx, name, tth, sel, code, vdd=None):
+    tstop = settle_window(tth)
+    time, osc, _, _ = ctx.oscillate(name, tth, sel, code, tstop, vdd)
+    return measure.frequency(time, osc, half_level(), periods=8, after=tstop / 2)
+
+
+def trim(ctx):
+    """Code that the calibration's search finds on the transistors at this corner, and its count."""
+
+    def count(code):
+        return search.count_of(settled_frequency(ctx, f"trial_{code:02d}", 25, True, code))
+
+    code, counts = search.trim_search(count)
+    for trial, value in sorted(counts.items()):
+        print(f"trial code {trial}: count {value:.2f}", flush=True)
+    return code, counts[code]
+
+
+def start_time_parameter():
+    """T_START of the calibration logic, in microseconds."""
+    text = (ROOT / "rtl/tvfc_cal.sv").read_text()
+    found = re.search(r"parameter\s+int\s+T_START\s*=\s*(\d+)", text)
+    if not found:
+        raise ValueError("rtl/tvfc_cal.sv has no T_START parameter")
+    return int(found.group(1)) / network.CLOCK_HZ * 1e6
+
+
+def f25(ctx):
+    code, count = trim(ctx)
+    print(f"code = {code}")
+    print(f"ref_count = {count:.3f}")
+    for end in (0, 31):
+        f_end = settled_frequency(ctx, f"ref_code{end}", 25, True, end)
+        print(f"f_ref_code{end}_mhz = {f_end / 1e6:.5f}")
+    f = settled_frequency(ctx, "thermistor_25c", 25, False, code)
+    print(f"freq_mhz = {f / 1e6:.5f}")
+    print(f"temp_c = {float(network.invert(f, reference=network.reference_frequency(count))):.3f}")
+
+
+def lin(ctx):
+    code, count = trim(ctx)
+    print(f"code = {code}")
+    points = np.arange(-5.0, 40.1, 5.0)
+    freqs = np.array([settled_frequency(ctx, f"thermistor_{int(t):+03d}c", t, False, code) for t in points])
+    for t, f in zip(points, freqs):
+        print(f"point {t:+.0f} C: {f / 1e6:.5f} MHz, ideal ratio {float(network.frequency_ratio(t)):.5f}")
+    print(f"err_pct = {measure.linearity_error(points, freqs):.4f}")
+    print(f"ideal_err_pct = {measure.linearity_error(points, network.frequency_ratio(points)):.4f}")
+
+
+def startup(ctx):
+    """Time from en rising (100 ns) to the last period outside 1% of the final frequency; code 16, no search."""
+    tstop = 40e-6
+    time, osc, _, _ = ctx.oscillate("startup", 25, True, 16, tstop)
+    ends, freqs = measure.period_series(time, osc, half_level())
+    final = np.mean(freqs[-4:])
+    settled = measure.settle_time(ends, freqs, final, 0.01)
+    print(f"f_final_mhz = {final / 1e6:.5f}")
+    print(f"t_settle_us = {(settled - 100e-9) * 1e6:.3f}")
+    print(f"t_start_param_us = {start_time_parameter():.3f}")
+
+
+def supply_current(time, current, osc, periods=8):
+    """Mean current over the last whole periods."""
+    edges = measure.crossings(time, osc, half_level())
+    if edges.size < periods + 1:
+        raise ValueError("too few periods to average the supply current")
+    window = (time >= edges[-1 - periods]) & (time <= edges[-1])
+    return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def iq(ctx):
+    """Active current with the thermistor at 40 C, and on Rref as during calibration; code 16, no search."""
+    worst = []
+    for name, tth, sel in (("thermistor_40c", 40, False), ("reference", 25, True)):
+        time, osc, i_vdd, i_core = ctx.oscillate(f"iq_{name}", tth, sel, 16, 30e-6)
+        total = supply_current(time, i_vdd + i_core, osc) * 1e6
+        print(f"i_{name}_ua = {total:.3f}")
+        worst.append(total)
+    print(f"i_active_ua = {max(worst):.3f}")
+
+
+def psr(ctx):
+    """Frequency change between 3.0 and 3.6 V with the thermistor at 25 C; code 16, no search."""
+    low = settled_frequency(ctx, "supply_3v0", 25, False, 16, vdd=3.0)
+    high = settled_frequency(ctx, "supply_3v6", 25, False, 16, vdd=3.6)
+    print(f"f_3v0_mhz = {low / 1e6:.5f}")
+    print(f"f_3v6_mhz = {high / 1e6:.5f}")
+    print(f"df_pct = {abs(high - low) / (0.5 * (high + low)) * 100:.4f}")
+
+
+BENCHES = {"f25": f25, "lin": lin, "startup": startup, "iq": iq, "psr": psr}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        ctx = Context()
+        BENCHES[args.bench](ctx)
+    except (SimulationError, ValueError) as error:
+        print(f"Error: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

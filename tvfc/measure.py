@@ -1,0 +1,86 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+
+def read_columns(path, columns=2):
+    """Columns of an ngspice wrdata file (time, value pairs)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"can't read waveform {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] < columns or not np.all(np.isfinite(data)):
+        raise ValueError(f"waveform {path} is empty or garbled")
+    return [data[:, index] for index in range(columns)]
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, interpolated, on rising or falling edges."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not decrease")
+    below, above = value[:-1], value[1:]
+    edges = np.nonzero((below < 0) & (above >= 0) if rising else (below > 0) & (above <= 0))[0]
+    share = -below[edges] / (above[edges] - below[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def frequency(time, value, level, periods=8, after=0.0):
+    """Mean frequency over the last given number of whole periods after a time."""
+    edges = crossings(time, value, level)
+    edges = edges[edges >= after]
+    if edges.size < periods + 1:
+        raise ValueError(f"only {edges.size} rising edges after {after:g} s; {periods + 1} needed")
+    return periods / (edges[-1] - edges[-1 - periods])
+
+
+def period_series(time, value, level):
+    """Each period's end time and its frequency."""
+    edges = crossings(time, value, level)
+    if edges.size < 2:
+        raise ValueError("fewer than two rising edges")
+    return edges[1:], 1.0 / np.diff(edges)
+
+
+def settle_time(times, values, final, tolerance):
+    """First time after which every value stays within a relative tolerance of final."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size == 0 or times.shape != values.shape:
+        raise ValueError("no values to judge")
+    if not (np.all(np.isfinite(values)) and np.isfinite(final)) or final == 0:
+        raise ValueError("values and final must be finite, and final not zero")
+    outside = np.nonzero(np.abs(values / final - 1.0) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        raise ValueError("the last value is still outside the tolerance")
+    return float(times[outside[-1] + 1])
+
+
+def linearity_error(x, y):
+    """Largest distance from the least-squares line, as a share of span in percent."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3 or x.shape != y.shape or not np.all(np.isfinite(y)):
+        raise ValueError("linearity needs three finite points or more")
+    slope, offset = np.polyfit(x, y, 1)
+    span = y.max() - y.min()
+    if span <= 0:
+        raise ValueError("no span")
+    return float(np.max(np.abs(y - (slope * x + offset))) / span * 100)
+
+
+def worst(values, key=abs):
+    """The value of largest magnitude."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a value is not finite")
+    return max(values, key=key)
