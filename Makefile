@@ -8,9 +8,17 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists main test clean
+.PHONY: all setup netlists main test clean
 
-all: netlists rtl
+all: setup netlists rtl
+
+# install the Python packages that the project imports
+setup: build/.setup
+
+build/.setup:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -26,11 +34,11 @@ clean:
 include rtl.mk
 
 # main job: wake-up and calibration of the whole circuit at the typical corner
-main: netlists rtl
-	signoff sim signoff/tvfc.toml wake --corner tt
+main: setup netlists rtl
+	signoff sim signoff/tvfc.toml main --corner tt
 
 # unit tests, then the whole sign-off of every configuration
-test: netlists rtl
+test: setup netlists rtl
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending

@@ -7,8 +7,8 @@
 .csparam ghot={1+43.2k/(1e4*exp(-14.6337+4791.842/313.15-115334/313.15**2-3.730535e6/313.15**3)+10.78k)}
 
 .control
-set settle = 14u
-set tstop = 30u
+set settle = 6u
+set tstop = 22u
 
 * search: keep a bit while the count of 64 MHz edges over eight periods is 512 or less
 let cnts = vector(33)
@@ -61,16 +61,16 @@ alterparam code = $code
 alterparam sel = 0
 alterparam tth = -5
 reset
-tran 2n 34u
-meas tran ta when v(osc)=$&half rise=1 td=16u
-meas tran tb when v(osc)=$&half rise=9 td=16u
+tran 2n 24u
+meas tran ta when v(osc)=$&half rise=1 td=$settle
+meas tran tb when v(osc)=$&half rise=9 td=$settle
 let f_cold = 8/(tb-ta)
 alterparam tth = 40
 reset
-tran 2n $tstop
+tran 2n 18u
 meas tran ta when v(osc)=$&half rise=1 td=$settle
 meas tran tb when v(osc)=$&half rise=9 td=$settle
-meas tran ramp_low min v(xtop.ramp) from=$settle to=$tstop
+meas tran ramp_low min v(xtop.ramp) from=$settle to=18u
 let f_hot = 8/(tb-ta)
 
 let err_cold = 100*((f_cold/f_ref)/(gcold/gref) - 1)

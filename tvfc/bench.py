@@ -59,15 +59,18 @@ def half_level():
     return 0.5 * float(os.environ.get("SIGNOFF_VDD_CORE", "1.2"))
 
 
-def settle_window(tth):
-    """Run length for a thermistor temperature: start-up, then room for nine periods at the lowest frequency."""
-    return 34e-6 if tth < 10 else 30e-6
+SETTLE = 6e-6
+
+
+def run_length(tth, sel):
+    """Start-up and settling, then nine and a half periods at 0.6 of the expected frequency."""
+    ratio = 1.0 if sel else float(network.frequency_ratio(tth))
+    return SETTLE + 9.5 / (0.6e6 * ratio)
 
 
 def settled_frequency(ctx, name, tth, sel, code, vdd=None):
-    tstop = settle_window(tth)
-    time, osc, _, _ = ctx.oscillate(name, tth, sel, code, tstop, vdd)
-    return measure.frequency(time, osc, half_level(), periods=8, after=tstop / 2)
+    time, osc, _, _ = ctx.oscillate(name, tth, sel, code, run_length(tth, sel), vdd)
+    return measure.frequency(time, osc, half_level(), periods=8, after=SETTLE)
 
 
 def trim(ctx):
@@ -116,8 +119,7 @@ def lin(ctx):
 
 def startup(ctx):
     """Time from en rising (100 ns) to the last period outside 1% of the final frequency; code 16, no search."""
-    tstop = 40e-6
-    time, osc, _, _ = ctx.oscillate("startup", 25, True, 16, tstop)
+    time, osc, _, _ = ctx.oscillate("startup", 25, True, 16, 24e-6)
     ends, freqs = measure.period_series(time, osc, half_level())
     final = np.mean(freqs[-4:])
     settled = measure.settle_time(ends, freqs, final, 0.01)
@@ -139,7 +141,7 @@ def iq(ctx):
     """Active current with the thermistor at 40 C, and on Rref as during calibration; code 16, no search."""
     worst = []
     for name, tth, sel in (("thermistor_40c", 40, False), ("reference", 25, True)):
-        time, osc, i_vdd, i_core = ctx.oscillate(f"iq_{name}", tth, sel, 16, 30e-6)
+        time, osc, i_vdd, i_core = ctx.oscillate(f"iq_{name}", tth, sel, 16, run_length(tth, sel))
         total = supply_current(time, i_vdd + i_core, osc) * 1e6
         print(f"i_{name}_ua = {total:.3f}")
         worst.append(total)
@@ -155,7 +157,54 @@ def psr(ctx):
     print(f"df_pct = {abs(high - low) / (0.5 * (high + low)) * 100:.4f}")
 
 
-BENCHES = {"f25": f25, "lin": lin, "startup": startup, "iq": iq, "psr": psr}
+def wake(ctx):
+    """Run the wake bench deck with the calibration logic; return its printed figures."""
+    ctx.runs += 1
+    vvp = ROOT / "build/rtl/tvfc_cal_cosim.vvp"
+    if not vvp.exists():
+        raise SimulationError(f"{vvp} is missing: run make rtl")
+    # ngspice lowers the case of the sim_args path, so the model is linked into the run folder
+    link = ctx.folder / "tvfc_cal_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    body = (ROOT / "benches/wake.sp").read_text().split("\n", 1)[1]
+    body = body.replace("$ROOT/build/rtl/tvfc_cal_cosim.vvp", "./tvfc_cal_cosim.vvp").replace("$ROOT", str(ROOT))
+    path = ctx.folder / "wake.sp"
+    path.write_text(f"* wake-up and calibration\n.include {ctx.header}\n.include {ctx.netlist}\n{body}\n.end\n")
+    log = ctx.folder / "wake.log"
+    print("running wake: calibration against Rref, then the thermistor at 25 C", flush=True)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=ctx.folder)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed in wake: {found.group(0) if found else done.returncode}; see {log}")
+    figures = {}
+    for name in ("freq_mhz", "cal_time_us", "code", "ref_count"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise SimulationError(f"wake printed no {name}; see {log}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+def main_job(ctx):
+    """Wake-up and calibration, then the thermistor at three temperatures with the held code."""
+    figures = wake(ctx)
+    code, count = int(figures["code"]), figures["ref_count"]
+    reference = network.reference_frequency(count)
+    print(f"calibrated in {figures['cal_time_us']:.1f} us: code {code}, reference count {count:.0f}, "
+          f"reference {reference / 1e6:.4f} MHz")
+    results = {25.0: figures["freq_mhz"] * 1e6}
+    for tth in (-5.0, 40.0):
+        results[tth] = settled_frequency(ctx, f"thermistor_{int(tth):+03d}c", tth, False, code)
+    print("thermistor C   frequency MHz   read back C")
+    for tth in sorted(results):
+        readback = float(network.invert(results[tth], reference=reference))
+        print(f"{tth:12.1f}   {results[tth] / 1e6:13.5f}   {readback:11.3f}")
+
+
+BENCHES = {"f25": f25, "lin": lin, "startup": startup, "iq": iq, "psr": psr, "main": main_job}
 
 
 def main(argv=None):

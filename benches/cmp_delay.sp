@@ -1,4 +1,4 @@
-* loopdelay: threshold crossing to s1 delay of both comparators and the latch at two ramp slopes
+* cmp_delay: raw delay of the comparators and latch from a ramp crossing to s1, at both ramp slopes
 
 .param slow=0.24e6
 .param fast=0.48e6

@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each note gives a failure met while designing, its cause and its fix. Figures are from schematic
+simulations of the block named, at the typical corner unless another is given.
+
+Whole circuit
+-------------
+
+Power-down operating point does not converge
+   The whole circuit's operating point with en low failed in gmin and source stepping. Stack
+   mid-points (between a mirror device and its cascode, both off) and comparator tails float in
+   power-down, held only by leakage. ngspice's option rshunt = 1e12 in every run gives each node
+   1 TOhm to ground, which adds at most a few nA over the whole circuit. The nodes are left to
+   leakage in silicon, where they are harmless.
+
+Timestep too small at vin
+   Transients stopped at random times with 'timestep too small' at node vin. The divider and the
+   amplifier's input pair shared a pin fed only through the 100 Ohm source, a node with a time
+   constant of picoseconds. The board now has 1 nF of decoupling at the Vin pin, as any board would
+   for a reference input.
+
+Trim switches not connected
+   The first trim-capacitor schematic left each bit switch's drain unlabelled, so the bit capacitors
+   hung from a floating node and the operating point was singular. Each drain now carries its bit's
+   label.
+
+Converter and mirror
+--------------------
+
+Converter phase margin of 25 to 36 degrees
+   A 10 uA tail and a 0.6 pF Miller capacitor gave a 20 MHz unity-gain frequency. The tail is 5 uA
+   and the capacitor 1.35 pF with a 5.3 kOhm nulling resistor, for about 70 degrees at every corner.
+
+Dummy node 90 to 190 mV above its reference
+   A single-stage buffer with a 10 uA tail needed a large input imbalance to sink the steered 3 to
+   6 uA. It is now a two-stage Miller buffer.
+
+Dummy buffer ringing at ff_hot
+   With an 8 uA output source, the output device fell to about 1.4 uA while sourcing Ix and its pole
+   dropped below crossover. The source is 10 uA, the Miller capacitor 1.1 pF and the nulling resistor
+   24 kOhm.
+
+Comparators and latch
+---------------------
+
+Comparator offset of tens of millivolts
+   The mirror output rested near vdd minus one Vsg, far from the following inverter's threshold,
+   with a front-end gain of about 7. A replica PMOS trip stage now switches near the mirror's own
+   level at every corner.
+
+Second comparator stage too slow
+   A strong cross-coupled load (0.7 of the diode) raised the gain but put a 2 to 3 ns pole in the
+   loop. At 0.25 of the diode the raw delay fell from 8.7 to 6.1 ns.
+
+s1 and s2 crossing far from mid-supply
+   s2 was driven one inverter earlier than s1, so they crossed at 2.93 V and 0.16 V. An always-on pass
+   gate in the s2 path matches the two paths, and they cross between 1.56 and 1.86 V at every corner.
+
+Linearizing amplifier
+---------------------
+
+Loop gain of 53 dB at -5 C
+   The output sink was built from the long load units and ran in strong inversion. It is a separate
+   wide 80/1 um device, and the first-stage load is 4 um long, for 67 dB.
+
+Input offset of -3.4 mV
+   The load diode and the first-stage output sat 0.4 V apart. A wider load (8/4 um) brought the offset
+   to -1.5 mV.
+
+Slow settling on the reference
+   With 4 pF the reference case crossed over at 199 kHz. The capacitor is 2.6 pF with a 36 kOhm
+   resistor that adds a zero, for 300 kHz on the reference and 66 to 72 degrees at -5 C.
+
+Bias reference
+--------------
+
+Cascoded core at zero current
+   The first start-up pulled only the mirror gate down, while the cascode gate floated near vdd and
+   blocked the core. The start-up now kicks the core diode and both gates.
+
+Start-up taking 6 us
+   The mirror gate's capacitance was slewed by the core's small current alone. Kicks on the mirror
+   and cascode gates bring start-up to 0.2 to 0.3 us.
+
+Start-up kick left on
+   The sense device sank less than the start-up pull-up, so the kick stayed on and set a wrong
+   current. The sense device is 40/2 um and the pull-up 0.5/200 um (0.23 uA).
+
+Second stable state
+   A resistor across the core diode flattened the current over corners but made a second, low-current
+   stable state and a 7% supply dependence. It was removed, and the ff_hot output stays 31% above
+   typical.
+
+Calibration logic
+-----------------
+
+done one cycle early
+   The hold timer ended one cycle short of T_SETTLE after sel_ref fell. done now fires when the timer
+   reaches T_SETTLE.
+
+Clock-gate model in Icarus
+   Icarus does not parse the kit's whole cell library (ifnone on edge-sensitive paths). The build takes
+   sg13g2_lgcp_1 alone from it.

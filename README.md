@@ -1,0 +1,95 @@
+# DurableThermVFC
+
+DurableThermVFC is a thermistor-to-frequency converter IP on IHP SG13G2 for the battery monitor of an
+underwater vehicle's pack. It turns an NTC thermistor into a square wave of 1.00 MHz at 25 C whose
+frequency is linear in temperature from -5 to 40 C, calibrates itself against a 10 kOhm board reference
+at every wake-up, and is duty-cycled between readings. The analog part runs on sg13_hv devices from a
+3.0 to 3.6 V supply over a die temperature of -20 to 85 C, and the calibration logic on the 1.2 V core
+supply.
+
+A board network of Rf, Rcal and the thermistor around an on-chip amplifier makes
+Vout = Vin (1 + Rf / (Rt + Rcal)), which is linear in temperature because Rcal puts the inflection of
+Vout(T) at 17.5 C. A converter forces Vout across an on-chip rppd resistor Rs, a cascode mirror charges
+and discharges C1 with an eighth of that current, and two comparators with an SR latch turn the ramp
+around at thresholds divided from Vin, so Vin cancels:
+
+    f = g(T) / (0.6 K Rs C1),   g = 1 + Rf / (Rt + Rcal),   K = 8
+
+A resistor Rz in series with C1 advances each turn by the typical loop delay, so the period keeps
+almost none of it. At wake-up the logic selects the 10 kOhm reference, searches the 5-bit trim of C1
+for 1.00 MHz, holds the code and the reference count, and switches the thermistor back.
+
+```
+ board                       analog, vdd 3.0 to 3.6 V                                   logic, vdd_core 1.2 V
+ Vin --100R--+-- vin --> tvfc_opamp_lin (+)        tvfc_threshold (vin -> vh, vm, vl)
+ Rf: amp_out - amp_fb -> tvfc_opamp_lin (-)             |     |
+ Rcal: amp_fb - X         amp_out --> tvfc_core: converter, Rs, mirror, trim_cap --> ramp
+ Rt:  X - th_sw  --+                                                    |
+ Rref: X - ref_sw -+--> tvfc_switch_pair           tvfc_comparator x2 --> tvfc_latch --> tvfc_level_down --> osc
+                          tvfc_level_up x7 <-- en, sel_ref, trim[4:0] <---------------- tvfc_cal <-- clk 32 MHz, pd
+                          tvfc_bias (self-biased, start-up)                                  tvfc_cal --> done, ref_count
+```
+
+## Getting started
+
+You need the machine's tools on PATH (ngspice, xschem, Icarus Verilog, make, Python 3 with pip) and the
+IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The project also needs the sign-off command `signoff`,
+which judges every figure against the specification's limits. Only a run whose last line reads
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+
+Two commands do all the set-up on a fresh machine:
+
+    make main     # whole circuit at the typical corner: wake-up, calibration, then the thermistor at -5, 25 and 40 C
+    make test     # pytest, then signoff run on every configuration in signoff/
+
+`make main` prints the calibration's held code and reference count, and the frequency and the
+temperature read back from it at three thermistor temperatures. `make test` prints signoff/pending before
+the sign-off.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| vin | in | analog | Reference voltage from the board, 0.650 V, 1 nF decoupling at the pin |
+| amp_out | out | vdd | Linearizing amplifier output, to Rf; pulled low in power-down |
+| amp_fb | in | vdd | Amplifier feedback input, junction of Rf and Rcal |
+| th_sw | in | vdd | Thermistor switch to vss |
+| ref_sw | in | vdd | Reference resistor switch to vss |
+| en | in | vdd_core | Analog enable from the logic |
+| sel_ref | in | vdd_core | Selects Rref in place of the thermistor |
+| trim[4:0] | in | vdd_core | C1 trim code; a larger code lowers the frequency |
+| osc | out | vdd_core | Oscillator output |
+| clk | in | vdd_core | 32 MHz clock for the calibration count only (logic) |
+| pd | in | vdd_core | Power-down request (logic) |
+| done | out | vdd_core | The thermistor output is calibrated and settled (logic) |
+| ref_count[10:0] | out | vdd_core | Clock half-cycles over eight reference periods at the held code (logic) |
+| cal_range | out | vdd_core | Held code at an end of the range and more than one step from 512 (logic) |
+
+## Reading temperature
+
+The host measures the output frequency f and converts it with the held reference count:
+
+    f_ref = 8 x 64 MHz / ref_count
+    Rt = Rf / ((f / f_ref) g_ref - 1) - Rcal,   g_ref = 1 + Rf / (Rref + Rcal)
+    1/T = A1 + B1 ln(Rt/R25) + C1 ln^2(Rt/R25) + D1 ln^3(Rt/R25)
+
+with Rf = 43.2 kOhm, Rcal = 10.78 kOhm, Rref = 10.0 kOhm (0.1% board resistors) and the Steinhart-Hart
+coefficients of the thermistor's data sheet. `tvfc.network.invert` does this in Python. Using the
+reference count in place of a nominal 1.00 MHz removes the trim step from the temperature error.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf cells as xschem schematics; xschem/gen/ holds the device lists and the script that types out all but the threshold, trim capacitor and switch pair |
+| spice/ | tvfc_core.spice and tvfc_top.spice, which join the leaf cells, and the estimated wire loads |
+| rtl/ | tvfc_cal.sv, the calibration logic |
+| benches/ | ngspice benches and the board network |
+| tvfc/ | Python: thermistor curve, transfer and inversion, waveform measurements, trim search, command benches |
+| tests/ | pytest tests, the logic's Icarus benches (tests/rtl), planted faults (tests/faults) |
+| signoff/ | The sign-off configuration, the locked limits and the list of open items |
+| doc/ | Design review, design notes |
