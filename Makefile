@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists main test clean
+.PHONY: all setup netlists schematics main test clean
 
 all: setup netlists rtl
 
@@ -23,10 +23,16 @@ build/.setup:
 netlists: $(NETLISTS)
 
 # netlist one leaf cell
-build/netlists/%.spice: xschem/%.sch
+build/netlists/%.spice: xschem/%.sch spice/tvfc_wire_loads.spice spice/wire_loads.py
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	$(PYTHON) spice/wire_loads.py $@
+
+# type out the generated leaf schematics from their device lists
+GENERATED := bias comparator converter latch level_down level_up mirror opamp_lin
+schematics:
+	cd xschem/gen && for cell in $(GENERATED); do $(PYTHON) $$cell.py ../tvfc_$$cell.sch || exit 1; done
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ $bench
 .param tth=$tth code=$code sel=$sel vsupply=$vsupply
 
 .control
-tran 2n $tstop
+tran 2n $tstop $limit
 wrdata $out v(osc) i(vvdd) i(vvdd_core)
 .endc
 .end

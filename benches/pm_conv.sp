@@ -5,8 +5,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 ren en en_h 1k
-ibconv vdd ibias_conv 5u
-ibmir vdd ibias_mir 5u
+xbias en_h ib_lin ibias_conv ibias_mir ib_cmph ib_cmpl vdd 0 tvfc_bias
 
 * converter with the loop broken at inn
 vin in 0 {vout}

@@ -7,7 +7,7 @@ ven en 0 {vdd}
 ren en en_h 1k
 vsel sel_drive 0 {sel*vdd}
 rsel sel_drive sel_ref_h 1k
-ibamp vdd ibias 5u
+xbias en_h ibias ib_conv ib_mir ib_cmph ib_cmpl vdd 0 tvfc_bias
 
 * amplifier with the loop broken at inn
 vvin vin 0 0.65

@@ -7,3 +7,12 @@
 .param cw_gate=40f
 .param cw_signal=20f
 .param cw_pin=100f
+
+* Nets inside the leaf cells
+* Each line below names a cell, the load of each listed net and the nets. make netlists adds a
+* capacitor to vss for each one to the cell's netlist (spice/wire_loads.py). A logic node left with
+* no load at all also makes the comparators' trip too fast for ngspice's time step.
+*+ tvfc_comparator 3f a1 a2 b1 b2 o pm o2 o3 t1 t2 x1
+*+ tvfc_latch 3f y1 y2 qb q z1 z2 x qd
+*+ tvfc_level_up 3f inb h1 h2
+*+ tvfc_level_down 3f inb

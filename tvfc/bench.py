@@ -1,6 +1,7 @@
 """Transistor benches that run the whole circuit with a trim code"""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -34,23 +35,31 @@ class Context:
         self.runs = 0
 
     def oscillate(self, name, tth, sel, code, tstop, vdd=None):
-        """Run the whole circuit with a fixed code; return time, osc, and the two supply currents."""
+        """Run the whole circuit with a fixed code; return time, osc, and the two supply currents.
+
+        A run that ngspice stops with too small a time step is run once more with a 1 ns step limit.
+        """
         self.runs += 1
-        out = self.folder / f"{name}.txt"
-        deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
-            title=name, header=self.header, netlist=self.netlist, root=ROOT, tth=tth, sel=int(sel), code=code,
-            vsupply=self.vdd if vdd is None else vdd, tstop=f"{tstop:g}", out=out,
-            bench=(ROOT / "benches/top_bench.inc").read_text().replace("$ROOT", str(ROOT)))
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        log = self.folder / f"{name}.log"
         print(f"running {name}: thermistor {tth} C, reference {int(sel)}, code {code}", flush=True)
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT, cwd=self.folder)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or ERRORS.search(text):
+        for limit in ("", "0 1n"):
+            out = self.folder / f"{name}.txt"
+            deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
+                title=name, header=self.header, netlist=self.netlist, tth=tth, sel=int(sel), code=code,
+                vsupply=self.vdd if vdd is None else vdd, tstop=f"{tstop:g}", limit=limit, out=out,
+                bench=(ROOT / "benches/top_bench.inc").read_text().replace("$ROOT", str(ROOT)))
+            path = self.folder / f"{name}.sp"
+            path.write_text(deck)
+            log = self.folder / f"{name}.log"
+            with open(log, "w") as handle:
+                done = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT, cwd=self.folder)
+            text = log.read_text(errors="replace")
             found = ERRORS.search(text)
-            raise SimulationError(f"ngspice failed in {name}: {found.group(0) if found else done.returncode}; see {log}")
+            if done.returncode == 0 and not found:
+                break
+            if limit or "Timestep too small" not in text:
+                raise SimulationError(f"ngspice failed in {name}: {found.group(0) if found else done.returncode}; see {log}")
+            (self.folder / f"{name}.first.log").write_text(text)
+            print(f"{name}: ngspice stopped on its time step; rerun with a 1 ns step limit", flush=True)
         time, osc, i_vdd, i_core = measure.read_columns(out, 4)
         return time, osc, -i_vdd, -i_core
 
@@ -110,7 +119,9 @@ def lin(ctx):
     code, count = trim(ctx)
     print(f"code = {code}")
     points = np.arange(-5.0, 40.1, 5.0)
-    freqs = np.array([settled_frequency(ctx, f"thermistor_{int(t):+03d}c", t, False, code) for t in points])
+    # two runs at a time, one ngspice thread each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        freqs = np.array(list(pool.map(lambda t: settled_frequency(ctx, f"thermistor_{int(t):+03d}c", t, False, code), points)))
     for t, f in zip(points, freqs):
         print(f"point {t:+.0f} C: {f / 1e6:.5f} MHz, ideal ratio {float(network.frequency_ratio(t)):.5f}")
     print(f"err_pct = {measure.linearity_error(points, freqs):.4f}")

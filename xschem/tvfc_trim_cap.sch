@@ -16,10 +16,10 @@ C {ipin.sym} -400 -20 0 0 {name=p7 lab=en_h}
 C {iopin.sym} -400 10 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=vss}
 T {loop delay cancellation} -100 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RZ w=2u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RZ w=2u l=5.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=ramp}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=top}
-T {Rz x C1 advances each turn by the typical comparator and latch delay (about 6 ns), so the period loses its 4 td term.} 20 -110 0 0 0.2 0.2 {}
+T {Rz x C1 advances each turn by the typical comparator and latch delay (about 10 ns), so the period loses its 4 td term.} 20 -110 0 0 0.2 0.2 {}
 T {base} -100 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CB model=cap_cmim w=11.55u l=11.55u m=48 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l3 lab=top}

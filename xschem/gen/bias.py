@@ -1,16 +1,10 @@
 """Device list of tvfc_bias."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-P = dict(pu_w=4, pu_l=8, pc_w=4, pc_l=1, core_n=2, out_n=5, nu_w=20, nu_l=4, ratio=8, seg_n=4, seg_l=40,
-         pcd_w=0.5, pcd_l=10, pcs_w=2, pcs_l=2, sp_w=0.5, sp_l=200, sense_w=40, sense_l=2)
-for arg in sys.argv[2:]:
-    key, value = arg.split("=")
-    P[key] = float(value)
+P = sizes(dict(pu_w=4, pu_l=8, pc_w=4, pc_l=1, core_n=2, out_n=5, nu_w=20, nu_l=4, ratio=8, seg_n=4, seg_l=40,
+         pcd_w=0.5, pcd_l=10, pcs_w=2, pcs_l=2, sp_w=0.5, sp_l=200, sense_w=40, sense_l=2), sys.argv[2:])
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={int(ng)}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 def chain(prefix, first, top, bottom, count, length, note):

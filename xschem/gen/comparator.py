@@ -1,15 +1,9 @@
 """Device list of tvfc_comparator."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-P = dict(cross1_w=1, cross2_w=0.5, tail_w=8, copy_w=1.6, mirror_w=3.2, replica_w=2, replica_load_w=1.2)
-for arg in sys.argv[2:]:
-    key, value = arg.split("=")
-    P[key] = float(value)
+P = sizes(dict(cross1_w=1, cross2_w=0.5, tail_w=8, copy_w=1.6, mirror_w=3.2, replica_w=2, replica_load_w=1.2), sys.argv[2:])
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={ng}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 ports = [("in", "inp"), ("in", "inn"), ("out", "out"), ("in", "ibias"), ("in", "en_h"), ("io", "vdd"), ("io", "vss")]

@@ -1,16 +1,10 @@
 """Device list of tvfc_converter."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-P = dict(tail_n=1, ref_w=32, ref_l=2, cas_w=16, cas_l=1, in_w=40, in_l=1, load_w=16, load_l=2,
-         nb_w=10, nb_l=2, pct_w=4, pct_l=2, pcd_w=12, pcd_l=1, cc_side=30, rz_l=20, seg_l=38.42)
-for arg in sys.argv[2:]:
-    key, value = arg.split("=")
-    P[key] = float(value)
+P = sizes(dict(tail_n=1, ref_w=32, ref_l=2, cas_w=16, cas_l=1, in_w=40, in_l=1, load_w=16, load_l=2,
+         nb_w=10, nb_l=2, pct_w=4, pct_l=2, pcd_w=12, pcd_l=1, cc_side=30, rz_l=20, seg_l=38.42), sys.argv[2:])
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={ng}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 ports = [("in", "inp"), ("in", "inn"), ("out", "vs"), ("out", "gate_p"), ("out", "gate_pc"),

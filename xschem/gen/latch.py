@@ -1,15 +1,9 @@
 """Device list of tvfc_latch."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-P = dict(pass_w=0.5)
-for arg in sys.argv[2:]:
-    key, value = arg.split("=")
-    P[key] = float(value)
+P = sizes(dict(pass_w=0.5), sys.argv[2:])
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={ng}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 ports = [("in", "set"), ("in", "reset"), ("in", "en_h"), ("out", "s1"), ("out", "s2"), ("out", "osc"),

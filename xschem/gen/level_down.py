@@ -1,10 +1,7 @@
 """Device list of tvfc_level_down."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={ng}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 ports = [("in", "in_h"), ("out", "out"), ("io", "vdd_core"), ("io", "vss")]

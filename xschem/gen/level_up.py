@@ -1,15 +1,9 @@
 """Device list of tvfc_level_up."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-P = dict(pull_w=4, cross_w=0.5, cross_l=1)
-for arg in sys.argv[2:]:
-    key, value = arg.split("=")
-    P[key] = float(value)
+P = sizes(dict(pull_w=4, cross_w=0.5, cross_l=1), sys.argv[2:])
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={ng}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 ports = [("in", "in"), ("out", "out_h"), ("io", "vdd"), ("io", "vdd_core"), ("io", "vss")]

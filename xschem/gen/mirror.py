@@ -1,17 +1,11 @@
 """Device list of tvfc_mirror."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-P = dict(src_n=10, ref_w=32, ref_l=2, cas_w=16, cas_l=1, sink_w=30, sink_l=2, ncas_w=15, ncas_l=1,
+P = sizes(dict(src_n=10, ref_w=32, ref_l=2, cas_w=16, cas_l=1, sink_w=30, sink_l=2, ncas_w=15, ncas_l=1,
          bt_w=4, bt_l=4, bd_w=10, bd_l=1, pu_w=2, pu_l=2, bin_w=20, bin_l=2, bld_w=2, bld_l=2, cc_side=27, rz_l=92,
-         sw_w=2, sw_l=0.45, cd_side=26)
-for arg in sys.argv[2:]:
-    key, value = arg.split("=")
-    P[key] = float(value)
+         sw_w=2, sw_l=0.45, cd_side=26), sys.argv[2:])
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={ng}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 ports = [("in", "gate_p"), ("in", "gate_pc"), ("in", "s1"), ("in", "s2"), ("io", "ramp"), ("in", "vm"),

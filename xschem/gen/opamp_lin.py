@@ -1,16 +1,10 @@
 """Device list of tvfc_opamp_lin."""
 import sys
-from sch import write
+from sch import mos, sizes, write
 
-P = dict(unit_w=4, unit_l=2, out_n=12, tail_n=2, in_w=4, in_l=4, ld_w=8, ld_l=4, cs_w=10, cs_l=1, cs_n=8,
-         cc_side=42, rz_l=140)
-for arg in sys.argv[2:]:
-    key, value = arg.split("=")
-    P[key] = float(value)
+P = sizes(dict(unit_w=4, unit_l=2, out_n=12, tail_n=2, in_w=4, in_l=4, ld_w=8, ld_l=4, cs_w=10, cs_l=1, cs_n=8,
+         cc_side=42, rz_l=140), sys.argv[2:])
 
-
-def mos(kind, name, w, l, ng, d, g, s, b, note=""):
-    return (kind, name, f"l={l:g}u w={w:g}u ng={ng}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 ports = [("in", "inp"), ("in", "inn"), ("out", "out"), ("in", "ibias"), ("in", "en_h"), ("io", "vdd"), ("io", "vss")]

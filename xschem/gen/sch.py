@@ -1,6 +1,4 @@
 """Type out an xschem leaf cell from its device list."""
-import sys
-
 PINS = {
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
@@ -13,6 +11,22 @@ SYM = {
     "res": "sg13g2_pr/rppd.sym",
     "cap": "sg13g2_pr/cap_cmim.sym",
 }
+
+
+def sizes(defaults, arguments):
+    """Default sizes with KEY=VALUE overrides, for sweeps from the command line."""
+    chosen = dict(defaults)
+    for argument in arguments:
+        key, value = argument.split("=")
+        if key not in chosen:
+            raise KeyError(f"no size named {key}")
+        chosen[key] = float(value)
+    return chosen
+
+
+def mos(kind, name, w, l, ng, d, g, s, b, note=""):
+    """One hv transistor: drain, gate, source and body nets, and its size note."""
+    return (kind, name, f"l={l:g}u w={w:g}u ng={int(ng)}", {"d": d, "g": g, "s": s, "b": b}, note)
 
 
 def write(path, ports, devices, columns=8, source=""):

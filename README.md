@@ -50,6 +50,26 @@ the sign-off.
 
 RESULTS_TABLE
 
+## Simulation conditions
+
+Every transistor figure comes from ngspice on the kit's models at the corner that the sign-off gives:
+typical (3.3 V, 27 C), slow and cold (3.0 V, -20 C, resistors and capacitors at their worst case) and
+fast and hot (3.6 V, 85 C, best case). The leaf cells are simulated as schematics with these additions:
+
+- Junction areas and perimeters of every MOS device come from the kit's sg13_hv subcircuit, which
+  computes as, ad, ps and pd from w and ng whenever they are given as zero, as the schematics leave them.
+- Estimated wire loads are in one file, spice/tvfc_wire_loads.spice, and are placed on the nets of
+  tvfc_core and tvfc_top.
+- The board network (benches/board.inc) has the thermistor in Steinhart-Hart form with its own
+  temperature, Vin through 100 Ohm with 1 nF of decoupling, 10 pF on amp_out, and 5 pF on amp_fb, on
+  node X and on each switch pin.
+- The solver runs with method=gear, reltol=1e-4, gmin=1e-11 and rshunt=1e12. The last two are needed
+  because the power-down state leaves stack mid-points to leakage and because the comparators' trip
+  otherwise stops the transient with 'timestep too small'. They add at most a few nA to any current.
+- Transistor benches that run the oscillator take their trim code from a successive-approximation
+  search on the transistors at their own corner, with the same rule as the logic. The real-number
+  model's search will replace it.
+
 ## Pins
 
 | Pin | Direction | Supply | Function |
@@ -57,8 +77,8 @@ RESULTS_TABLE
 | vin | in | analog | Reference voltage from the board, 0.650 V, 1 nF decoupling at the pin |
 | amp_out | out | vdd | Linearizing amplifier output, to Rf; pulled low in power-down |
 | amp_fb | in | vdd | Amplifier feedback input, junction of Rf and Rcal |
-| th_sw | in | vdd | Thermistor switch to vss |
-| ref_sw | in | vdd | Reference resistor switch to vss |
+| th_sw | inout | vdd | Thermistor switch to vss |
+| ref_sw | inout | vdd | Reference resistor switch to vss |
 | en | in | vdd_core | Analog enable from the logic |
 | sel_ref | in | vdd_core | Selects Rref in place of the thermistor |
 | trim[4:0] | in | vdd_core | C1 trim code; a larger code lowers the frequency |
