@@ -11,7 +11,9 @@ set settle = 6u
 set tstop = 22u
 
 * search: keep a bit while the count of 64 MHz edges over eight periods is 512 or less
+* vectors of the const plot outlive each run: counts by code, then the reference count and frequencies
 let cnts = vector(33)
+let keep = vector(3)
 set code = 0
 set bit = 16
 while $bit >= 1
@@ -52,9 +54,10 @@ if $up < 32
     set code = $up
   end
 end
-let ref_count = const.cnts[$code]
-let f_ref = 8*64e6/ref_count
-echo held code $code count $&ref_count
+let const.keep[0] = const.cnts[$code]
+let const.keep[1] = 8*64e6/const.cnts[$code]
+let held_count = const.keep[0]
+echo held code $code count $&held_count
 
 * thermistor at -5 C and 40 C with the held code
 alterparam code = $code
@@ -64,7 +67,7 @@ reset
 tran 2n 24u
 meas tran ta when v(osc)=$&half rise=1 td=$settle
 meas tran tb when v(osc)=$&half rise=9 td=$settle
-let f_cold = 8/(tb-ta)
+let const.keep[2] = 8/(tb-ta)
 alterparam tth = 40
 reset
 tran 2n 18u
@@ -73,9 +76,10 @@ meas tran tb when v(osc)=$&half rise=9 td=$settle
 meas tran ramp_low min v(xtop.ramp) from=$settle to=18u
 let f_hot = 8/(tb-ta)
 
-let err_cold = 100*((f_cold/f_ref)/(gcold/gref) - 1)
-let err_hot = 100*((f_hot/f_ref)/(ghot/gref) - 1)
+let err_cold = 100*((const.keep[2]/const.keep[1])/(gcold/gref) - 1)
+let err_hot = 100*((f_hot/const.keep[1])/(ghot/gref) - 1)
 echo code = $code
+let ref_count = const.keep[0]
 print ref_count
 print err_cold err_hot
 let ratio_err_pct = abs(err_cold)

@@ -62,7 +62,7 @@ let last = length(time) - 1
 let code_end = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) * bits
 let count_end = (1024*v(count10) + 512*v(count9) + 256*v(count8) + 128*v(count7) + 64*v(count6)
 + + 32*v(count5) + 16*v(count4) + 8*v(count3) + 4*v(count2) + 2*v(count1) + v(count0)) * bits
-let code = round(code_end[last])
-let ref_count = round(count_end[last])
+let code = floor(code_end[last] + 0.5)
+let ref_count = floor(count_end[last] + 0.5)
 print freq_mhz freq_err_pct cal_time_us code ref_count
 .endc

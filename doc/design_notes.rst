@@ -14,11 +14,19 @@ Power-down operating point does not converge
    1 TOhm to ground, which adds at most a few nA over the whole circuit. The nodes are left to
    leakage in silicon, where they are harmless.
 
-Timestep too small at vin
-   Transients stopped at random times with 'timestep too small' at node vin. The divider and the
-   amplifier's input pair shared a pin fed only through the 100 Ohm source, a node with a time
-   constant of picoseconds. The board now has 1 nF of decoupling at the Vin pin, as any board would
-   for a reference input.
+Transients stopped by 'timestep too small'
+   Whole-circuit transients stopped at a comparator trip, with ngspice naming vin, the first node of
+   the matrix. The logic nodes inside the comparators and the latch had no load at all, so each trip
+   drove them in picoseconds. Replacing the comparators with behavioural ones or adding 3 fF to those
+   nodes removed the stop, while looser tolerances, gmin alone or trapezoidal integration only moved
+   it. Every internal net of the comparator, latch and level shifters now carries an estimated wire
+   load of 3 fF (spice/tvfc_wire_loads.spice), which the layout will give them anyway. The board also
+   has 1 nF of decoupling at the Vin pin, as any board has for a reference input.
+
+Loop delay longer with wire loads
+   The 3 fF loads raised the raw delay of comparator and latch from about 7 ns to 9.7 ns at the -5 C
+   slope, and the effective delay to 3.5 and 4.5 ns at the two turns, over the 4 ns row. Rz went from
+   0.48 to 0.79 kOhm, for 0.49 and 0.41 ns at the typical corner.
 
 Trim switches not connected
    The first trim-capacitor schematic left each bit switch's drain unlabelled, so the bit capacitors

@@ -58,14 +58,16 @@ fast and hot (3.6 V, 85 C, best case). The leaf cells are simulated as schematic
 
 - Junction areas and perimeters of every MOS device come from the kit's sg13_hv subcircuit, which
   computes as, ad, ps and pd from w and ng whenever they are given as zero, as the schematics leave them.
-- Estimated wire loads are in one file, spice/tvfc_wire_loads.spice, and are placed on the nets of
-  tvfc_core and tvfc_top.
+- Estimated wire loads are in one file, spice/tvfc_wire_loads.spice. It sets the loads on the nets
+  of tvfc_core and tvfc_top, and lists the nets inside the comparator, latch and level shifters that
+  `make netlists` loads with 3 fF each (spice/wire_loads.py).
 - The board network (benches/board.inc) has the thermistor in Steinhart-Hart form with its own
   temperature, Vin through 100 Ohm with 1 nF of decoupling, 10 pF on amp_out, and 5 pF on amp_fb, on
   node X and on each switch pin.
-- The solver runs with method=gear, reltol=1e-4, gmin=1e-11 and rshunt=1e12. The last two are needed
-  because the power-down state leaves stack mid-points to leakage and because the comparators' trip
-  otherwise stops the transient with 'timestep too small'. They add at most a few nA to any current.
+- The solver runs with method=gear, reltol=1e-4, gmin=1e-11 and rshunt=1e12. rshunt lets the
+  power-down operating point converge where stack mid-points are left to leakage. Together they add
+  at most a few nA to any current. A command bench whose transient ngspice stops on its time step
+  runs it once more with a 1 ns step limit and says so in its log.
 - Transistor benches that run the oscillator take their trim code from a successive-approximation
   search on the transistors at their own corner, with the same rule as the logic. The real-number
   model's search will replace it.
