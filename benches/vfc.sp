@@ -7,6 +7,7 @@
 .csparam ghot={1+43.2k/(1e4*exp(-14.6337+4791.842/313.15-115334/313.15**2-3.730535e6/313.15**3)+10.78k)}
 
 .control
+* A 1 ns step limit keeps ngspice from stopping on its time step at a comparator trip.
 set settle = 6u
 set tstop = 22u
 
@@ -21,7 +22,7 @@ while $bit >= 1
   set trial = "$&trial"
   alterparam code = $trial
   reset
-  tran 2n $tstop
+  tran 2n $tstop 0 1n
   meas tran ta when v(osc)=$&half rise=1 td=$settle
   meas tran tb when v(osc)=$&half rise=9 td=$settle
   let count = 64e6*(tb-ta)
@@ -38,7 +39,7 @@ end
 if $code = 0
   alterparam code = 0
   reset
-  tran 2n $tstop
+  tran 2n $tstop 0 1n
   meas tran ta when v(osc)=$&half rise=1 td=$settle
   meas tran tb when v(osc)=$&half rise=9 td=$settle
   let const.cnts[0] = 64e6*(tb-ta)
@@ -64,13 +65,13 @@ alterparam code = $code
 alterparam sel = 0
 alterparam tth = -5
 reset
-tran 2n 24u
+tran 2n 24u 0 1n
 meas tran ta when v(osc)=$&half rise=1 td=$settle
 meas tran tb when v(osc)=$&half rise=9 td=$settle
 let const.keep[2] = 8/(tb-ta)
 alterparam tth = 40
 reset
-tran 2n 18u
+tran 2n 18u 0 1n
 meas tran ta when v(osc)=$&half rise=1 td=$settle
 meas tran tb when v(osc)=$&half rise=9 td=$settle
 meas tran ramp_low min v(xtop.ramp) from=$settle to=18u

@@ -4,6 +4,22 @@ Design notes
 Each note gives a failure met while designing, its cause and its fix. Figures are from schematic
 simulations of the block named, at the typical corner unless another is given.
 
+Departures from the plan
+------------------------
+
+The switch pair takes sel_ref_h and en_h and makes both gates itself, so that power-down opens both
+switches whatever the logic drives. The level shifters then need no inverted select.
+
+The mirror holds its dummy node at vm, a third tap of the threshold divider at 0.8 Vin, through a small
+two-stage buffer. Each steered current's cascode drain then moves by no more than about 0.1 V when the
+ramp turns, which keeps the charge it carries far below the ramp's.
+
+Rz is 0.79 kOhm, set to the loaded delay of comparators and latch (9.7 ns at the -5 C slope).
+
+The bias cell draws about 30 uA at the typical corner for its five 5 uA outputs, above the plan's
+20 uA. Its output current is 31% above typical at ff_hot and 21% below at ss_cold. The active current
+is 254 uA at the typical corner without the logic's clock, so the budget still holds.
+
 Whole circuit
 -------------
 

@@ -48,7 +48,30 @@ the sign-off.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/tvfc.toml` on the leaf cells as schematics (no layout
+is drawn yet), with the estimated wire loads, at the three corners of the specification. The rows
+judged on the real-number model and the logic flow are not built yet and stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Frequency at 25 C after calibration | 0.985 to 1.015 MHz | 0.998 | 1.002 | 1.001 | f25 (held code 15, 4, 29) |
+| Linearity, ten points -5 to 40 C | 1.5% of span | 1.34% | | | lin |
+| Power-down to 1% of final frequency | 20 us | 3.6 us | 4.2 us | 3.2 us | startup (T_START is 10 us) |
+| Phase margin, linearizing amplifier | 55 deg | 68.6 | 71.6 | 65.5 | pm_lin, thermistor at -5 C |
+| Phase margin, converter | 55 deg | 72.1 | 77.0 | 65.8 | pm_conv, Vout of -5 C |
+| Active current | 400 uA | 254 uA | | | iq, thermistor at 40 C, logic clock not included |
+| Power-down current | 2 uA | | | 1.00 uA | ipd, clock running into the clock gate |
+| Whole wake-up, error at 25 C | 1.5% | WAKE_TT | | | wake, logic in Icarus through d_cosim |
+| Transfer ratio error at -5 and 40 C | 1.0% | VFC_TT | VFC_SS | VFC_FF | vfc |
+| Transfer ratio error, 5 mismatch samples | 1.0% | VFC_MM | | | vfc |
+| Bias start-up to 90% | 5 us | 0.23 us | 0.29 us | 0.19 us | bias, enable edge |
+| Effective loop delay (own row) | 4 ns | 0.49 ns | 1.72 ns | 0.63 ns | loop_delay, -5 C ramp slope |
+| Switch on-resistance (own row) | 50 Ohm | 17.4 | 16.4 | 18.7 | switches |
+| Frequency change, 3.0 to 3.6 V (stretch) | 0.5% | 0.56% | 0.63% | 0.53% | psr, not met |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, reset (Icarus) |
+
+The bias start-up after a supply ramp reads -2.7 to -3.7 us: the current is at 90% before the ramp
+ends. The supply-change stretch row is missed at every corner and gates nothing.
 
 ## Simulation conditions
 
