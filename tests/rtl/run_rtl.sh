@@ -21,7 +21,7 @@ make --no-print-directory -f rtl.mk build/rtl/sg13g2_lgcp_1.v || exit 1
 # Run the calibration testbench
 if [ "$part" != reset ]; then
 echo "building tvfc_cal_tb"
-iverilog -g2012 -o "$out/tvfc_cal_tb.vvp" tests/rtl/tvfc_cal_tb.sv rtl/tvfc_cal.sv $cells || exit 1
+iverilog -g2012 -I tests/rtl -o "$out/tvfc_cal_tb.vvp" tests/rtl/tvfc_cal_tb.sv rtl/tvfc_cal.sv $cells || exit 1
 echo "running tvfc_cal_tb"
 vvp -n "$out/tvfc_cal_tb.vvp" | tee "$out/tvfc_cal_tb.log"
 summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tvfc_cal_tb.log" | tail -n 1)
@@ -36,7 +36,7 @@ fi
 # Run the reset test
 if [ "$part" != bench ]; then
 echo "building tvfc_cal_reset_tb"
-iverilog -g2012 -o "$out/tvfc_cal_reset_tb.vvp" tests/rtl/tvfc_cal_reset_tb.sv rtl/tvfc_cal.sv $cells || exit 1
+iverilog -g2012 -I tests/rtl -o "$out/tvfc_cal_reset_tb.vvp" tests/rtl/tvfc_cal_reset_tb.sv rtl/tvfc_cal.sv $cells || exit 1
 echo "running tvfc_cal_reset_tb"
 vvp -n "$out/tvfc_cal_reset_tb.vvp" | tee "$out/tvfc_cal_reset_tb.log"
 unknown=$(sed -n -E 's/^unknown_outputs = ([0-9]+)$/\1/p' "$out/tvfc_cal_reset_tb.log" | tail -n 1)
