@@ -61,9 +61,9 @@ judged on the real-number model and the logic flow are not built yet and stand i
 | Phase margin, converter | 55 deg | 72.1 | 77.0 | 65.8 | pm_conv, Vout of -5 C |
 | Active current | 400 uA | 254 uA | | | iq, thermistor at 40 C, logic clock not included |
 | Power-down current | 2 uA | | | 1.00 uA | ipd, clock running into the clock gate |
-| Whole wake-up, error at 25 C | 1.5% | WAKE_TT | | | wake, logic in Icarus through d_cosim |
-| Transfer ratio error at -5 and 40 C | 1.0% | VFC_TT | VFC_SS | VFC_FF | vfc |
-| Transfer ratio error, 5 mismatch samples | 1.0% | VFC_MM | | | vfc |
+| Whole wake-up, error at 25 C | 1.5% | 0.20% | | | wake, logic in Icarus through d_cosim (held code 15, calibration 76 us) |
+| Transfer ratio error at -5 and 40 C | 1.0% | 0.20% | 0.35% | 0.09% | vfc |
+| Transfer ratio error, 5 mismatch samples | 1.0% | 0.43% | | | vfc |
 | Bias start-up to 90% | 5 us | 0.23 us | 0.29 us | 0.19 us | bias, enable edge |
 | Effective loop delay (own row) | 4 ns | 0.49 ns | 1.72 ns | 0.63 ns | loop_delay, -5 C ramp slope |
 | Switch on-resistance (own row) | 50 Ohm | 17.4 | 16.4 | 18.7 | switches |
