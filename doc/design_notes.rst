@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note gives a failure met while designing, its cause and its fix. Figures are from schematic
-simulations of the block named, at the typical corner unless another is given.
+simulations: the bench in signoff/tvfc.toml of the block named, run by
+`signoff sim signoff/tvfc.toml BENCH --corner tt` at the sizes the note gives, unless another corner is named.
 
 Departures from the plan
 ------------------------
