@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists schematics main test clean
+.PHONY: all setup netlists schematics main test clean crossings coverage
 
 all: setup netlists rtl
 
@@ -53,3 +53,20 @@ test: setup netlists rtl
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI)
+CROSSING_BENCHES := bias pm_lin pm_conv switches cmp_delay mirror_dc startup loop_delay coverage
+CROSSING_CORNERS := ss_cold ff_hot_low ss_hot ff_cold ss_fast_passives ff_slow_passives
+crossings: setup netlists rtl
+	@mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim signoff/crossings/tvfc_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  tail -n 3 build/crossings/$$corner.log; \
+	done
+	$(PYTHON) -m tvfc.report crossings build/crossings doc/crossings.rst $(CROSSING_CORNERS)
+
+# thirty mismatch samples of the comparators' offset and of the trim coverage (outside CI)
+coverage: setup netlists rtl
+	signoff sim signoff/tvfc.toml cmp_offset --corner tt --samples 30 -j 4 --out build/coverage/offset | tee build/coverage-offset.log
+	signoff sim signoff/tvfc.toml coverage --corner ss_cold,ff_hot --samples 30 -j 4 --out build/coverage/trim | tee build/coverage-trim.log

@@ -32,6 +32,8 @@ xlr4 r4 r4 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xlr5 r5 r5 0 0 sg13_hv_nmos w=10u l=2u ng=1
 vsr1 sr1 0 0
 
+.csparam t_in_range={2u + 10u*min(3.0, vdd)/vdd}
+
 .control
 save i(vdd_a) i(vdd_r) i(vsa1) i(vsa2) i(vsa3) i(vsa4) i(vsa5) i(vsr1)
 echo bias: transient, enable edge at 2 us, supply ramp from 2 to 12 us
@@ -47,20 +49,25 @@ meas tran ir1 avg i(vsr1) from=24u to=25u
 meas tran isup avg i(vdd_a) from=24u to=25u
 meas tran ioff avg i(vdd_a) from=1.5u to=1.9u
 
-* 90% crossings, preset far out so that a missed crossing fails the limit
-let target_a = 0.9*ia1
-let target_r = 0.9*ir1
+* 90% of the enable case's current, preset far out so that a missed crossing fails the limit
+* The ramp case is timed from the moment the supply passes 3.0 V, the bottom of its range, so a copy
+* that settles at a low current never crosses and fails.
+let target = 0.9*ia1
 let t90_a = 1
 let t90_r = 1
-meas tran t90_a when i(vsa1)=$&target_a rise=last
-meas tran t90_r when i(vsr1)=$&target_r rise=last
+meas tran t90_a when i(vsa1)=$&target rise=last
+meas tran t90_r when i(vsr1)=$&target rise=last
 
 echo enable edge
 let t_start_us = (t90_a - 2u)*1e6
 print t_start_us
-echo supply ramp
-let t_start_us = (t90_r - 12u)*1e6
+echo supply ramp, from 3.0 V
+let t_ramp_us = (t90_r - t_in_range)*1e6
+print t_ramp_us
+let t_start_us = abs(t_ramp_us)*(t_ramp_us gt 0)
 print t_start_us
+let ramp_final_pct = 100*ir1/ia1
+print ramp_final_pct
 
 echo outputs ib_lin ib_conv ib_mir ib_cmph ib_cmpl
 let ibias_ua = ia1*1e6

@@ -1,11 +1,15 @@
 * tvfc whole circuit, $title
 .include $header
 .include $netlist
-$bench
-.param tth=$tth code=$code sel=$sel vsupply=$vsupply
+$board
+.param tth=$tth vsupply=$vsupply
+$sources
+.save $vectors
 
 .control
-tran 2n $tstop $limit
-wrdata $out v(osc) i(vvdd) i(vvdd_core)
+set wr_singlescale
+set wr_vecnames
+tran 5n $tstop $limit
+wrdata $out $vectors
 .endc
 .end

@@ -1,15 +1,11 @@
 * Whole circuit on its board, with the logic's outputs driven from the bench
 * Parameters: code (trim), sel (1 selects Rref), tth (thermistor C), vsupply.
 
-.include $ROOT/spice/tvfc_top.spice
-.include $ROOT/benches/board.inc
+.include $ROOT/benches/top_board.inc
 
-.param code=16 sel=1 vsupply={vdd} en_at=100n
+.param code=16 sel=1 en_at=100n
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
-
-vvdd vdd 0 {vsupply}
-vvdd_core vdd_core 0 {vdd_core}
 
 * logic outputs at 1.2 V through 1 kOhm, en rising at en_at
 ven en_src 0 pwl(0 0 {en_at} 0 {en_at+2n} {vdd_core})
@@ -26,8 +22,3 @@ vt1 t1_src 0 {bit1*vdd_core}
 rt1 t1_src trim1 1k
 vt0 t0_src 0 {bit0*vdd_core}
 rt0 t0_src trim0 1k
-
-xtop vin amp_out amp_fb th_sw ref_sw en sel_ref trim4 trim3 trim2 trim1 trim0 osc vdd vdd_core 0 tvfc_top
-
-* the logic's synchroniser input
-cosc osc 0 5f

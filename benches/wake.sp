@@ -1,14 +1,13 @@
 * wake: whole circuit with the calibration logic acting, from power-down release to the thermistor at 25 C
-.include $ROOT/spice/tvfc_top.spice
-.include $ROOT/benches/board.inc
+.include $ROOT/benches/top_board.inc
 .param tth=25
 
-vvdd vdd 0 {vdd}
-vvdd_core vdd_core 0 {vdd_core}
 rhalf_top vdd_core half 100k
 rhalf_bottom half 0 100k
 
 * bench clock, reset and power-down through their source impedance
+* The clock stays an analog source: fed to the logic as a digital source, its edges fall between the
+* analog time points, and the Icarus shim then reports a time reversal when ngspice backs up a step.
 vclk clk_src 0 pulse(0 {vdd_core} 0 1n 1n 14.625n 31.25n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 200n 0 202n {vdd_core})
@@ -41,14 +40,11 @@ rt2 trim2_o trim2 1k
 rt1 trim1_o trim1 1k
 rt0 trim0_o trim0 1k
 
-xtop vin amp_out amp_fb th_sw ref_sw en sel_ref trim4 trim3 trim2 trim1 trim0 osc vdd vdd_core 0 tvfc_top
-cosc osc 0 5f
-
 .save v(osc) v(pd) v(half) v(done) v(vdd_core) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 
 .control
-tran 2n 110u
+tran 5n 92u
 meas tran t_pd_fall when v(pd)=v(half) fall=1
 meas tran t_done when v(done)=v(half) rise=1
 let t_from = t_done + 2u

@@ -27,10 +27,31 @@ def test_supply_current_needs_whole_periods(monkeypatch):
         bench.supply_current(time, np.ones_like(time), osc)
 
 
-def test_run_length_covers_nine_periods():
-    for tth, sel in ((-5.0, False), (25.0, True), (40.0, False)):
-        expected = 1e6 * (1.0 if sel else float(bench.network.frequency_ratio(tth)))
-        assert bench.run_length(tth, sel) - bench.SETTLE > 9 / expected
+# ss_cold runs about 17% below the typical frequency at a given code (rppd and cmim at their slow corner)
+SLOWEST_SCALE = 0.8
+
+
+@pytest.mark.parametrize("sel, tth, code", [(True, 25.0, 16), (True, 25.0, 31), (True, 25.0, 0), (False, -5.0, 31)])
+def test_first_run_covers_its_periods_at_the_slowest_corner(sel, tth, code):
+    lowest = SLOWEST_SCALE * bench.expected_frequency(sel, tth, code)
+    length = bench.phase_length(bench.SETTLE, bench.PERIODS, bench.expected_frequency(sel, tth, code))
+    print(f"code {code}, thermistor {tth} C: {length * 1e6:.2f} us for {bench.PERIODS + 1} periods at {lowest / 1e6:.3f} MHz")
+    assert length >= bench.SETTLE + (bench.PERIODS + 1) / lowest
+
+
+def test_phase_that_runs_too_slow_for_its_length_fails():
+    # a frequency at half the expected one leaves too few edges in the phase's window, and the measure says so
+    expected = bench.expected_frequency(True, 25.0, 16)
+    length = bench.phase_length(bench.SETTLE, bench.PERIODS, expected)
+    time, osc = square(0.5 * expected, int(length * expected) + 1)
+    with pytest.raises(ValueError):
+        bench.measure.frequency(time, osc, 0.6, bench.PERIODS, after=bench.SETTLE, before=length)
+
+
+def test_expected_frequency_follows_the_trim_and_the_thermistor():
+    assert bench.expected_frequency(True, 25.0, bench.CENTRE_CODE) == pytest.approx(1e6)
+    assert bench.expected_frequency(True, 25.0, 31) < bench.expected_frequency(True, 25.0, 0)
+    assert bench.expected_frequency(False, -5.0, 14) == pytest.approx(1e6 * bench.network.frequency_ratio(-5.0))
 
 
 def test_start_time_parameter_is_ten_us():
@@ -42,3 +63,73 @@ def test_context_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.SimulationError):
         bench.Context()
+
+
+# Loop delay from the overshoot of the ramp
+
+def triangle(slope_up, slope_down, vh, vl, over_top, over_bottom, turns, step=1e-9):
+    """Ramp that turns over_top seconds after passing vh and over_bottom seconds after passing vl."""
+    high = vh + slope_up * over_top
+    low = vl - slope_down * over_bottom
+    corners = [(0.0, low)]
+    for _ in range(turns):
+        time, value = corners[-1]
+        corners.append((time + (high - low) / slope_up, high))
+        corners.append((corners[-1][0] + (high - low) / slope_down, low))
+    times, values = zip(*corners)
+    grid = np.union1d(np.arange(0.0, times[-1], step), times)
+    return grid, np.interp(grid, times, values)
+
+
+@pytest.mark.parametrize("over_top, over_bottom", [(3e-9, -1e-9), (-1e-9, 3e-9), (0.5e-9, 0.5e-9)])
+def test_overshoot_delays_of_known_ramp(over_top, over_bottom):
+    time, ramp = triangle(0.25e6, 0.30e6, 0.617, 0.422, over_top, over_bottom, 6)
+    window = (time[-1] * 0.3, time[-1])
+    vh = np.full_like(time, 0.617)
+    vl = np.full_like(time, 0.422)
+    td_top, td_bottom, slope = bench.overshoot_delays(time, ramp, vh, vl, window)
+    print(f"top {td_top * 1e9:.3f} ns, bottom {td_bottom * 1e9:.3f} ns, slope {slope * 1e-6:.4f} V/us")
+    assert td_top == pytest.approx(over_top, abs=0.02e-9)
+    assert td_bottom == pytest.approx(over_bottom, abs=0.02e-9)
+    assert slope == pytest.approx(0.25e6, rel=1e-3)
+
+
+def test_overshoot_delays_with_swapped_thresholds_fails():
+    # the ramp never leaves either swapped threshold by the fitting band, so no turn is found
+    time, ramp = triangle(0.25e6, 0.25e6, 0.617, 0.422, 2e-9, 2e-9, 6)
+    window = (time[-1] * 0.3, time[-1])
+    with pytest.raises(ValueError):
+        bench.overshoot_delays(time, ramp, np.full_like(time, 0.422), np.full_like(time, 0.617), window)
+
+
+def test_overshoot_delays_ignore_a_spike_at_the_turn():
+    # a 2 mV spike right at the lower turn leaves the fitted lines, and so the delay, unchanged
+    time, ramp = triangle(0.25e6, 0.25e6, 0.617, 0.422, 1e-9, 1e-9, 6)
+    window = (time[-1] * 0.3, time[-1])
+    flat = np.full_like(time, 0.617), np.full_like(time, 0.422)
+    clean = bench.overshoot_delays(time, ramp, *flat, window)
+    bottoms = np.nonzero((np.diff(np.sign(np.diff(ramp))) > 0))[0] + 1
+    spiked = ramp.copy()
+    spiked[bottoms[-1]] -= 0.002
+    assert bench.overshoot_delays(time, spiked, *flat, window)[1] == pytest.approx(clean[1], abs=1e-12)
+
+
+def test_overshoot_delays_of_too_short_window_fails():
+    time, ramp = triangle(0.25e6, 0.25e6, 0.617, 0.422, 2e-9, 2e-9, 6)
+    with pytest.raises(ValueError):
+        bench.overshoot_delays(time, ramp, np.full_like(time, 0.617), np.full_like(time, 0.422), (0.0, 1.0e-6))
+
+
+def test_charge_voltage_weights_the_plates_by_their_units():
+    assert bench.charge_voltage(1.0, 0.0, 0, 49) == 0.0
+    assert bench.charge_voltage(1.0, 0.0, 31, 49) == pytest.approx(31 / 80)
+    assert bench.charge_voltage(0.0, 1.0, 31, 49) == pytest.approx(49 / 80)
+
+
+def test_c1_probes_follow_the_netlist(tmp_path):
+    schematic = tmp_path / "cells.spice"
+    schematic.write_text(".subckt tvfc_trim_cap ramp top base\n.ends\n")
+    assert bench.c1_probes(schematic) == ("v(xtop.xcore.xtrim.top)", "v(xtop.xcore.xtrim.base)")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt tvfc_core vout ramp\nC1 xtrim_top 0 1p\n.ends\n")
+    assert bench.c1_probes(extracted) == ("v(xtop.xcore.xtrim_top)", "v(xtop.xcore.xtrim_base)")

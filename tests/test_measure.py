@@ -1,5 +1,7 @@
 """Waveform measurement tests"""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -44,39 +46,72 @@ def write_table(path, text):
     return str(path)
 
 
-# read_columns
+# read_wrdata
 
-def test_read_columns(tmp_path):
-    path = write_table(tmp_path / "wave.txt", "0 0.5 1e-6\n1e-9 0.7 2e-6\n2e-9 0.9 3e-6\n")
-    time, value, current = measure.read_columns(path, 3)
-    np.testing.assert_array_equal(time, [0.0, 1e-9, 2e-9])
-    np.testing.assert_array_equal(value, [0.5, 0.7, 0.9])
-    np.testing.assert_array_equal(current, [1e-6, 2e-6, 3e-6])
+CASES = pathlib.Path(__file__).with_name("cases") / "wrdata"
+VECTORS = ["v(osc)", "i(vvdd)", "i(vvdd_core)"]
 
 
-def test_read_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("layout", ["pairs.txt", "named.txt"])
+def test_read_wrdata_as_ngspice_writes_it(layout):
+    # wrdata.cir draws 330 uA from vdd and 100 uA from vdd_core, and osc runs at 1 MHz
+    columns = measure.read_wrdata(CASES / layout, VECTORS)
+    print(f"{layout}: {columns['time'].size} samples")
+    np.testing.assert_allclose(columns["i(vvdd)"], -330e-6, rtol=1e-6)
+    np.testing.assert_allclose(columns["i(vvdd_core)"], -100e-6, rtol=1e-6)
+    assert columns["time"][-1] == pytest.approx(3e-6)
+    assert measure.frequency(columns["time"], columns["v(osc)"], 0.6, periods=2) == pytest.approx(1e6, rel=1e-6)
+
+
+def test_read_wrdata_by_name_in_any_order():
+    columns = measure.read_wrdata(CASES / "named.txt", ["i(vvdd_core)", "V(OSC)"])
+    np.testing.assert_allclose(columns["i(vvdd_core)"], -100e-6, rtol=1e-6)
+    assert columns["v(osc)"].max() == pytest.approx(1.2)
+
+
+def test_read_wrdata_pairs_in_wrong_order_reads_wrong_vector():
+    # without names the order of the vectors is all the reader has
+    columns = measure.read_wrdata(CASES / "pairs.txt", ["i(vvdd)", "v(osc)", "i(vvdd_core)"])
+    assert not np.allclose(columns["i(vvdd)"], -330e-6)
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
-        measure.read_columns(str(tmp_path / "absent.txt"))
+        measure.read_wrdata(tmp_path / "absent.txt", VECTORS)
+
+
+def test_read_wrdata_missing_vector_fails():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "named.txt", ["v(osc)", "i(vvss)"])
+
+
+def test_read_wrdata_wrong_count_fails():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "pairs.txt", VECTORS[:2])
+
+
+def test_read_wrdata_time_columns_disagree_fails(tmp_path):
+    lines = (CASES / "pairs.txt").read_text().splitlines()
+    words = lines[5].split()
+    words[2] = "9.9e-9"
+    lines[5] = " ".join(words)
+    path = write_table(tmp_path / "wave.txt", "\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, VECTORS)
 
 
 @pytest.mark.parametrize("text", [
-    "time value\n0 1\n1 2\n",
-    "0 1\n1 nan\n2 3\n",
-    "0 1\n",
     "",
-    "0 1\n1\n",
-    "0 1 2\n1 2\n",
+    "time v(osc)\n",
+    "time v(osc)\n0 1\n1 nan\n",
+    "time v(osc)\n0 1\n1\n",
+    "time v(osc) i(vvdd)\n0 1\n1 2\n",
+    "0 1 0 2\n1 2\n",
 ])
-def test_read_garbled_file_fails(tmp_path, text):
+def test_read_wrdata_garbled_file_fails(tmp_path, text):
     path = write_table(tmp_path / "wave.txt", text)
     with pytest.raises(ValueError):
-        measure.read_columns(path)
-
-
-def test_read_too_few_columns_fails(tmp_path):
-    path = write_table(tmp_path / "wave.txt", "0 1\n1 2\n")
-    with pytest.raises(ValueError):
-        measure.read_columns(path, 3)
+        measure.read_wrdata(path, ["v(osc)"])
 
 
 # crossings

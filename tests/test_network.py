@@ -79,3 +79,42 @@ def test_invert_without_reference_fails():
 def test_frequency_out_of_range_fails(frequency):
     with pytest.raises(ValueError):
         network.invert(frequency, ref_count=512)
+
+
+# Read-back of bad input
+
+@pytest.mark.parametrize("celsius", [-39.9, 149.9])
+def test_invert_inside_curve(celsius):
+    frequency = 1.0e6 * network.frequency_ratio(celsius)
+    assert network.invert(frequency, reference=1.0e6) == pytest.approx(celsius, abs=0.05)
+
+
+@pytest.mark.parametrize("celsius", [-40.1, 150.1])
+def test_invert_outside_curve_fails(celsius):
+    frequency = 1.0e6 * network.frequency_ratio(celsius)
+    with pytest.raises(ValueError, match="curve"):
+        network.invert(frequency, reference=1.0e6)
+
+
+@pytest.mark.parametrize("ohms", [1e9, 0.0, 17.0])
+def test_open_or_shorted_thermistor_fails(ohms):
+    # an open thermistor leaves the amplifier at unity gain; a short leaves Rcal alone
+    frequency = 1.0e6 * network.gain(ohms) / network.gain(network.RREF)
+    with pytest.raises(ValueError, match="open or shorted"):
+        network.invert(frequency, ref_count=512)
+
+
+@pytest.mark.parametrize("count", [1, 2046])
+def test_count_inside_range(count):
+    assert network.reference_frequency(count) == pytest.approx(8 * 64e6 / count)
+
+
+@pytest.mark.parametrize("count", [0, 2047, 2048])
+def test_count_at_zero_or_full_scale_fails(count):
+    with pytest.raises(ValueError):
+        network.invert(1.0e6, ref_count=count)
+
+
+def test_nan_frequency_is_not_finite():
+    with pytest.raises(ValueError, match="frequency is not finite"):
+        network.invert(float("nan"), ref_count=512)

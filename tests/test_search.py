@@ -109,3 +109,77 @@ def test_failed_measure_fails_search():
 
     with pytest.raises(ValueError):
         search.trim_search(measure)
+
+
+# Predicted search, confirmed on the counts
+
+class CapacitorCount:
+    """Count proportional to base + code + parasitic units, with the runs that asked for it."""
+
+    def __init__(self, scale, base=48, parasitic=0.0):
+        self.scale = scale
+        self.base = base
+        self.parasitic = parasitic
+        self.runs = []
+
+    def __call__(self, codes):
+        self.runs.append(list(codes))
+        return {code: self.scale * (self.base + code + self.parasitic) for code in codes}
+
+
+@pytest.mark.parametrize("scale", [6.0, 7.2, 8.0, 8.26, 8.4, 9.5, 10.2, 11.0])
+@pytest.mark.parametrize("parasitic", [0.0, 1.5, -1.0])
+def test_confirmed_search_holds_what_the_sar_holds(scale, parasitic):
+    model = CapacitorCount(scale, parasitic=parasitic)
+    held, counts = search.confirmed_search(model, base=48)
+    expected, _ = search.trim_search(lambda code: model([code])[code])
+    print(f"scale {scale}, parasitic {parasitic}: held {held}, runs {model.runs[:4]}")
+    assert held == expected
+    assert counts[held] == model([held])[held]
+
+
+def test_confirmed_search_takes_two_runs_when_the_prediction_holds():
+    model = CapacitorCount(512 / 62.4)
+    held, _ = search.confirmed_search(model, base=48)
+    assert held == 14
+    assert model.runs == [[16], [14, 15]]
+
+
+def test_confirmed_search_corrects_a_wrong_base():
+    # a base of 30 units where the array has 48 predicts code 7 for code 4
+    model = CapacitorCount(512 / 52.2)
+    held, _ = search.confirmed_search(model, base=30)
+    assert held == 4
+    assert len(model.runs) > 2
+
+
+def test_confirmed_search_at_the_ends():
+    low = CapacitorCount(12.0)
+    assert search.confirmed_search(low, base=48)[0] == 0
+    high = CapacitorCount(5.0)
+    assert search.confirmed_search(high, base=48)[0] == 31
+    assert [31] in high.runs or any(31 in run for run in high.runs)
+
+
+def test_confirmed_search_that_never_settles_fails():
+    # counts that fall with the code send the search back and forth
+    def falling(codes):
+        return {code: 600.0 - 10.0 * code for code in codes}
+
+    with pytest.raises(ValueError):
+        search.confirmed_search(falling, base=48, runs=4)
+
+
+def test_predict_clips_to_the_range():
+    assert search.predict(2000.0, 48) == 0
+    assert search.predict(100.0, 48) == 31
+    assert search.predict(512.0, 48) == 16
+
+
+def test_base_units_from_schematic(tmp_path):
+    path = tmp_path / "trim.sch"
+    path.write_text("C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CB model=cap_cmim w=11.55u l=11.55u m=49 spiceprefix=X}\n")
+    assert search.base_units(path) == 49
+    path.write_text("C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C0 m=1}\n")
+    with pytest.raises(ValueError):
+        search.base_units(path)

@@ -1,6 +1,8 @@
 """Thermistor curve tests"""
 
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -41,11 +43,18 @@ def test_temperature_inverts_resistance():
     assert np.max(np.abs(error)) < 0.015
 
 
-def test_spice_expression_matches_resistance():
-    expression = thermistor.spice_expression("tth").replace("exp", "math.exp")
-    for celsius in (-20.0, 0.0, 25.0, 40.0, 85.0):
-        ohms = eval(expression, {"math": math, "tth": celsius})
-        assert ohms == pytest.approx(thermistor.resistance(celsius), rel=2e-5), celsius
+def board_expression():
+    """The thermistor's resistance as benches/board.inc types it, as a Python expression of tth."""
+    text = (pathlib.Path(__file__).resolve().parents[1] / "benches/board.inc").read_text()
+    found = re.search(r"^\.param rth=\{(.+)\}\s*$", text, re.M)
+    assert found, "board.inc has no .param rth={...} line"
+    return found.group(1).replace("exp(", "math.exp(")
+
+
+@pytest.mark.parametrize("celsius", [-20.0, -5.0, 0.0, 25.0, 40.0, 85.0])
+def test_board_thermistor_matches_curve(celsius):
+    ohms = eval(board_expression(), {"math": math, "tth": celsius})
+    assert ohms == pytest.approx(thermistor.resistance(celsius), rel=2e-5)
 
 
 def test_resistance_below_absolute_zero_fails():

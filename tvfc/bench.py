@@ -1,6 +1,7 @@
-"""Transistor benches that run the whole circuit with a trim code"""
+"""Transistor benches that run the whole circuit"""
 
 import argparse
+import collections
 import concurrent.futures
 import os
 import pathlib
@@ -14,11 +15,81 @@ import numpy as np
 from . import measure, network, search
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.I)
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
+
+# start-up and opamp_lin settling before the first count, then the wait after each change of code
+# A settled period repeats to within 20 ppm in these runs, so two periods give the frequency that
+# the calibration counts over eight.
+SETTLE = 5.5e-6
+CODE_SETTLE_PERIODS = 1.5
+SELECT_SETTLE = 5e-6
+PERIODS = 2
+EN_AT = 100e-9
+EDGE = 2e-9
+
+# nominal reference frequency at the centre code, for run lengths only
+CENTRE_CODE = 14
+LENGTH_MARGIN = 0.75
+
+Phase = collections.namedtuple("Phase", "start sel code")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_cell(name):
+    """A kit standard cell's subcircuit, for benches that load a node with one."""
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SimulationError(f"can't read the kit's cells: {error}") from None
+    found = re.search(rf"^\.subckt {name}\b.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError(f"{library} has no cell {name}")
+    return found.group(0)
+
+
+def board_text():
+    """The whole circuit on its board, with the kit cell that loads osc."""
+    board = (ROOT / "benches/top_board.inc").read_text().replace("$ROOT", str(ROOT))
+    return board + "\n" + kit_cell("sg13g2_dfrbp_1") + "\n"
+
+
+def half_level():
+    return 0.5 * float(os.environ.get("SIGNOFF_VDD_CORE", "1.2"))
+
+
+def expected_frequency(sel, tth, code, scale=1.0):
+    """Rough frequency of a phase, from the trim array and the network, for run lengths."""
+    base = search.base_units()
+    ratio = 1.0 if sel else float(network.frequency_ratio(tth))
+    return scale * 1e6 * ratio * (base + CENTRE_CODE) / (base + code)
+
+
+def phase_length(settle, periods, frequency, margin=LENGTH_MARGIN):
+    """Time that a phase needs: its settling, then the periods and one more at a margin below frequency."""
+    return settle + (periods + 1.5) / (frequency * margin)
+
+
+def logic_sources(phases, stop):
+    """Bench sources for en, sel_ref and trim[4:0], 1.2 V through 1 kOhm, stepping at each phase."""
+    level = "{vdd_core}"
+
+    def pwl(values):
+        points = [(0.0, values[0])]
+        for phase, value in zip(phases[1:], values[1:]):
+            points += [(phase.start, points[-1][1]), (phase.start + EDGE, value)]
+        return " ".join(f"{time:.6g} {level if high else 0}" for time, high in points)
+
+    lines = [f"ven en_src 0 pwl(0 0 {EN_AT:.6g} 0 {EN_AT + EDGE:.6g} {level})", "ren en_src en 1k",
+             f"vsel sel_src 0 pwl({pwl([bool(phase.sel) for phase in phases])})", "rsel sel_src sel_ref 1k"]
+    for bit in range(search.BITS):
+        lines.append(f"vt{bit} t{bit}_src 0 pwl({pwl([bool(phase.code >> bit & 1) for phase in phases])})")
+        lines.append(f"rt{bit} t{bit}_src trim{bit} 1k")
+    return "\n".join(lines)
 
 
 class Context:
@@ -32,21 +103,28 @@ class Context:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.runs = 0
+        # measured over expected frequency, learnt from the first run
+        self.scale = None
 
-    def oscillate(self, name, tth, sel, code, tstop, vdd=None):
-        """Run the whole circuit with a fixed code; return time, osc, and the two supply currents.
+    def transient(self, name, tth, phases, stop, vdd=None, vectors=("v(osc)",)):
+        """Run the whole circuit through its phases; return the saved vectors by name.
 
         A run that ngspice stops with too small a time step is run once more with a 1 ns step limit.
         """
         self.runs += 1
-        print(f"running {name}: thermistor {tth} C, reference {int(sel)}, code {code}", flush=True)
-        for limit in ("", "0 1n"):
-            out = self.folder / f"{name}.txt"
+        steps = ", ".join(f"{phase.start * 1e6:.1f} us: {'reference' if phase.sel else 'thermistor'} code {phase.code}"
+                          for phase in phases)
+        print(f"running {name}: thermistor {tth} C, {steps}, to {stop * 1e6:.1f} us", flush=True)
+        board = board_text()
+        out = self.folder / f"{name}.txt"
+        limit, start = "", ""
+        for attempt in range(3):
             deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
-                title=name, header=self.header, netlist=self.netlist, tth=tth, sel=int(sel), code=code,
-                vsupply=self.vdd if vdd is None else vdd, tstop=f"{tstop:g}", limit=limit, out=out,
-                bench=(ROOT / "benches/top_bench.inc").read_text().replace("$ROOT", str(ROOT)))
+                title=name, header=self.header, netlist=self.netlist, board=board, tth=tth,
+                vsupply=self.vdd if vdd is None else vdd, sources=logic_sources(phases, stop),
+                tstop=f"{stop:.6g}", limit=(limit or ("0 5n" if start else "")) + start, out=out, vectors=" ".join(vectors))
             path = self.folder / f"{name}.sp"
             path.write_text(deck)
             log = self.folder / f"{name}.log"
@@ -56,42 +134,65 @@ class Context:
             found = ERRORS.search(text)
             if done.returncode == 0 and not found:
                 break
-            if limit or "Timestep too small" not in text:
+            (self.folder / f"{name}.attempt{attempt + 1}.log").write_text(text)
+            if OP_FAILED.search(text) and not start:
+                # Start from zero with the supplies up, as the power-down state is then reached in the run.
+                start = " uic"
+                print(f"{name}: the operating point failed; rerun from zero (uic)", flush=True)
+            elif "Timestep too small" in text and not limit:
+                limit = "0 1n"
+                print(f"{name}: ngspice stopped on its time step; rerun with a 1 ns step limit", flush=True)
+            else:
                 raise SimulationError(f"ngspice failed in {name}: {found.group(0) if found else done.returncode}; see {log}")
-            (self.folder / f"{name}.first.log").write_text(text)
-            print(f"{name}: ngspice stopped on its time step; rerun with a 1 ns step limit", flush=True)
-        time, osc, i_vdd, i_core = measure.read_columns(out, 4)
-        return time, osc, -i_vdd, -i_core
+        else:
+            raise SimulationError(f"ngspice failed in {name} after three attempts; see {log}")
+        return measure.read_wrdata(out, vectors)
 
+    def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",)):
+        """Run (sel, code) steps one after another; return the vectors and each step's window."""
+        margin = LENGTH_MARGIN if self.scale is None else 0.93
+        scale = self.scale or 1.0
+        phases, windows, start = [], [], 0.0
+        for index, (sel, code) in enumerate(steps):
+            expected = expected_frequency(sel, tth, code, scale)
+            if index == 0:
+                settle = SETTLE
+            elif sel != steps[index - 1][0]:
+                settle = SELECT_SETTLE
+            else:
+                settle = CODE_SETTLE_PERIODS / (expected * margin)
+            length = phase_length(settle, periods, expected, margin)
+            phases.append(Phase(start, sel, code))
+            windows.append((start + settle, start + length))
+            start += length
+        return self.transient(name, tth, phases, start, vdd, vectors), windows
 
-def half_level():
-    return 0.5 * float(os.environ.get("SIGNOFF_VDD_CORE", "1.2"))
-
-
-SETTLE = 6e-6
-
-
-def run_length(tth, sel):
-    """Start-up and settling, then nine and a half periods at 0.6 of the expected frequency."""
-    ratio = 1.0 if sel else float(network.frequency_ratio(tth))
-    return SETTLE + 9.5 / (0.6e6 * ratio)
-
-
-def settled_frequency(ctx, name, tth, sel, code, vdd=None):
-    time, osc, _, _ = ctx.oscillate(name, tth, sel, code, run_length(tth, sel), vdd)
-    return measure.frequency(time, osc, half_level(), periods=8, after=SETTLE)
+    def frequencies(self, name, tth, steps, periods=PERIODS, vdd=None):
+        """Frequency over the given periods at the end of each (sel, code) step of one run."""
+        columns, windows = self.phased(name, tth, steps, periods, vdd)
+        found = [measure.frequency(columns["time"], columns["v(osc)"], half_level(), periods, after, before)
+                 for after, before in windows]
+        if self.scale is None:
+            sel, code = steps[0]
+            self.scale = found[0] / expected_frequency(sel, tth, code)
+        return found
 
 
 def trim(ctx):
-    """Code that the calibration's search finds on the transistors at this corner, and its count."""
+    """The code that the calibration's search holds on the transistors at this corner, and its count.
 
-    def count(code):
-        return search.count_of(settled_frequency(ctx, f"trial_{code:02d}", 25, True, code))
+    One run at code 16 predicts the code, and a second run counts it and the next code up.
+    """
 
-    code, counts = search.trim_search(count)
-    for trial, value in sorted(counts.items()):
+    def counts(codes):
+        label = "_".join(f"{code:02d}" for code in codes)
+        found = ctx.frequencies(f"trial_{label}", 25, [(True, code) for code in codes])
+        return {code: search.count_of(frequency) for code, frequency in zip(codes, found)}
+
+    code, seen = search.confirmed_search(counts, search.base_units())
+    for trial, value in sorted(seen.items()):
         print(f"trial code {trial}: count {value:.2f}", flush=True)
-    return code, counts[code]
+    return code, seen[code]
 
 
 def start_time_parameter():
@@ -103,14 +204,16 @@ def start_time_parameter():
     return int(found.group(1)) / network.CLOCK_HZ * 1e6
 
 
+def thermistor_frequency(ctx, tth, code, periods=PERIODS):
+    (frequency,) = ctx.frequencies(f"thermistor_{int(round(tth)):+03d}c", tth, [(False, code)], periods)
+    return frequency
+
+
 def f25(ctx):
     code, count = trim(ctx)
     print(f"code = {code}")
     print(f"ref_count = {count:.3f}")
-    for end in (0, 31):
-        f_end = settled_frequency(ctx, f"ref_code{end}", 25, True, end)
-        print(f"f_ref_code{end}_mhz = {f_end / 1e6:.5f}")
-    f = settled_frequency(ctx, "thermistor_25c", 25, False, code)
+    (f,) = ctx.frequencies("thermistor_25c", 25, [(False, code)])
     print(f"freq_mhz = {f / 1e6:.5f}")
     print(f"temp_c = {float(network.invert(f, reference=network.reference_frequency(count))):.3f}")
 
@@ -121,25 +224,42 @@ def lin(ctx):
     points = np.arange(-5.0, 40.1, 5.0)
     # two runs at a time, one ngspice thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        freqs = np.array(list(pool.map(lambda t: settled_frequency(ctx, f"thermistor_{int(t):+03d}c", t, False, code), points)))
+        freqs = np.array(list(pool.map(lambda t: thermistor_frequency(ctx, t, code), points)))
     for t, f in zip(points, freqs):
         print(f"point {t:+.0f} C: {f / 1e6:.5f} MHz, ideal ratio {float(network.frequency_ratio(t)):.5f}")
     print(f"err_pct = {measure.linearity_error(points, freqs):.4f}")
     print(f"ideal_err_pct = {measure.linearity_error(points, network.frequency_ratio(points)):.4f}")
 
 
+def vfc(ctx):
+    """Transfer ratio at -5 C and 40 C against the reference, at the held code."""
+    code, count = trim(ctx)
+    reference = network.reference_frequency(count)
+    print(f"code = {code}")
+    print(f"ref_count = {count:.3f}")
+    errors = []
+    for tth in (-5.0, 40.0):
+        f = thermistor_frequency(ctx, tth, code)
+        error = 100 * (f / reference / float(network.frequency_ratio(tth)) - 1)
+        print(f"err_{'cold' if tth < 0 else 'hot'}_pct = {error:.4f}")
+        errors.append(error)
+    for error in errors:
+        print(f"ratio_err_pct = {abs(error):.4f}")
+
+
 def startup(ctx):
-    """Time from en rising (100 ns) to the last period outside 1% of the final frequency; code 16, no search."""
-    time, osc, _, _ = ctx.oscillate("startup", 25, True, 16, 24e-6)
-    ends, freqs = measure.period_series(time, osc, half_level())
+    """Time from en rising to the last period outside 1% of the final frequency, as the first trial sees it."""
+    columns = ctx.transient("startup", 25, [Phase(0.0, True, 16)], 14e-6)
+    ends, freqs = measure.period_series(columns["time"], columns["v(osc)"], half_level())
     final = np.mean(freqs[-4:])
     settled = measure.settle_time(ends, freqs, final, 0.01)
+    print("code = 16")
     print(f"f_final_mhz = {final / 1e6:.5f}")
-    print(f"t_settle_us = {(settled - 100e-9) * 1e6:.3f}")
+    print(f"t_settle_us = {(settled - EN_AT) * 1e6:.3f}")
     print(f"t_start_param_us = {start_time_parameter():.3f}")
 
 
-def supply_current(time, current, osc, periods=8):
+def supply_current(time, current, osc, periods=4):
     """Mean current over the last whole periods."""
     edges = measure.crossings(time, osc, half_level())
     if edges.size < periods + 1:
@@ -149,23 +269,136 @@ def supply_current(time, current, osc, periods=8):
 
 
 def iq(ctx):
-    """Active current with the thermistor at 40 C, and on Rref as during calibration; code 16, no search."""
+    """Active current with the thermistor at 40 C, and on Rref as during calibration, at code 16."""
     worst = []
     for name, tth, sel in (("thermistor_40c", 40, False), ("reference", 25, True)):
-        time, osc, i_vdd, i_core = ctx.oscillate(f"iq_{name}", tth, sel, 16, run_length(tth, sel))
-        total = supply_current(time, i_vdd + i_core, osc) * 1e6
-        print(f"i_{name}_ua = {total:.3f}")
-        worst.append(total)
+        vectors = ("v(osc)", "i(vvdd)", "i(vvdd_core)")
+        columns, _ = ctx.phased(f"iq_{name}", tth, [(sel, 16)], 4, vectors=vectors)
+        time, osc = columns["time"], columns["v(osc)"]
+        i_vdd = -supply_current(time, columns["i(vvdd)"], osc) * 1e6
+        i_core = -supply_current(time, columns["i(vvdd_core)"], osc) * 1e6
+        print(f"i_{name}_vdd_ua = {i_vdd:.3f}")
+        print(f"i_{name}_core_ua = {i_core:.3f}")
+        print(f"i_{name}_ua = {i_vdd + i_core:.3f}")
+        worst.append(i_vdd + i_core)
+    print("code = 16")
     print(f"i_active_ua = {max(worst):.3f}")
 
 
 def psr(ctx):
-    """Frequency change between 3.0 and 3.6 V with the thermistor at 25 C; code 16, no search."""
-    low = settled_frequency(ctx, "supply_3v0", 25, False, 16, vdd=3.0)
-    high = settled_frequency(ctx, "supply_3v6", 25, False, 16, vdd=3.6)
+    """Frequency change between 3.0 and 3.6 V with the thermistor at 25 C, at code 16."""
+    (low,) = ctx.frequencies("supply_3v0", 25, [(False, 16)], vdd=3.0)
+    (high,) = ctx.frequencies("supply_3v6", 25, [(False, 16)], vdd=3.6)
+    print("code = 16")
     print(f"f_3v0_mhz = {low / 1e6:.5f}")
     print(f"f_3v6_mhz = {high / 1e6:.5f}")
     print(f"df_pct = {abs(high - low) / (0.5 * (high + low)) * 100:.4f}")
+
+
+def c1_probes(netlist):
+    """The nodes of C1 behind Rz1 (the trim bits' plates) and behind Rz2 (the base's), as vector names."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    if re.search(r"^\.subckt\s+tvfc_trim_cap\b", text, re.M | re.I):
+        return "v(xtop.xcore.xtrim.top)", "v(xtop.xcore.xtrim.base)"
+    return "v(xtop.xcore.xtrim_top)", "v(xtop.xcore.xtrim_base)"
+
+
+def charge_voltage(top, base, code, base_units):
+    """Voltage of C1's whole charge: the trim bits' and the base's plates weighted by their units."""
+    return (code * np.asarray(top) + base_units * np.asarray(base)) / (code + base_units)
+
+
+def turn_delay(time, ramp, threshold, near, far, upper):
+    """Delay of the last whole turn at a threshold: from where the ramp's line crosses it to where the lines meet.
+
+    Lines are fitted to the ramp between near and far volts inside the threshold on both sides of the
+    turn, so the steering spikes and the settling right at the turn do not enter.
+    """
+    inside = (threshold - ramp) if upper else (ramp - threshold)
+    cap = (inside < near).astype(int)
+    starts = np.nonzero(np.diff(cap) == 1)[0] + 1
+    ends = np.nonzero(np.diff(cap) == -1)[0] + 1
+    for start in starts[::-1]:
+        later = ends[ends > start]
+        if later.size == 0:
+            continue
+        end = later[0]
+        first = start
+        while first > 0 and inside[first - 1] <= far:
+            first -= 1
+        last = end
+        while last < inside.size - 1 and inside[last + 1] <= far:
+            last += 1
+        if first == 0 or last == inside.size - 1:
+            continue
+        before, after = slice(first, start), slice(end, last + 1)
+        if start - first >= 4 and last + 1 - end >= 4:
+            break
+    else:
+        raise ValueError("no whole turn in the window")
+    slope_in, offset_in = np.polyfit(time[before], ramp[before], 1)
+    slope_out, offset_out = np.polyfit(time[after], ramp[after], 1)
+    apex = (offset_out - offset_in) / (slope_in - slope_out)
+    crossing = (threshold - offset_in) / slope_in
+    return apex - crossing, abs(slope_in)
+
+
+def overshoot_delays(time, ramp, vh, vl, window, near=0.005, far=0.025):
+    """Effective loop delay at the upper and lower turns, and the rising slope, within a window."""
+    after, before = window
+    inside = (time >= after) & (time <= before)
+    time, ramp = time[inside], ramp[inside]
+    if time.size < 16:
+        raise ValueError("too few points in the window to measure the loop delay")
+    vh, vl = float(np.mean(vh[inside])), float(np.mean(vl[inside]))
+    td_top, slope_up = turn_delay(time, ramp, vh, near, far, upper=True)
+    td_bottom, _ = turn_delay(time, ramp, vl, near, far, upper=False)
+    return td_top, td_bottom, slope_up
+
+
+def loop_delay(ctx):
+    """Signed effective loop delay at both turns, codes 0 and 31, thermistor at -5 C and 40 C.
+
+    The delay is the overshoot of C1's charge voltage past the threshold over the ramp's slope.
+    """
+    top, base = c1_probes(ctx.netlist)
+    units = search.base_units()
+    vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
+    delays = []
+    for tth in (-5.0, 40.0):
+        columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, 0), (False, 31)], 3, vectors=vectors)
+        for code, window in zip((0, 31), windows):
+            charge = charge_voltage(columns[top], columns[base], code, units)
+            td_top, td_bottom, slope = overshoot_delays(columns["time"], charge, columns["v(xtop.vh)"],
+                                                       columns["v(xtop.vl)"], window)
+            label = f"{'cold' if tth < 0 else 'hot'}_code{code}"
+            print(f"slope_{label}_v_per_us = {slope * 1e-6:.4f}")
+            print(f"td_top_{label}_ns = {td_top * 1e9:.3f}")
+            print(f"td_bottom_{label}_ns = {td_bottom * 1e9:.3f}")
+            delays += [td_top, td_bottom]
+    worst = measure.worst(delays)
+    print(f"td_worst_signed_ns = {worst * 1e9:.3f}")
+    print(f"td_eff_ns = {abs(worst) * 1e9:.3f}")
+
+
+# the end of the trim range that binds at each corner
+COVERAGE_ENDS = {"ss_cold": ("fast",), "ff_hot": ("slow",)}
+
+
+def coverage(ctx):
+    """Steps to spare beyond 0.985 to 1.015 MHz at the end of the trim range, at the reference."""
+    ends = COVERAGE_ENDS.get(ctx.corner, ("fast", "slow"))
+    spares = []
+    for end in ends:
+        codes = (0, 1) if end == "fast" else (31, 30)
+        f_end, f_next = ctx.frequencies(f"coverage_{end}", 25, [(True, code) for code in codes])
+        edge = 1.015e6 if end == "fast" else 0.985e6
+        spare = (f_end - edge) / (f_end - f_next)
+        print(f"f_code{codes[0]}_mhz = {f_end / 1e6:.5f}")
+        print(f"f_code{codes[1]}_mhz = {f_next / 1e6:.5f}")
+        print(f"spare_{end}_steps = {spare:.3f}")
+        spares.append(spare)
+    print(f"spare_steps = {min(spares):.3f}")
 
 
 def wake(ctx):
@@ -179,7 +412,8 @@ def wake(ctx):
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
     body = (ROOT / "benches/wake.sp").read_text().split("\n", 1)[1]
-    body = body.replace("$ROOT/build/rtl/tvfc_cal_cosim.vvp", "./tvfc_cal_cosim.vvp").replace("$ROOT", str(ROOT))
+    body = body.replace("$ROOT/build/rtl/tvfc_cal_cosim.vvp", "./tvfc_cal_cosim.vvp")
+    body = body.replace(".include $ROOT/benches/top_board.inc", board_text()).replace("$ROOT", str(ROOT))
     path = ctx.folder / "wake.sp"
     path.write_text(f"* wake-up and calibration\n.include {ctx.header}\n.include {ctx.netlist}\n{body}\n.end\n")
     log = ctx.folder / "wake.log"
@@ -206,16 +440,23 @@ def main_job(ctx):
     reference = network.reference_frequency(count)
     print(f"calibrated in {figures['cal_time_us']:.1f} us: code {code}, reference count {count:.0f}, "
           f"reference {reference / 1e6:.4f} MHz")
+    print(f"code = {code}")
+    print(f"ref_count = {count:.0f}")
+    print(f"cal_time_us = {figures['cal_time_us']:.2f}")
     results = {25.0: figures["freq_mhz"] * 1e6}
     for tth in (-5.0, 40.0):
-        results[tth] = settled_frequency(ctx, f"thermistor_{int(tth):+03d}c", tth, False, code)
+        results[tth] = thermistor_frequency(ctx, tth, code)
     print("thermistor C   frequency MHz   read back C")
     for tth in sorted(results):
         readback = float(network.invert(results[tth], reference=reference))
         print(f"{tth:12.1f}   {results[tth] / 1e6:13.5f}   {readback:11.3f}")
+        label = f"{'m' if tth < 0 else ''}{abs(int(tth))}c"
+        print(f"f_{label}_mhz = {results[tth] / 1e6:.5f}")
+        print(f"t_{label}_c = {readback:.3f}")
 
 
-BENCHES = {"f25": f25, "lin": lin, "startup": startup, "iq": iq, "psr": psr, "main": main_job}
+BENCHES = {"f25": f25, "lin": lin, "vfc": vfc, "startup": startup, "iq": iq, "psr": psr, "loop_delay": loop_delay,
+           "coverage": coverage, "main": main_job}
 
 
 def main(argv=None):
@@ -228,6 +469,7 @@ def main(argv=None):
     except (SimulationError, ValueError) as error:
         print(f"Error: {error}", flush=True)
         return 1
+    print(f"ngspice runs: {ctx.runs}")
     return 0
 
 

@@ -3,15 +3,54 @@
 import numpy as np
 
 
-def read_columns(path, columns=2):
-    """Columns of an ngspice wrdata file (time, value pairs)."""
+def read_wrdata(path, names):
+    """Time and the named vectors of an ngspice wrdata file, as a dict by name.
+
+    With wr_vecnames the first line names the columns, and a vector is taken by its name. Without
+    wr_singlescale ngspice writes a time column before every vector (time, v1, time, v2, ...), so the
+    names follow in that order and every time column must agree.
+    """
+    names = [name.lower() for name in names]
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
         raise ValueError(f"can't read waveform {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] < columns or not np.all(np.isfinite(data)):
-        raise ValueError(f"waveform {path} is empty or garbled")
-    return [data[:, index] for index in range(columns)]
+    header = lines[0].split() if lines else []
+    named = bool(header) and not _is_number(header[0])
+    if len(lines) < (3 if named else 2):
+        raise ValueError(f"waveform {path} is empty")
+    try:
+        data = np.loadtxt(lines[1:] if named else lines, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"waveform {path} is garbled: {error}") from None
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"waveform {path} is empty or holds a value that is not finite")
+    if named:
+        header = [word.lower() for word in header]
+        if len(header) != data.shape[1] or header[0] != "time":
+            raise ValueError(f"waveform {path}: {len(header)} names for {data.shape[1]} columns")
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise ValueError(f"waveform {path} has no vector {', '.join(missing)}")
+        columns = {name: data[:, header.index(name)] for name in names}
+        columns["time"] = data[:, 0]
+        return columns
+    if data.shape[1] != 2 * len(names):
+        raise ValueError(f"waveform {path}: {data.shape[1]} columns, not time and value for {len(names)} vectors")
+    if np.any(data[:, 0::2] != data[:, [0]]):
+        raise ValueError(f"waveform {path}: its time columns differ")
+    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    columns["time"] = data[:, 0]
+    return columns
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 def crossings(time, value, level, rising=True):
@@ -30,10 +69,12 @@ def crossings(time, value, level, rising=True):
     return time[edges] + share * (time[edges + 1] - time[edges])
 
 
-def frequency(time, value, level, periods=8, after=0.0):
-    """Mean frequency over the last given number of whole periods after a time."""
+def frequency(time, value, level, periods=8, after=0.0, before=None):
+    """Mean frequency over the last given number of whole periods between two times."""
     edges = crossings(time, value, level)
     edges = edges[edges >= after]
+    if before is not None:
+        edges = edges[edges <= before]
     if edges.size < periods + 1:
         raise ValueError(f"only {edges.size} rising edges after {after:g} s; {periods + 1} needed")
     return periods / (edges[-1] - edges[-1 - periods])

@@ -11,6 +11,11 @@ VIN = 0.650
 CLOCK_HZ = 32.0e6
 PERIODS = 8
 TARGET_COUNT = 512
+COUNT_FULL_SCALE = 2047
+
+# the data sheet's curve covers -40 to 150 C
+CURVE_COLD = -40.0
+CURVE_HOT = 150.0
 
 
 def rcal_for_inflection(celsius=17.5, step=0.01):
@@ -38,16 +43,29 @@ def reference_frequency(ref_count, clock_hz=CLOCK_HZ, periods=PERIODS):
     count = np.asarray(ref_count, dtype=float)
     if not np.all(np.isfinite(count)) or np.any(count <= 0):
         raise ValueError("reference count must be positive and finite")
+    if np.any(count >= COUNT_FULL_SCALE):
+        raise ValueError(f"reference count at full scale ({COUNT_FULL_SCALE}): the oscillator stopped or ran too slow")
     return periods * 2 * clock_hz / count
 
 
 def resistance_from_frequency(frequency, reference, rf=RF, rcal=RCAL, rref=RREF):
     """Thermistor resistance from the output frequency and the reference frequency."""
-    ratio = np.asarray(frequency, dtype=float) / np.asarray(reference, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if not np.all(np.isfinite(frequency)):
+        raise ValueError("frequency is not finite")
+    if not np.all(np.isfinite(reference)) or np.any(reference <= 0):
+        raise ValueError("reference frequency must be positive and finite")
+    ratio = frequency / reference
     g = ratio * gain(rref, rf, rcal)
     if np.any(g <= 1):
         raise ValueError("frequency ratio below the network's range")
-    return rf / (g - 1.0) - rcal
+    ohms = rf / (g - 1.0) - rcal
+    low, high = thermistor.resistance(CURVE_HOT), thermistor.resistance(CURVE_COLD)
+    if np.any(ohms < low) or np.any(ohms > high):
+        raise ValueError(f"thermistor resistance outside the data sheet's curve ({low:.0f} to {high:.0f} Ohm, "
+                         f"{CURVE_COLD:g} to {CURVE_HOT:g} C): open or shorted thermistor?")
+    return ohms
 
 
 def invert(frequency, ref_count=None, reference=None, **network):

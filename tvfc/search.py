@@ -1,5 +1,9 @@
 """Successive-approximation trim search, as the calibration logic runs it"""
 
+import math
+import pathlib
+import re
+
 BITS = 5
 
 
@@ -31,3 +35,51 @@ def trim_search(measure, target_count=512, bits=BITS):
     if above in counts and abs(counts[above] - target_count) < abs(counts[code] - target_count):
         code = above
     return code, counts
+
+
+def base_units(schematic=None):
+    """Unit capacitors in the base of C1, read from the trim capacitor's schematic."""
+    schematic = schematic or pathlib.Path(__file__).resolve().parents[1] / "xschem/tvfc_trim_cap.sch"
+    found = re.search(r"\{name=CB\b[^}]*\bm=(\d+)", pathlib.Path(schematic).read_text())
+    if not found:
+        raise ValueError(f"{schematic} has no base capacitor CB with its unit count")
+    return int(found.group(1))
+
+
+def predict(count, base, probe=16, target_count=512, bits=BITS):
+    """Largest code whose count is predicted at or below the target, from the count at the probe code.
+
+    The count scales with C1, which is base + code units.
+    """
+    code = math.floor(target_count / count * (base + probe) - base)
+    return min(max(code, 0), 2**bits - 1)
+
+
+def confirmed_search(measure, base, probe=16, target_count=512, bits=BITS, runs=8):
+    """The code that trim_search holds, from a prediction and the counts that confirm it.
+
+    measure(codes) returns {code: count} for the codes of one run. While the counts rise with the
+    code, the code that the successive-approximation search keeps is the largest one whose count is
+    at or below the target, and the held code is the nearer of it and the next code up.
+    """
+    top = 2**bits - 1
+    counts = dict(measure([probe]))
+    kept = predict(counts[probe], base, probe, target_count, bits)
+    for _ in range(runs):
+        wanted = [code for code in (kept, kept + 1) if code <= top and code not in counts]
+        if wanted:
+            counts.update(measure(wanted))
+        if counts[kept] > target_count and kept > 0:
+            kept -= 1
+        elif kept < top and counts[kept + 1] <= target_count:
+            kept += 1
+        else:
+            break
+    else:
+        raise ValueError(f"trim search did not settle in {runs} runs: counts {counts}")
+
+    # hold the nearer of the kept code and the next code up
+    held = kept
+    if kept < top and abs(counts[kept + 1] - target_count) < abs(counts[kept] - target_count):
+        held = kept + 1
+    return held, counts

@@ -27,8 +27,3 @@ def temperature(ohms):
     x = np.log(ohms / R25)
     return 1.0 / (A1 + B1 * x + C1 * x**2 + D1 * x**3) - KELVIN
 
-
-def spice_expression(temperature_param="tth"):
-    """The resistance as an ngspice expression of a temperature parameter in C."""
-    kelvin = f"({temperature_param}+{KELVIN})"
-    return f"{R25:g}*exp({A:g}+{B:g}/{kelvin}+({C:g})/{kelvin}**2+({D:g})/{kelvin}**3)"
