@@ -8,9 +8,9 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists schematics main test clean
+.PHONY: all setup netlists schematics layout main test clean
 
-all: setup netlists rtl
+all: setup netlists rtl layout
 
 # install the Python packages that the project imports
 setup: build/.setup
@@ -20,7 +20,7 @@ build/.setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 	@touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/tvfc_core.spice
 
 # netlist one leaf cell
 build/netlists/%.spice: xschem/%.sch spice/tvfc_wire_loads.spice spice/wire_loads.py
@@ -28,6 +28,23 @@ build/netlists/%.spice: xschem/%.sch spice/tvfc_wire_loads.spice spice/wire_load
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	$(PYTHON) spice/wire_loads.py $@
+
+# the drawn core with its three leaf cells, as one schematic
+CORE_CELLS := tvfc_converter tvfc_mirror tvfc_trim_cap
+build/netlists/tvfc_core.spice: spice/tvfc_core.spice $(addprefix build/netlists/,$(addsuffix .spice,$(CORE_CELLS)))
+	cat $^ > $@
+
+# draw the core in Magic, then add EXTBlock over the rppd bodies, which Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/tvfc_core.gds
+
+build/layout/tvfc_core.gds: layout/tvfc_core.tcl layout/extblock.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/tvfc_core.tcl) magic.gds > magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+	@grep "core size" build/layout/magic.log
+	klayout -zz -r layout/extblock.py -rd source=build/layout/magic.gds -rd target=$@
 
 # type out the generated leaf schematics from their device lists
 GENERATED := bias comparator converter latch level_down level_up mirror opamp_lin
@@ -40,11 +57,11 @@ clean:
 include rtl.mk
 
 # main job: wake-up and calibration of the whole circuit at the typical corner
-main: setup netlists rtl
+main: setup netlists rtl layout
 	signoff sim signoff/tvfc.toml main --corner tt
 
 # unit tests, then the whole sign-off of every configuration
-test: setup netlists rtl
+test: setup netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending

@@ -1,0 +1,512 @@
+# DurableThermVFC drawn core
+
+# C1 unit counts
+set base_units 48
+set trim_units {1 2 4 8 16}
+set unit_size 11.55
+set unit_pitch 14.0
+
+# routing grid
+set track_pitch 0.9
+set track_width 0.4
+set stub_width 0.2
+set device_gap 1.0
+set margin 0.6
+set guard_distance 1.0
+
+set out_gds [lindex $argv end]
+drc off
+snap internal
+cellname create tvfc_core
+
+proc fmt {value} { return [format %.3fum [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# via with 0.05 of metal all round
+array set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+proc via {kind x y} {
+    foreach layer $::via_metals($kind) { rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+    rect $kind [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc stack {x y from to} {
+    foreach kind {via1 via2 via3 via4} level {1 2 3 4} {
+        if {$level >= $from && $level < $to} { via $kind $x $y }
+    }
+}
+
+# make a kit device once and read its outline and terminals
+proc device_cell {model params} {
+    set key [list $model {*}$params]
+    if {[info exists ::cell_of($key)]} { return $::cell_of($key) }
+    set name [magic::gencell_makecell sg13g2::$model {*}$params]
+    load $name
+    select top cell
+    set ::outline($name) [box values]
+    set index 1
+    while {[set label [port $index name]] != ""} {
+        findlabel $label
+        lassign [box values] x y
+        set ::terminal($name,$label) [list $x $y]
+        incr index
+    }
+    load tvfc_core
+    set ::cell_of($key) $name
+    return $name
+}
+
+proc mos_params {w l nf} {
+    return [list w $w l $l nf $nf guard 1 topc 1 botc 0 conn_gates 0 full_metal 1 set_y_to_guard $::guard_distance]
+}
+
+proc wire_stub {channel x y net} { lappend ::stubs($channel) [list $x $y $net] }
+
+# row of devices on one body rail, gates and top heads up, diffusions and bottom heads down
+proc row {name x0 y0 body devices} {
+    set above {}
+    set below {}
+    foreach device $devices {
+        lassign $device model w l nf nets
+        if {$model eq "rppd"} {
+            lappend above [lindex $nets 0]
+            lappend below [lindex $nets 1]
+        } elseif {$model eq "cap_cmim"} {
+            lappend below {*}$nets
+        } else {
+            lassign $nets gate drain source
+            lappend above $gate
+            for {set strip 0} {$strip <= $nf} {incr strip} { lappend below [expr {$strip % 2 ? $source : $drain}] }
+        }
+    }
+    set above_nets {}
+    foreach net $above { if {$net ni $above_nets} { lappend above_nets $net } }
+    set below_nets {}
+    foreach net $below { if {$net ni $below_nets} { lappend below_nets $net } }
+
+    # tracks below, nearest first
+    set height [expr {[llength $below_nets] * $::track_pitch + 2 * $::margin}]
+    set index 0
+    foreach net $below_nets {
+        set ::track_y($name.below,$net) [expr {$y0 + $height - $::margin - ($index + 0.5) * $::track_pitch}]
+        incr index
+    }
+    set body_y [expr {$y0 + $height + 1.2}]
+
+    # place left to right
+    set x $x0
+    set top $body_y
+    set ::row_top($name) $body_y
+    foreach device $devices {
+        lassign $device model w l nf nets
+        if {$model eq "cap_cmim"} {
+            set x [expr {$x + [capacitor $name $x $body_y $w $l $nets] + $::device_gap}]
+            continue
+        } elseif {$model eq "rppd"} {
+            set cell [device_cell rppd [list w $w l $l bar 0 guard 1]]
+        } else {
+            set cell [device_cell $model [mos_params $w $l $nf]]
+        }
+        lassign $::outline($cell) left bottom right upper
+        lassign $::terminal($cell,B) bx by
+        set cx [expr {$x - $left}]
+        set cy [expr {$body_y - $by}]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [fmt $cx] [fmt $cy]
+        set top [expr {max($top, $cy + $upper)}]
+        lappend ::placed [list $cell $cx $cy]
+        if {$model eq "rppd"} {
+            lassign $nets first second
+            lassign $::terminal($cell,R1) tx ty
+            wire_stub $name.above [expr {$cx + $tx}] [expr {$cy + $ty}] $first
+            lassign $::terminal($cell,R2) tx ty
+            wire_stub $name.below [expr {$cx + $tx}] [expr {$cy + $ty}] $second
+        } else {
+            lassign $nets gate drain source
+            if {$nf == 1} {
+                lassign $::terminal($cell,G) tx ty
+                wire_stub $name.above [expr {$cx + $tx}] [expr {$cy + $ty}] $gate
+            } else {
+                for {set finger 0} {$finger < $nf} {incr finger} {
+                    lassign $::terminal($cell,G$finger) tx ty
+                    wire_stub $name.above [expr {$cx + $tx}] [expr {$cy + $ty}] $gate
+                }
+            }
+            if {$nf == 1} {
+                lassign $::terminal($cell,D) dx dy
+                lassign $::terminal($cell,S) sx sy
+                set step [expr {$sx - $dx}]
+            } else {
+                lassign $::terminal($cell,D0) dx dy
+                lassign $::terminal($cell,S1) sx sy
+                set step [expr {$sx - $dx}]
+            }
+            for {set strip 0} {$strip <= $nf} {incr strip} {
+                wire_stub $name.below [expr {$cx + $dx + $strip * $step}] [expr {$cy + $dy}] [expr {$strip % 2 ? $source : $drain}]
+            }
+        }
+        set x [expr {$x + $right - $left + $::device_gap}]
+    }
+    set ::row_span($name) [list $x0 [expr {$x - $::device_gap}]]
+
+    # body rail under the guard rings
+    if {$body ne ""} {
+        set ::rails($name) [list $body $x0 [expr {$x - $::device_gap}] [expr {$body_y - 0.9}] [expr {$body_y + 0.08}]]
+    }
+
+    # tracks above, nearest first
+    set top [expr {max($top, $::row_top($name))}]
+    set base [expr {$top + $::margin}]
+    set index 0
+    foreach net $above_nets {
+        set ::track_y($name.above,$net) [expr {$base + ($index + 0.5) * $::track_pitch}]
+        incr index
+    }
+    return [expr {$base + [llength $above_nets] * $::track_pitch + $::margin}]
+}
+
+# MIM capacitor above the rail, both plates brought down to the channel below
+proc capacitor {row x body_y w l nets} {
+    lassign $nets top_net bottom_net
+    set cell [device_cell cap_cmim [list w $w l $l]]
+    lassign $::outline($cell) left bottom right upper
+    set cx [expr {$x - $left}]
+    set cy [expr {$body_y + 3.0 - $bottom}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [fmt $cx] [fmt $cy]
+    set ::row_top($row) [expr {max($::row_top($row), $cy + $upper)}]
+    set plate [expr {$cy + $bottom}]
+
+    # bottom plate tab
+    set xb [expr {$cx - $w / 4}]
+    rect metal5 [expr {$xb - 0.5}] [expr {$body_y + 1.6}] [expr {$xb + 0.5}] $plate
+    stack $xb [expr {$body_y + 1.8}] 2 5
+    lappend ::reserved $xb
+    wire_stub $row.below $xb [expr {$body_y + 1.8}] $bottom_net
+
+    # top plate down to a landing pad beside the plate
+    set xt [expr {$cx + $w / 4}]
+    rect metal6 [expr {$xt - 1.0}] [expr {$body_y + 0.2}] [expr {$xt + 1.0}] [expr {$cy}]
+    rect metal5 [expr {$xt - 0.82}] [expr {$body_y + 0.38}] [expr {$xt + 0.82}] [expr {$body_y + 2.02}]
+    rect via5 [expr {$xt - 0.31}] [expr {$body_y + 0.89}] [expr {$xt + 0.31}] [expr {$body_y + 1.51}]
+    stack $xt [expr {$body_y + 1.2}] 2 5
+    lappend ::reserved $xt
+    wire_stub $row.below $xt [expr {$body_y + 1.2}] $top_net
+    return [expr {$right - $left}]
+}
+
+# C1 units in point-symmetric pairs, spread from the centre outwards by largest remainder
+proc c1_plan {} {
+    set groups [list vss $::base_units]
+    foreach units $::trim_units bit {0 1 2 3 4} { lappend groups b$bit $units }
+    set total 0
+    foreach {net units} $groups { incr total $units }
+    set side [expr {int(ceil(sqrt($total)))}]
+    set middle [expr {($side - 1) / 2.0}]
+    foreach {net units} $groups { set left($net) $units }
+
+    # lone unit at the centre
+    if {$side % 2} {
+        set centre [expr {int($middle)}]
+        foreach {net units} $groups {
+            if {$units % 2} {
+                set ::slot($centre,$centre) $net
+                incr left($net) -1
+                break
+            }
+        }
+        if {![info exists ::slot($centre,$centre)]} { set ::slot($centre,$centre) dummy }
+    }
+
+    # pairs nearest the centre first
+    set pairs {}
+    for {set r 0} {$r < $side} {incr r} {
+        for {set c 0} {$c < $side} {incr c} {
+            set mr [expr {$side - 1 - $r}]
+            set mc [expr {$side - 1 - $c}]
+            if {$r * $side + $c >= $mr * $side + $mc} continue
+            set radius [expr {hypot($r - $middle, $c - $middle)}]
+            set angle [expr {atan2($r - $middle, $c - $middle)}]
+            lappend pairs [list [format %08.3f $radius] [format %08.4f [expr {$angle + 4}]] $r $c $mr $mc]
+        }
+    }
+    set pairs [lsort -index 1 [lsort -index 0 $pairs]]
+    set placed 0
+    foreach pair $pairs {
+        lassign $pair radius angle r c mr mc
+        incr placed
+        set best ""
+        foreach {net units} $groups {
+            if {$left($net) < 2} continue
+            set owed [expr {double($units) * $placed * 2 / $total - ($units - $left($net))}]
+            if {$best eq "" || $owed > $best_owed} {
+                set best $net
+                set best_owed $owed
+            }
+        }
+        if {$best ne ""} {
+            set ::slot($r,$c) $best
+            set ::slot($mr,$mc) $best
+            incr left($best) -2
+        } else {
+            set first dummy
+            set second dummy
+            foreach {net units} $groups {
+                if {$left($net) == 1} {
+                    if {$first eq "dummy"} { set first $net } else { set second $net }
+                    incr left($net) -1
+                }
+            }
+            set ::slot($r,$c) $first
+            set ::slot($mr,$mc) $second
+        }
+    }
+    foreach {net units} $groups {
+        if {$left($net) != 0} { error "C1 plan left $left($net) units of $net unplaced" }
+    }
+    return $side
+}
+
+# C1 array with a ring of dummies, one channel of tracks under each row of units
+proc c1_array {x0 y0} {
+    set side [c1_plan]
+    set cell [device_cell cap_cmim [list w $::unit_size l $::unit_size]]
+    lassign $::outline($cell) left bottom right upper
+    set tracks [list top vss b0 b1 b2 b3 b4]
+    set channel [expr {[llength $tracks] * $::track_pitch + 2.1}]
+    set pitch_x $::unit_pitch
+    set pitch_y [expr {$upper - $bottom + $channel}]
+    set x_end [expr {$x0 + ($side + 2) * $pitch_x}]
+
+    for {set r -1} {$r <= $side} {incr r} {
+        set cy [expr {$y0 + ($r + 1) * $pitch_y + $channel - $bottom}]
+        set plate [expr {$cy + $bottom}]
+        set stub_end [expr {$plate - 1.5 - [llength $tracks] * $::track_pitch}]
+        foreach net $tracks index {0 1 2 3 4 5 6} {
+            set track($net) [expr {$plate - 1.5 - ($index + 0.5) * $::track_pitch}]
+        }
+        set used {}
+        for {set c -1} {$c <= $side} {incr c} {
+            set cx [expr {$x0 + ($c + 1) * $pitch_x + $pitch_x / 2}]
+            set net [expr {[info exists ::slot($r,$c)] ? $::slot($r,$c) : "dummy"}]
+            box 0 0 0 0
+            getcell $cell child 0 0 parent [fmt $cx] [fmt $cy]
+
+            # bottom plate to its track
+            set bottom_net [expr {$net eq "dummy" ? "vss" : $net}]
+            set xb [expr {$cx - 4.0}]
+            rect metal5 [expr {$xb - 0.5}] [expr {$plate - 1.2}] [expr {$xb + 0.5}] $plate
+            via via4 $xb [expr {$plate - 0.8}]
+            rect metal4 [expr {$xb - 0.2}] $stub_end [expr {$xb + 0.2}] [expr {$plate - 0.8}]
+            via via3 $xb $track($bottom_net)
+            if {$bottom_net ni $used} { lappend used $bottom_net }
+
+            # dummy top plate onto its own bottom plate
+            set xt [expr {$cx + 3.0}]
+            if {$net eq "dummy"} {
+                rect metal5 [expr {$xt - 1.5}] [expr {$plate - 3.0}] [expr {$xt + 1.5}] $plate
+                rect metal6 [expr {$xt - 1.0}] [expr {$plate - 2.8}] [expr {$xt + 1.0}] $cy
+                rect via5 [expr {$xt - 0.31}] [expr {$plate - 2.11}] [expr {$xt + 0.31}] [expr {$plate - 1.49}]
+                continue
+            }
+
+            # top plates joined to their active neighbours
+            set right_net [expr {[info exists ::slot($r,[expr {$c + 1}])] ? $::slot($r,[expr {$c + 1}]) : "dummy"}]
+            if {$right_net ne "dummy"} {
+                rect metal6 [expr {$cx + 5.0}] [expr {$cy - 1.0}] [expr {$cx + $pitch_x - 5.0}] [expr {$cy + 1.0}]
+            }
+            set up_net [expr {[info exists ::slot([expr {$r + 1}],$c)] ? $::slot([expr {$r + 1}],$c) : "dummy"}]
+            if {$up_net ne "dummy"} {
+                rect metal6 [expr {$xt - 1.0}] [expr {$cy + 5.0}] [expr {$xt + 1.0}] [expr {$cy + $pitch_y - 5.0}]
+            }
+
+            # top plate down to the top track once, under the last unit of the lowest row
+            if {$r == 0 && $c == $side - 1} {
+                rect metal6 [expr {$xt - 1.0}] [expr {$plate - 2.8}] [expr {$xt + 1.0}] $cy
+                rect metal5 [expr {$xt - 0.82}] [expr {$plate - 2.62}] [expr {$xt + 0.82}] [expr {$plate - 0.98}]
+                rect via5 [expr {$xt - 0.31}] [expr {$plate - 2.11}] [expr {$xt + 0.31}] [expr {$plate - 1.49}]
+                via via4 $xt [expr {$plate - 1.8}]
+                rect metal4 [expr {$xt - 0.2}] $track(top) [expr {$xt + 0.2}] [expr {$plate - 1.8}]
+                via via3 $xt $track(top)
+                lappend used top
+            }
+        }
+
+        # tracks out to the trunks on the right
+        foreach net $used {
+            set x $::trunk($net)
+            rect metal3 [expr {$x0 + 0.5}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$track($net) + 0.2}]
+            via via3 $x $track($net)
+            lappend ::trunk_points($net) $track($net)
+        }
+    }
+    return [expr {$y0 + ($side + 2) * $pitch_y}]
+}
+
+# stubs, tracks and trunks
+proc route {} {
+    foreach name [array names ::rails] {
+        lassign $::rails($name) net x1 x2 y1 y2
+        set x $::trunk($net)
+        rect metal1 [expr {min($x1, $x - 0.3)}] $y1 [expr {max($x2, $x + 0.3)}] $y2
+        set y [expr {($y1 + $y2) / 2}]
+        stack $x $y 1 4
+        lappend ::trunk_points($net) $y
+    }
+    set ::track_list {}
+    foreach channel [array names ::stubs] {
+        foreach stub $::stubs($channel) {
+            lassign $stub x y net
+            set ty $::track_y($channel,$net)
+            rect metal2 [expr {$x - $::stub_width / 2}] $y [expr {$x + $::stub_width / 2}] $ty
+            via via2 $x $ty
+            lappend xs($channel,$net) $x
+        }
+    }
+    foreach key [array names xs] {
+        lassign [split $key ,] channel net
+        set ty $::track_y($channel,$net)
+        set span $xs($key)
+        if {[info exists ::trunk($net)]} {
+            lappend span $::trunk($net)
+            lappend ::trunk_points($net) $ty
+            via via3 $::trunk($net) $ty
+        }
+        set half [expr {$::track_width / 2}]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$span] - $half}] [expr {$ty - $half}] [expr {[tcl::mathfunc::max {*}$span] + $half}] [expr {$ty + $half}]
+    }
+    foreach net [array names ::trunk_points] {
+        set x $::trunk($net)
+        set width [expr {[info exists ::trunk_width($net)] ? $::trunk_width($net) : $::track_width}]
+        set ys $::trunk_points($net)
+        rect metal4 [expr {$x - $width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + $width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+}
+
+load tvfc_core
+set reserved {}
+set n sg13_hv_nmos
+set p sg13_hv_pmos
+
+# trunks beside the array: C1 top and bottom plates, then supplies
+set array_width [expr {([c1_plan] + 2) * $unit_pitch}]
+set x [expr {$array_width + 2.0}]
+foreach net {top b0 b1 b2 b3 b4} {
+    set trunk($net) $x
+    set x [expr {$x + 1.0}]
+}
+set trunk(vss) [expr {$x + 2.0}]
+set trunk(vdd) [expr {$x + 5.0}]
+set trunk_width(vss) 2.0
+set trunk_width(vdd) 2.0
+set column [expr {$x + 8.0}]
+
+# trim gate trunks over the switches
+foreach net {trim0_h trim1_h trim2_h trim3_h trim4_h} x {1.5 4.5 7.5 10.5 13.5} { set trunk($net) $x }
+
+# switches, Rz, Rs, and the compensation resistors on one base row
+set base {}
+lappend base [list $n 1 0.45 1 {trim0_h b0 vss}] [list $n 2 0.45 1 {trim1_h b1 vss}] [list $n 4 0.45 1 {trim2_h b2 vss}]
+lappend base [list $n 4 0.45 2 {trim3_h b3 vss}] [list $n 4 0.45 4 {trim4_h b4 vss}]
+lappend base [list $n 0.5 0.45 1 {en_h trim_en_b vss}] [list $n 2 0.45 1 {trim_en_b ramp vss}]
+lappend base {rppd 2 5.8 1 {ramp top}}
+lappend base {rppd 2 38.42 1 {vss vss}}
+set nodes {vs rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 vss}
+for {set k 1} {$k <= 10} {incr k} {
+    set a [lindex $nodes [expr {$k - 1}]]
+    set b [lindex $nodes $k]
+    lappend base [list rppd 2 38.42 1 [expr {$k % 2 ? [list $a $b] : [list $b $a]}]]
+}
+lappend base {rppd 2 38.42 1 {vss vss}}
+lappend base {rppd 1 20 1 {conv_cz vs}}
+set nodes {mir_cz r1a r1b r1c mir_dummy}
+for {set k 1} {$k <= 4} {incr k} {
+    set a [lindex $nodes [expr {$k - 1}]]
+    set b [lindex $nodes $k]
+    lappend base [list rppd 1 23 1 [expr {$k % 2 ? [list $a $b] : [list $b $a]}]]
+}
+set y [row base 0 0 vss $base]
+
+# C1 array
+set array_top [c1_array 0 $y]
+
+# compensation capacitors
+set y [row caps $column $y "" [list {cap_cmim 30 30 1 {gate_p conv_cz}} {cap_cmim 27 27 1 {bx mir_cz}} {cap_cmim 26 26 1 {mir_dummy vss}}]]
+
+# converter bias and input pair
+set y [row cbias $column $y vss [list [list $n 10 2 1 {vss vss vss}] [list $n 10 2 1 {ib_conv ib_conv vss}] [list $n 10 2 1 {ib_conv tail vss}] \
+    [list $n 10 2 1 {ib_conv gate_pc vss}] [list $n 10 2 1 {vss vss vss}] [list $n 1 0.45 1 {en_h conv_en_b vss}] [list $n 1 0.45 1 {conv_en_b ib_conv vss}]]]
+set a [list $n 10 1 1 {inn d1 tail}]
+set b [list $n 10 1 1 {vout gate_p tail}]
+set d [list $n 10 1 1 {vss vss vss}]
+set y [row pair $column $y vss [list $d $a $b $b $a $a $b $b $a $d]]
+
+# mirror NMOS cascode, steering and bias
+set a [list $n 15 2 1 {ndiode dio_mid vss}]
+set b [list $n 15 2 1 {ndiode dis_mid vss}]
+set d [list $n 15 2 1 {vss vss vss}]
+set y [row mirror_low $column $y vss [list $d $a $b $b $a $d]]
+set a [list $n 7.5 1 1 {ib_mir ndiode dio_mid}]
+set b [list $n 7.5 1 1 {ib_mir dis dis_mid}]
+set d [list $n 7.5 1 1 {vss vss vss}]
+set y [row mirror_cascode $column $y vss [list $d $a $b $b $a $d]]
+set d [list $n 2 0.45 1 {vss vss vss}]
+set y [row steering $column $y vss [list $d [list $n 2 0.45 1 {g_dis chg mir_dummy}] [list $n 2 0.45 1 {g_chg chg ramp}] \
+    [list $n 2 0.45 1 {g_dis ramp dis}] [list $n 2 0.45 1 {g_chg mir_dummy dis}] $d \
+    [list $n 10 1 1 {ib_mir ib_mir bias_mid}] [list $n 10 1 1 {ib_mir vbp copy_mid}] [list $n 4 4 1 {ib_mir bias_mid vss}] [list $n 4 4 1 {ib_mir copy_mid vss}]]]
+
+# mirror switch drivers, power-down clamps and dummy buffer
+set logic {}
+foreach nets {{en_h mir_en_b vss} {s2 g_chg vss} {mir_en_b g_chg vss} {s1 g_dis vss} {mir_en_b g_dis vss} {mir_en_b ib_mir vss}
+              {mir_en_b ndiode vss} {mir_en_b mir_dummy vss} {mir_en_b chg vss} {mir_en_b dis vss} {mir_en_b bx vss}} {
+    lappend logic [list $n 1 0.45 1 $nets]
+}
+lappend logic [list $n 2 2 1 {bdio bdio vss}] [list $n 2 2 1 {bdio bx vss}] [list $n 2 2 8 {bx mir_dummy vss}]
+set y [row mirror_logic $column $y vss $logic]
+set a [list $p 10 2 1 {vm bx btail}]
+set b [list $p 10 2 1 {mir_dummy bdio btail}]
+set y [row mirror_buffer $column $y vdd [list [list $p 2 0.45 1 {en_h mir_en_b vdd}] [list $p 4 0.45 1 {s2 gc_mid vdd}] \
+    [list $p 4 0.45 1 {mir_en_b g_chg gc_mid}] [list $p 4 0.45 1 {s1 gd_mid vdd}] [list $p 4 0.45 1 {mir_en_b g_dis gd_mid}] \
+    [list $p 2 0.45 1 {en_h vbp vdd}] [list $p 1 0.45 1 {en_h trim_en_b vdd}] \
+    [list $p 2 2 5 {vbp vbp vdd}] [list $p 2 2 2 {vbp btail vdd}] [list $p 2 2 10 {vbp mir_dummy vdd}] $a $b $b $a]]
+
+# converter PMOS load, bias and pull-ups
+set a [list $p 8 2 1 {d1 d1 vdd}]
+set b [list $p 8 2 1 {d1 gate_p vdd}]
+set d [list $p 8 2 1 {vdd vdd vdd}]
+set y [row load $column $y vdd [list $d $a $b $b $a $d [list $p 4 2 1 {gate_pc pc_mid vdd}] [list $p 12 1 1 {gate_pc gate_pc pc_mid}] \
+    [list $p 2 0.45 1 {en_h gate_p vdd}] [list $p 2 0.45 1 {en_h gate_pc vdd}] [list $p 2 0.45 1 {en_h d1 vdd}] [list $p 2 0.45 1 {en_h conv_en_b vdd}]]]
+
+# output stage and mirror, reference units around the two copies
+set r [list $p 32 2 1 {gate_p ref vdd}]
+set d [list $p 32 2 1 {vdd vdd vdd}]
+set y [row reference $column $y vdd [list $d $r $r $r $r [list $p 32 2 1 {gate_p chg_mid vdd}] [list $p 32 2 1 {gate_p feed_mid vdd}] $r $r $r $r $d]]
+set r [list $p 16 1 1 {gate_pc vs ref}]
+set d [list $p 16 1 1 {vdd vdd vdd}]
+set y [row cascode $column $y vdd [list $d $r $r $r $r [list $p 16 1 1 {gate_pc chg chg_mid}] [list $p 16 1 1 {gate_pc ndiode feed_mid}] $r $r $r $r $d]]
+
+# trunks over the device column, clear of the capacitor terminals
+set x [expr {$column + 1.0}]
+foreach net {vout inn vs ramp s1 s2 vm ib_conv ib_mir en_h trim_en_b conv_en_b mir_en_b gate_p gate_pc ref tail d1
+             chg_mid feed_mid chg ndiode dio_mid dis_mid dis g_chg g_dis mir_dummy vbp btail bx bdio conv_cz mir_cz} {
+    while {[lsearch -exact [lmap taken $reserved {expr {abs($taken - $x) < 0.8}}] 1] >= 0} { set x [expr {$x + 1.0}] }
+    set trunk($net) $x
+    set x [expr {$x + 1.0}]
+}
+
+# ports at the bottom edge
+set ports {vout inn vs ramp s1 s2 vm trim0_h trim1_h trim2_h trim3_h trim4_h ib_conv ib_mir en_h vdd vss}
+foreach net $ports { lappend trunk_points($net) 0.2 }
+route
+foreach net $ports {
+    box [fmt $trunk($net)] 0.2um [fmt $trunk($net)] 0.2um
+    label $net c metal4
+}
+puts "core size [format %.1f [expr {[lindex $row_span(cascode) 1] > $x ? [lindex $row_span(cascode) 1] : $x}]] x [format %.1f [expr {max($y, $array_top)}]]"
+
+save tvfc_core
+gds write $out_gds
+quit -noprompt
