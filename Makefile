@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists schematics layout main test clean
+.PHONY: all setup netlists schematics layout plot main test clean
 
 all: setup netlists rtl layout
 
@@ -40,7 +40,7 @@ layout: build/layout/tvfc_core.gds
 
 build/layout/tvfc_core.gds: layout/tvfc_core.tcl layout/extblock.py
 	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/tvfc_core.tcl) magic.gds > magic.log 2>&1 \
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/tvfc_core.tcl) magic.gds < /dev/null > magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -i "error" build/layout/magic.log && exit 1 || true
 	@grep "core size" build/layout/magic.log
@@ -70,3 +70,9 @@ test: setup netlists rtl layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# picture of the drawn core for the documents
+plot: doc/tvfc_core_layout.png
+
+doc/tvfc_core_layout.png: build/layout/tvfc_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=700 -rd height=1000

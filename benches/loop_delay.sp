@@ -9,12 +9,12 @@ meas tran vl_v find v(xtop.vl) at=20u
 meas tran vm_v find v(xtop.vm) at=20u
 let lo = vm_v - 0.03
 let hi = vm_v + 0.03
-meas tran t_lo_r when v(xtop.xcore.xtrim.top)=$&lo rise=1 td=18u
-meas tran t_hi_r when v(xtop.xcore.xtrim.top)=$&hi rise=1 td=$&t_lo_r
-meas tran t_hi_f when v(xtop.xcore.xtrim.top)=$&hi fall=1 td=18u
-meas tran t_lo_f when v(xtop.xcore.xtrim.top)=$&lo fall=1 td=$&t_hi_f
-meas tran top_max max v(xtop.xcore.xtrim.top) from=18u to=26u
-meas tran top_min min v(xtop.xcore.xtrim.top) from=18u to=26u
+meas tran t_lo_r when v(xtop.xcore.xtrim_top)=$&lo rise=1 td=18u
+meas tran t_hi_r when v(xtop.xcore.xtrim_top)=$&hi rise=1 td=$&t_lo_r
+meas tran t_hi_f when v(xtop.xcore.xtrim_top)=$&hi fall=1 td=18u
+meas tran t_lo_f when v(xtop.xcore.xtrim_top)=$&lo fall=1 td=$&t_hi_f
+meas tran top_max max v(xtop.xcore.xtrim_top) from=18u to=26u
+meas tran top_min min v(xtop.xcore.xtrim_top) from=18u to=26u
 let slope_up = 0.06/(t_hi_r - t_lo_r)
 let slope_down = 0.06/(t_lo_f - t_hi_f)
 let td_top = (top_max - vh_v)/slope_up*1e9

@@ -14,6 +14,7 @@ set device_gap 1.0
 set margin 0.6
 set guard_distance 1.0
 
+# the GDS to write is the last argument
 set out_gds [lindex $argv end]
 drc off
 snap internal
@@ -117,7 +118,6 @@ proc row {name x0 y0 body devices} {
         box 0 0 0 0
         getcell $cell child 0 0 parent [fmt $cx] [fmt $cy]
         set top [expr {max($top, $cy + $upper)}]
-        lappend ::placed [list $cell $cx $cy]
         if {$model eq "rppd"} {
             lassign $nets first second
             lassign $::terminal($cell,R1) tx ty
@@ -125,25 +125,16 @@ proc row {name x0 y0 body devices} {
             lassign $::terminal($cell,R2) tx ty
             wire_stub $name.below [expr {$cx + $tx}] [expr {$cy + $ty}] $second
         } else {
+            # the generator names single-finger terminals G D S, and fingers G0 D0 S1 G1 ...
             lassign $nets gate drain source
-            if {$nf == 1} {
-                lassign $::terminal($cell,G) tx ty
+            set names [expr {$nf == 1 ? {G D S} : {G0 D0 S1}}]
+            for {set finger 0} {$finger < $nf} {incr finger} {
+                lassign $::terminal($cell,[expr {$nf == 1 ? "G" : "G$finger"}]) tx ty
                 wire_stub $name.above [expr {$cx + $tx}] [expr {$cy + $ty}] $gate
-            } else {
-                for {set finger 0} {$finger < $nf} {incr finger} {
-                    lassign $::terminal($cell,G$finger) tx ty
-                    wire_stub $name.above [expr {$cx + $tx}] [expr {$cy + $ty}] $gate
-                }
             }
-            if {$nf == 1} {
-                lassign $::terminal($cell,D) dx dy
-                lassign $::terminal($cell,S) sx sy
-                set step [expr {$sx - $dx}]
-            } else {
-                lassign $::terminal($cell,D0) dx dy
-                lassign $::terminal($cell,S1) sx sy
-                set step [expr {$sx - $dx}]
-            }
+            lassign $::terminal($cell,[lindex $names 1]) dx dy
+            lassign $::terminal($cell,[lindex $names 2]) sx sy
+            set step [expr {$sx - $dx}]
             for {set strip 0} {$strip <= $nf} {incr strip} {
                 wire_stub $name.below [expr {$cx + $dx + $strip * $step}] [expr {$cy + $dy}] [expr {$strip % 2 ? $source : $drain}]
             }
@@ -198,19 +189,23 @@ proc capacitor {row x body_y w l nets} {
     return [expr {$right - $left}]
 }
 
-# C1 units in point-symmetric pairs, spread from the centre outwards by largest remainder
+# C1 units in point-symmetric pairs; each trim bit takes pairs spread evenly over the
+# distance from the centre, the base takes the nearest pairs left, spares go to the edge
 proc c1_plan {} {
-    set groups [list vss $::base_units]
-    foreach units $::trim_units bit {0 1 2 3 4} { lappend groups b$bit $units }
+    set groups [list b0 [lindex $::trim_units 0] b1 [lindex $::trim_units 1] b2 [lindex $::trim_units 2] \
+        b3 [lindex $::trim_units 3] b4 [lindex $::trim_units 4] vss $::base_units]
     set total 0
-    foreach {net units} $groups { incr total $units }
+    foreach {net units} $groups {
+        incr total $units
+        set left($net) $units
+    }
     set side [expr {int(ceil(sqrt($total)))}]
     set middle [expr {($side - 1) / 2.0}]
-    foreach {net units} $groups { set left($net) $units }
 
     # lone unit at the centre
     if {$side % 2} {
         set centre [expr {int($middle)}]
+        set ::slot($centre,$centre) dummy
         foreach {net units} $groups {
             if {$units % 2} {
                 set ::slot($centre,$centre) $net
@@ -218,40 +213,50 @@ proc c1_plan {} {
                 break
             }
         }
-        if {![info exists ::slot($centre,$centre)]} { set ::slot($centre,$centre) dummy }
     }
 
-    # pairs nearest the centre first
+    # pairs by distance from the centre
     set pairs {}
     for {set r 0} {$r < $side} {incr r} {
         for {set c 0} {$c < $side} {incr c} {
             set mr [expr {$side - 1 - $r}]
             set mc [expr {$side - 1 - $c}]
             if {$r * $side + $c >= $mr * $side + $mc} continue
-            set radius [expr {hypot($r - $middle, $c - $middle)}]
-            set angle [expr {atan2($r - $middle, $c - $middle)}]
-            lappend pairs [list [format %08.3f $radius] [format %08.4f [expr {$angle + 4}]] $r $c $mr $mc]
+            set radius [format %08.3f [expr {hypot($r - $middle, $c - $middle)}]]
+            set angle [format %08.4f [expr {atan2($r - $middle, $c - $middle) + 4}]]
+            lappend pairs [list $radius $angle $r $c $mr $mc]
         }
     }
-    set pairs [lsort -index 1 [lsort -index 0 $pairs]]
-    set placed 0
-    foreach pair $pairs {
-        lassign $pair radius angle r c mr mc
-        incr placed
-        set best ""
-        foreach {net units} $groups {
-            if {$left($net) < 2} continue
-            set owed [expr {double($units) * $placed * 2 / $total - ($units - $left($net))}]
-            if {$best eq "" || $owed > $best_owed} {
-                set best $net
-                set best_owed $owed
+    set pairs [lsort -index 0 [lsort -index 1 $pairs]]
+    set count [llength $pairs]
+    for {set k 0} {$k < $count} {incr k} { set owner($k) "" }
+
+    # trim bits at even spacing, nearest free pair
+    foreach {net units} [lrange $groups 0 end-2] {
+        set wanted [expr {$left($net) / 2}]
+        for {set k 0} {$k < $wanted} {incr k} {
+            set aim [expr {int(($k + 0.5) * $count / $wanted)}]
+            for {set step 0} {$step < $count} {incr step} {
+                if {$aim + $step < $count && $owner([expr {$aim + $step}]) eq ""} { set aim [expr {$aim + $step}]; break }
+                if {$aim - $step >= 0 && $owner([expr {$aim - $step}]) eq ""} { set aim [expr {$aim - $step}]; break }
             }
+            set owner($aim) $net
+            incr left($net) -2
         }
-        if {$best ne ""} {
-            set ::slot($r,$c) $best
-            set ::slot($mr,$mc) $best
-            incr left($best) -2
-        } else {
+    }
+
+    # base from the centre out, then single units and spares
+    for {set k 0} {$k < $count} {incr k} {
+        if {$owner($k) eq "" && $left(vss) >= 2} {
+            set owner($k) vss
+            incr left(vss) -2
+        }
+    }
+    foreach pair $pairs index [lsearch -all $pairs *] {
+        lassign $pair radius angle r c mr mc
+        set first $owner($index)
+        set second $owner($index)
+        if {$first eq ""} {
             set first dummy
             set second dummy
             foreach {net units} $groups {
@@ -260,9 +265,9 @@ proc c1_plan {} {
                     incr left($net) -1
                 }
             }
-            set ::slot($r,$c) $first
-            set ::slot($mr,$mc) $second
         }
+        set ::slot($r,$c) $first
+        set ::slot($mr,$mc) $second
     }
     foreach {net units} $groups {
         if {$left($net) != 0} { error "C1 plan left $left($net) units of $net unplaced" }
@@ -279,7 +284,8 @@ proc c1_array {x0 y0} {
     set channel [expr {[llength $tracks] * $::track_pitch + 2.1}]
     set pitch_x $::unit_pitch
     set pitch_y [expr {$upper - $bottom + $channel}]
-    set x_end [expr {$x0 + ($side + 2) * $pitch_x}]
+    set drop [expr {$side - 1}]
+    while {$::slot(0,$drop) eq "dummy"} { incr drop -1 }
 
     for {set r -1} {$r <= $side} {incr r} {
         set cy [expr {$y0 + ($r + 1) * $pitch_y + $channel - $bottom}]
@@ -323,8 +329,8 @@ proc c1_array {x0 y0} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$cy + 5.0}] [expr {$xt + 1.0}] [expr {$cy + $pitch_y - 5.0}]
             }
 
-            # top plate down to the top track once, under the last unit of the lowest row
-            if {$r == 0 && $c == $side - 1} {
+            # top plate down to the top track once, under the last active unit of the lowest row
+            if {$r == 0 && $c == $drop} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$plate - 2.8}] [expr {$xt + 1.0}] $cy
                 rect metal5 [expr {$xt - 0.82}] [expr {$plate - 2.62}] [expr {$xt + 0.82}] [expr {$plate - 0.98}]
                 rect via5 [expr {$xt - 0.31}] [expr {$plate - 2.11}] [expr {$xt + 0.31}] [expr {$plate - 1.49}]
@@ -356,7 +362,6 @@ proc route {} {
         stack $x $y 1 4
         lappend ::trunk_points($net) $y
     }
-    set ::track_list {}
     foreach channel [array names ::stubs] {
         foreach stub $::stubs($channel) {
             lassign $stub x y net
@@ -364,6 +369,15 @@ proc route {} {
             rect metal2 [expr {$x - $::stub_width / 2}] $y [expr {$x + $::stub_width / 2}] $ty
             via via2 $x $ty
             lappend xs($channel,$net) $x
+        }
+    }
+    foreach key [array names xs] {
+        lassign [split $key ,] channel net
+        lappend channels($net) $channel
+    }
+    foreach net [array names channels] {
+        if {([llength $channels($net)] > 1 || [info exists ::trunk_points($net)]) && ![info exists ::trunk($net)]} {
+            error "net $net spans [join $channels($net) {, }] but has no trunk"
         }
     }
     foreach key [array names xs] {
@@ -392,7 +406,8 @@ set n sg13_hv_nmos
 set p sg13_hv_pmos
 
 # trunks beside the array: C1 top and bottom plates, then supplies
-set array_width [expr {([c1_plan] + 2) * $unit_pitch}]
+set side [c1_plan]
+set array_width [expr {($side + 2) * $unit_pitch}]
 set x [expr {$array_width + 2.0}]
 foreach net {top b0 b1 b2 b3 b4} {
     set trunk($net) $x
@@ -505,8 +520,13 @@ foreach net $ports {
     box [fmt $trunk($net)] 0.2um [fmt $trunk($net)] 0.2um
     label $net c metal4
 }
-puts "core size [format %.1f [expr {[lindex $row_span(cascode) 1] > $x ? [lindex $row_span(cascode) 1] : $x}]] x [format %.1f [expr {max($y, $array_top)}]]"
-
-save tvfc_core
+select top cell
+lassign [box values] left bottom right upper
+puts "core size [format %.1f [expr {$right - $left}]] x [format %.1f [expr {$upper - $bottom}]] um"
+for {set r [expr {$side - 1}]} {$r >= 0} {incr r -1} {
+    set line {}
+    for {set c 0} {$c < $side} {incr c} { lappend line [format %-5s $slot($r,$c)] }
+    puts "C1 row $r: [join $line]"
+}
 gds write $out_gds
 quit -noprompt

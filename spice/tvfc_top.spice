@@ -25,7 +25,7 @@ xswitch th_sw ref_sw sel_ref_h en_h vdd vss tvfc_switch_pair
 xthreshold vin vh vl vm en_h vss tvfc_threshold
 
 * converter, mirror and C1
-xcore amp_out ramp s1 s2 vm trim0_h trim1_h trim2_h trim3_h trim4_h ib_conv ib_mir en_h vdd vss tvfc_core
+xcore amp_out vs vs ramp s1 s2 vm trim0_h trim1_h trim2_h trim3_h trim4_h ib_conv ib_mir en_h vdd vss tvfc_core
 
 * decision
 xcmp_h ramp vh cmp_h ib_cmph en_h vdd vss tvfc_comparator
