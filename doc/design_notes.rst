@@ -127,3 +127,105 @@ done one cycle early
 Clock-gate model in Icarus
    Icarus does not parse the kit's whole cell library (ifnone on edge-sensitive paths). The build takes
    sg13g2_lgcp_1 alone from it.
+
+Layout
+------
+
+The drawn core is tvfc_core, one flat cell written by layout/tvfc_core.tcl in Magic with the kit's
+device generators (``make layout``, then ``make plot`` for doc/tvfc_core_layout.png). Every transistor
+and resistor has its own guard ring, a substrate tie for NMOS devices and resistors and an nwell tie
+for PMOS devices, so every N+ area outside a well lies within a few micrometres of a tie. Devices
+stand in rows on a Metal1 body rail. Gates and top resistor heads reach Metal3 tracks above the row,
+diffusions and bottom heads reach tracks below it, one track per net, and vertical Metal4 trunks join
+the tracks of one net across rows. vs touches only PMOS drains and rppd bodies, so no N+ diffusion
+sits on it.
+
+The matching drawn is as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Devices
+     - Arrangement
+   * - Converter input pair, 8 units of 10/1 um
+     - D A B B A A B B A D in one row
+   * - Mirror reference (8 units of 32/2 um) with the charge and feed copies
+     - D R R R R C F R R R R D, the copies at the centre
+   * - Reference cascode (8 units of 16/1 um) with the two copy cascodes
+     - the same order in the row above
+   * - Converter load pair, 2 units of 8/2 um each
+     - D A B B A D
+   * - NMOS mirror, 15/2 um and 7.5/1 um units
+     - D A B B A D in two rows
+   * - Dummy buffer input pair, 2 units of 10/2 um each
+     - A B B A
+   * - Rs, ten 5 kOhm segments
+     - one row with a shorted dummy segment at each end
+   * - C1, 48 base and 1, 2, 4, 8, 16 trim units
+     - 9 by 9 common-centroid array in a ring of dummies
+
+The C1 array places the LSB unit at the centre and every other unit in point-symmetric pairs, so
+each bit's centroid is the array's centre. Each trim bit takes pairs spread evenly over the distance
+from the centre, the base takes the nearest pairs left, and unused pairs become dummies at the edge
+of the array. Every unit has the same bottom-plate tab and Metal4 stub through the full channel
+below it, and the top plates are joined to their active neighbours on TopMetal1. Dummy units have
+their top plate shorted to their own bottom plate on vss. The unit counts are parameters at the top
+of the script, and the plan is printed in build/layout/magic.log.
+
+The figures below are on the extracted core (capacitance only), from ``signoff run
+signoff/tvfc_core.toml`` and ``signoff sim signoff/tvfc.toml loop_delay --corner tt``. The
+schematic phase margins come from the pm_conv bench of signoff/tvfc.toml, which holds the converter
+and mirror as schematics without wire loads, and the schematic loop delay from the README's sign-off
+run with the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Schematic, tt
+   * - Converter phase margin, Vout of -5 C (deg)
+     - 68.6
+     - 73.9
+     - 61.8
+     - 72.1
+   * - Converter phase margin, Vout of 40 C (deg)
+     - 75.6
+     - 80.2
+     - 69.7
+     - 78.7
+   * - Effective loop delay at the -5 C slope, code 16 (ns)
+     - 1.04
+     - not run
+     - not run
+     - 0.49
+
+The core measures 274.6 by 401.9 um. Its wiring adds 2.6 pF in all, of which 0.31 pF sits on the top
+plate of C1 (0.24 pF of it to vss) and 0.07 to 0.29 pF on each bit's bottom-plate net (b0 to b4).
+A bit whose switch is open now leaves its bottom-plate wiring in series with its units, so C1 at
+code 0 reads higher than on the schematic, and the trim range should be re-centred on the extracted
+core.
+
+pSD too close to the gate ends
+   With gate contacts on the top side only, the generator placed the guard ring 0.3 um from the
+   bottom end of each gate, where thick-oxide devices need 0.4 um (pSD.i1, pSD.j1). Every transistor
+   is now drawn with its guard ring 1 um from the device core (set_y_to_guard).
+
+Metal2 notch in multi-finger devices
+   With its gates joined (conn_gates), the generator ran a Metal2 bar 0.15 um from the top of each
+   source and drain strip (M2.b). The fingers' gates are now drawn apart and each one is brought to
+   its track.
+
+Capacitor terminals shorted to trunks
+   LVS found the two compensation nets joined to ib_mir: the via stacks that bring each capacitor's
+   plates down to Metal2 have Metal4 pads, and trunks ran through them. Trunks over the device rows
+   now skip the capacitor terminals.
+
+Bias cell without a layout in the core's bench
+   Listing tvfc_bias as a cell of the core's configuration made the extracted phase-margin row read
+   as met on the schematic only. The bench reads the bias cell's netlist itself, so the row is judged
+   on the extracted core.

@@ -73,6 +73,16 @@ judged on the real-number model and the logic flow are not built yet and stand i
 The bias start-up after a supply ramp reads -2.7 to -3.7 us: the current is at 90% before the ramp
 ends. The supply-change stretch row is missed at every corner and gates nothing.
 
+## Drawn core
+
+The converter with Rs, the mirror and the C1 array are drawn as one cell, tvfc_core, by
+layout/tvfc_core.tcl in Magic (`make layout` writes build/layout/tvfc_core.gds). Every whole-circuit
+bench simulates it as extracted by signoff (capacitance only), and signoff/tvfc_core.toml judges its
+DRC, LVS and the converter's phase margin with the loop broken at the core's own inn and vs pins.
+doc/design_notes.rst describes the matching and gives the extracted figures.
+
+![tvfc_core layout](doc/tvfc_core_layout.png)
+
 ## Simulation conditions
 
 Every transistor figure comes from ngspice on the kit's models at the corner that the sign-off gives:
@@ -82,7 +92,7 @@ fast and hot (3.6 V, 85 C, best case). The leaf cells are simulated as schematic
 - Junction areas and perimeters of every MOS device come from the kit's sg13_hv subcircuit, which
   computes as, ad, ps and pd from w and ng whenever they are given as zero, as the schematics leave them.
 - Estimated wire loads are in one file, spice/tvfc_wire_loads.spice. It sets the loads on the nets
-  of tvfc_core and tvfc_top, and lists the nets inside the comparator, latch and level shifters that
+  of tvfc_top, and lists the nets inside the comparator, latch and level shifters that
   `make netlists` loads with 3 fF each (spice/wire_loads.py).
 - The board network (benches/board.inc) has the thermistor in Steinhart-Hart form with its own
   temperature, Vin through 100 Ohm with 1 nF of decoupling, 10 pF on amp_out, and 5 pF on amp_fb, on
@@ -132,6 +142,7 @@ reference count in place of a nominal 1.00 MHz removes the trim step from the te
 |---|---|
 | xschem/ | Leaf cells as xschem schematics; xschem/gen/ holds the device lists and the script that types out all but the threshold, trim capacitor and switch pair |
 | spice/ | tvfc_core.spice and tvfc_top.spice, which join the leaf cells, and the estimated wire loads |
+| layout/ | The Magic script that draws tvfc_core, the EXTBlock step for its GDS, and the script of its picture |
 | rtl/ | tvfc_cal.sv, the calibration logic |
 | benches/ | ngspice benches and the board network |
 | tvfc/ | Python: thermistor curve, transfer and inversion, waveform measurements, trim search, command benches |
