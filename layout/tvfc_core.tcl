@@ -1,17 +1,20 @@
 # DurableThermVFC drawn core
 
-# C1 unit counts
+# C1 unit counts, the base may move by a unit or two when the trim is re-centred
 set base_units 48
 set trim_units {1 2 4 8 16}
 set unit_size 11.55
 set unit_pitch 14.0
 
-# routing grid
+# routing grid in um
 set track_pitch 0.9
 set track_width 0.4
 set stub_width 0.2
 set device_gap 1.0
 set margin 0.6
+
+# Keep guard rings 1 um from the device core. The generator's own distance leaves pSD 0.3 um from a
+# gate end without a contact, where thick-oxide devices need 0.4 um.
 set guard_distance 1.0
 
 # the GDS to write is the last argument
@@ -27,7 +30,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via with 0.05 of metal all round
+# draw a via with 0.05 um of metal all round
 array set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
 proc via {kind x y} {
     foreach layer $::via_metals($kind) { rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
@@ -60,13 +63,15 @@ proc device_cell {model params} {
     return $name
 }
 
+# Leave the fingers' gates apart: joined, their Metal2 bar sits 0.15 um from the diffusion strips.
 proc mos_params {w l nf} {
     return [list w $w l $l nf $nf guard 1 topc 1 botc 0 conn_gates 0 full_metal 1 set_y_to_guard $::guard_distance]
 }
 
 proc wire_stub {channel x y net} { lappend ::stubs($channel) [list $x $y $net] }
 
-# row of devices on one body rail, gates and top heads up, diffusions and bottom heads down
+# place a row of devices on one body rail, gates and top heads wired up, diffusions and bottom heads down;
+# each device is {model w l fingers {gate drain source}}, {rppd w l 1 {top bottom}} or {cap_cmim w l 1 {top bottom}}
 proc row {name x0 y0 body devices} {
     set above {}
     set below {}
@@ -88,7 +93,7 @@ proc row {name x0 y0 body devices} {
     set below_nets {}
     foreach net $below { if {$net ni $below_nets} { lappend below_nets $net } }
 
-    # tracks below, nearest first
+    # assign tracks below, nearest first
     set height [expr {[llength $below_nets] * $::track_pitch + 2 * $::margin}]
     set index 0
     foreach net $below_nets {
@@ -143,12 +148,12 @@ proc row {name x0 y0 body devices} {
     }
     set ::row_span($name) [list $x0 [expr {$x - $::device_gap}]]
 
-    # body rail under the guard rings
+    # run the body rail under the guard rings
     if {$body ne ""} {
         set ::rails($name) [list $body $x0 [expr {$x - $::device_gap}] [expr {$body_y - 0.9}] [expr {$body_y + 0.08}]]
     }
 
-    # tracks above, nearest first
+    # assign tracks above, nearest first
     set top [expr {max($top, $::row_top($name))}]
     set base [expr {$top + $::margin}]
     set index 0
@@ -159,7 +164,7 @@ proc row {name x0 y0 body devices} {
     return [expr {$base + [llength $above_nets] * $::track_pitch + $::margin}]
 }
 
-# MIM capacitor above the rail, both plates brought down to the channel below
+# place a MIM capacitor above the rail and bring both plates down to the channel below
 proc capacitor {row x body_y w l nets} {
     lassign $nets top_net bottom_net
     set cell [device_cell cap_cmim [list w $w l $l]]
@@ -171,14 +176,14 @@ proc capacitor {row x body_y w l nets} {
     set ::row_top($row) [expr {max($::row_top($row), $cy + $upper)}]
     set plate [expr {$cy + $bottom}]
 
-    # bottom plate tab
+    # drop the bottom plate from a tab
     set xb [expr {$cx - $w / 4}]
     rect metal5 [expr {$xb - 0.5}] [expr {$body_y + 1.6}] [expr {$xb + 0.5}] $plate
     stack $xb [expr {$body_y + 1.8}] 2 5
     lappend ::reserved $xb
     wire_stub $row.below $xb [expr {$body_y + 1.8}] $bottom_net
 
-    # top plate down to a landing pad beside the plate
+    # drop the top plate to a landing pad beside the plate
     set xt [expr {$cx + $w / 4}]
     rect metal6 [expr {$xt - 1.0}] [expr {$body_y + 0.2}] [expr {$xt + 1.0}] [expr {$cy}]
     rect metal5 [expr {$xt - 0.82}] [expr {$body_y + 0.38}] [expr {$xt + 0.82}] [expr {$body_y + 2.02}]
@@ -189,7 +194,7 @@ proc capacitor {row x body_y w l nets} {
     return [expr {$right - $left}]
 }
 
-# C1 units in point-symmetric pairs; each trim bit takes pairs spread evenly over the
+# plan C1 in point-symmetric pairs; each trim bit takes pairs spread evenly over the
 # distance from the centre, the base takes the nearest pairs left, spares go to the edge
 proc c1_plan {} {
     set groups [list b0 [lindex $::trim_units 0] b1 [lindex $::trim_units 1] b2 [lindex $::trim_units 2] \
@@ -202,7 +207,7 @@ proc c1_plan {} {
     set side [expr {int(ceil(sqrt($total)))}]
     set middle [expr {($side - 1) / 2.0}]
 
-    # lone unit at the centre
+    # put the lone unit at the centre
     if {$side % 2} {
         set centre [expr {int($middle)}]
         set ::slot($centre,$centre) dummy
@@ -215,7 +220,7 @@ proc c1_plan {} {
         }
     }
 
-    # pairs by distance from the centre
+    # sort pairs by distance from the centre
     set pairs {}
     for {set r 0} {$r < $side} {incr r} {
         for {set c 0} {$c < $side} {incr c} {
@@ -231,7 +236,7 @@ proc c1_plan {} {
     set count [llength $pairs]
     for {set k 0} {$k < $count} {incr k} { set owner($k) "" }
 
-    # trim bits at even spacing, nearest free pair
+    # give each trim bit evenly spaced pairs, the nearest free one
     foreach {net units} [lrange $groups 0 end-2] {
         set wanted [expr {$left($net) / 2}]
         for {set k 0} {$k < $wanted} {incr k} {
@@ -245,7 +250,7 @@ proc c1_plan {} {
         }
     }
 
-    # base from the centre out, then single units and spares
+    # fill the base from the centre out, then single units and spares
     for {set k 0} {$k < $count} {incr k} {
         if {$owner($k) eq "" && $left(vss) >= 2} {
             set owner($k) vss
@@ -275,7 +280,7 @@ proc c1_plan {} {
     return $side
 }
 
-# C1 array with a ring of dummies, one channel of tracks under each row of units
+# draw the C1 array in a ring of dummies, with one channel of tracks under each row of units
 proc c1_array {x0 y0} {
     set side [c1_plan]
     set cell [device_cell cap_cmim [list w $::unit_size l $::unit_size]]
@@ -301,7 +306,7 @@ proc c1_array {x0 y0} {
             box 0 0 0 0
             getcell $cell child 0 0 parent [fmt $cx] [fmt $cy]
 
-            # bottom plate to its track
+            # take the bottom plate to its track
             set bottom_net [expr {$net eq "dummy" ? "vss" : $net}]
             set xb [expr {$cx - 4.0}]
             rect metal5 [expr {$xb - 0.5}] [expr {$plate - 1.2}] [expr {$xb + 0.5}] $plate
@@ -310,7 +315,7 @@ proc c1_array {x0 y0} {
             via via3 $xb $track($bottom_net)
             if {$bottom_net ni $used} { lappend used $bottom_net }
 
-            # dummy top plate onto its own bottom plate
+            # short a dummy's top plate to its own bottom plate
             set xt [expr {$cx + 3.0}]
             if {$net eq "dummy"} {
                 rect metal5 [expr {$xt - 1.5}] [expr {$plate - 3.0}] [expr {$xt + 1.5}] $plate
@@ -319,7 +324,7 @@ proc c1_array {x0 y0} {
                 continue
             }
 
-            # top plates joined to their active neighbours
+            # join the top plate to its active neighbours
             set right_net [expr {[info exists ::slot($r,[expr {$c + 1}])] ? $::slot($r,[expr {$c + 1}]) : "dummy"}]
             if {$right_net ne "dummy"} {
                 rect metal6 [expr {$cx + 5.0}] [expr {$cy - 1.0}] [expr {$cx + $pitch_x - 5.0}] [expr {$cy + 1.0}]
@@ -329,7 +334,7 @@ proc c1_array {x0 y0} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$cy + 5.0}] [expr {$xt + 1.0}] [expr {$cy + $pitch_y - 5.0}]
             }
 
-            # top plate down to the top track once, under the last active unit of the lowest row
+            # take the top plate down to the top track once, under the last active unit of the lowest row
             if {$r == 0 && $c == $drop} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$plate - 2.8}] [expr {$xt + 1.0}] $cy
                 rect metal5 [expr {$xt - 0.82}] [expr {$plate - 2.62}] [expr {$xt + 0.82}] [expr {$plate - 0.98}]
@@ -341,7 +346,7 @@ proc c1_array {x0 y0} {
             }
         }
 
-        # tracks out to the trunks on the right
+        # run the tracks out to the trunks on the right
         foreach net $used {
             set x $::trunk($net)
             rect metal3 [expr {$x0 + 0.5}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$track($net) + 0.2}]
@@ -352,7 +357,7 @@ proc c1_array {x0 y0} {
     return [expr {$y0 + ($side + 2) * $pitch_y}]
 }
 
-# stubs, tracks and trunks
+# draw stubs, tracks and trunks
 proc route {} {
     foreach name [array names ::rails] {
         lassign $::rails($name) net x1 x2 y1 y2
@@ -405,7 +410,7 @@ set reserved {}
 set n sg13_hv_nmos
 set p sg13_hv_pmos
 
-# trunks beside the array: C1 top and bottom plates, then supplies
+# lay trunks beside the array for the C1 plates, then the supplies
 set side [c1_plan]
 set array_width [expr {($side + 2) * $unit_pitch}]
 set x [expr {$array_width + 2.0}]
@@ -419,10 +424,10 @@ set trunk_width(vss) 2.0
 set trunk_width(vdd) 2.0
 set column [expr {$x + 8.0}]
 
-# trim gate trunks over the switches
+# lay the trim gate trunks over the switches
 foreach net {trim0_h trim1_h trim2_h trim3_h trim4_h} x {1.5 4.5 7.5 10.5 13.5} { set trunk($net) $x }
 
-# switches, Rz, Rs, and the compensation resistors on one base row
+# place switches, Rz, Rs and the compensation resistors on one base row
 set base {}
 lappend base [list $n 1 0.45 1 {trim0_h b0 vss}] [list $n 2 0.45 1 {trim1_h b1 vss}] [list $n 4 0.45 1 {trim2_h b2 vss}]
 lappend base [list $n 4 0.45 2 {trim3_h b3 vss}] [list $n 4 0.45 4 {trim4_h b4 vss}]
@@ -445,13 +450,13 @@ for {set k 1} {$k <= 4} {incr k} {
 }
 set y [row base 0 0 vss $base]
 
-# C1 array
+# place the C1 array
 set array_top [c1_array 0 $y]
 
-# compensation capacitors
+# place the compensation capacitors
 set y [row caps $column $y "" [list {cap_cmim 30 30 1 {gate_p conv_cz}} {cap_cmim 27 27 1 {bx mir_cz}} {cap_cmim 26 26 1 {mir_dummy vss}}]]
 
-# converter bias and input pair
+# place the converter bias and input pair
 set y [row cbias $column $y vss [list [list $n 10 2 1 {vss vss vss}] [list $n 10 2 1 {ib_conv ib_conv vss}] [list $n 10 2 1 {ib_conv tail vss}] \
     [list $n 10 2 1 {ib_conv gate_pc vss}] [list $n 10 2 1 {vss vss vss}] [list $n 1 0.45 1 {en_h conv_en_b vss}] [list $n 1 0.45 1 {conv_en_b ib_conv vss}]]]
 set a [list $n 10 1 1 {inn d1 tail}]
@@ -459,7 +464,8 @@ set b [list $n 10 1 1 {vout gate_p tail}]
 set d [list $n 10 1 1 {vss vss vss}]
 set y [row pair $column $y vss [list $d $a $b $b $a $a $b $b $a $d]]
 
-# mirror NMOS cascode, steering and bias
+# place the mirror's NMOS cascode, steering and bias; its PMOS copies stand in the reference and
+# cascode rows, its buffer capacitors in the capacitor row and its R1 on the base row
 set a [list $n 15 2 1 {ndiode dio_mid vss}]
 set b [list $n 15 2 1 {ndiode dis_mid vss}]
 set d [list $n 15 2 1 {vss vss vss}]
@@ -473,7 +479,7 @@ set y [row steering $column $y vss [list $d [list $n 2 0.45 1 {g_dis chg mir_dum
     [list $n 2 0.45 1 {g_dis ramp dis}] [list $n 2 0.45 1 {g_chg mir_dummy dis}] $d \
     [list $n 10 1 1 {ib_mir ib_mir bias_mid}] [list $n 10 1 1 {ib_mir vbp copy_mid}] [list $n 4 4 1 {ib_mir bias_mid vss}] [list $n 4 4 1 {ib_mir copy_mid vss}]]]
 
-# mirror switch drivers, power-down clamps and dummy buffer
+# place the mirror's switch drivers, power-down clamps and dummy buffer
 set logic {}
 foreach nets {{en_h mir_en_b vss} {s2 g_chg vss} {mir_en_b g_chg vss} {s1 g_dis vss} {mir_en_b g_dis vss} {mir_en_b ib_mir vss}
               {mir_en_b ndiode vss} {mir_en_b mir_dummy vss} {mir_en_b chg vss} {mir_en_b dis vss} {mir_en_b bx vss}} {
@@ -488,14 +494,14 @@ set y [row mirror_buffer $column $y vdd [list [list $p 2 0.45 1 {en_h mir_en_b v
     [list $p 2 0.45 1 {en_h vbp vdd}] [list $p 1 0.45 1 {en_h trim_en_b vdd}] \
     [list $p 2 2 5 {vbp vbp vdd}] [list $p 2 2 2 {vbp btail vdd}] [list $p 2 2 10 {vbp mir_dummy vdd}] $a $b $b $a]]
 
-# converter PMOS load, bias and pull-ups
+# place the converter's PMOS load, bias and pull-ups
 set a [list $p 8 2 1 {d1 d1 vdd}]
 set b [list $p 8 2 1 {d1 gate_p vdd}]
 set d [list $p 8 2 1 {vdd vdd vdd}]
 set y [row load $column $y vdd [list $d $a $b $b $a $d [list $p 4 2 1 {gate_pc pc_mid vdd}] [list $p 12 1 1 {gate_pc gate_pc pc_mid}] \
     [list $p 2 0.45 1 {en_h gate_p vdd}] [list $p 2 0.45 1 {en_h gate_pc vdd}] [list $p 2 0.45 1 {en_h d1 vdd}] [list $p 2 0.45 1 {en_h conv_en_b vdd}]]]
 
-# output stage and mirror, reference units around the two copies
+# place the output stage with the mirror's copies between the reference units
 set r [list $p 32 2 1 {gate_p ref vdd}]
 set d [list $p 32 2 1 {vdd vdd vdd}]
 set y [row reference $column $y vdd [list $d $r $r $r $r [list $p 32 2 1 {gate_p chg_mid vdd}] [list $p 32 2 1 {gate_p feed_mid vdd}] $r $r $r $r $d]]
@@ -503,7 +509,7 @@ set r [list $p 16 1 1 {gate_pc vs ref}]
 set d [list $p 16 1 1 {vdd vdd vdd}]
 set y [row cascode $column $y vdd [list $d $r $r $r $r [list $p 16 1 1 {gate_pc chg chg_mid}] [list $p 16 1 1 {gate_pc ndiode feed_mid}] $r $r $r $r $d]]
 
-# trunks over the device column, clear of the capacitor terminals
+# lay trunks over the device column, clear of the capacitor terminals
 set x [expr {$column + 1.0}]
 foreach net {vout inn vs ramp s1 s2 vm ib_conv ib_mir en_h trim_en_b conv_en_b mir_en_b gate_p gate_pc ref tail d1
              chg_mid feed_mid chg ndiode dio_mid dis_mid dis g_chg g_dis mir_dummy vbp btail bx bdio conv_cz mir_cz} {
@@ -512,7 +518,7 @@ foreach net {vout inn vs ramp s1 s2 vm ib_conv ib_mir en_h trim_en_b conv_en_b m
     set x [expr {$x + 1.0}]
 }
 
-# ports at the bottom edge
+# bring the ports to the bottom edge and label them
 set ports {vout inn vs ramp s1 s2 vm trim0_h trim1_h trim2_h trim3_h trim4_h ib_conv ib_mir en_h vdd vss}
 foreach net $ports { lappend trunk_points($net) 0.2 }
 route
