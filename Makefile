@@ -41,7 +41,7 @@ layout: build/layout/tvfc_core.gds
 build/layout/tvfc_core.gds: layout/tvfc_core.tcl layout/extblock.py
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/tvfc_core.tcl) magic.gds < /dev/null > magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
+	  || { tail -20 magic.log; exit 1; }
 	@grep -i "error" build/layout/magic.log && exit 1 || true
 	@grep "core size" build/layout/magic.log
 	klayout -zz -r layout/extblock.py -rd source=build/layout/magic.gds -rd target=$@
