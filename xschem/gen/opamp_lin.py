@@ -2,7 +2,7 @@
 import sys
 from sch import mos, sizes, write
 
-P = sizes(dict(unit_w=4, unit_l=2, out_n=12, tail_n=2, in_w=4, in_l=4, ld_w=8, ld_l=4, cs_w=10, cs_l=1, cs_n=8,
+P = sizes(dict(unit_w=4, unit_l=2, out_n=14, tail_n=2, in_w=4, in_l=4, ld_w=8, ld_l=4, cs_w=10, cs_l=1, cs_n=8,
          cc_side=42, rz_l=140), sys.argv[2:])
 
 
