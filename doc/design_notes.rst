@@ -66,6 +66,50 @@ Dummy buffer ringing at ff_hot
    dropped below crossover. The source is 10 uA, the Miller capacitor 1.1 pF and the nulling resistor
    24 kOhm.
 
+Dummy node slow to settle
+   The dummy node swung about 200 mV at every turn and took most of a half period to come back
+   (403 ns at tt and 418 ns at ss_cold, thermistor at 40 C), because the buffer's 2 uA tail slewed a
+   1.1 pF Miller capacitor while the node's current stepped by 2 Ix. The buffer now has a 6 uA tail
+   into a 20/0.5 um input pair in weak inversion, a 0.22 pF Miller capacitor with 3.6 kOhm, a 12 uA
+   source and a weak-inversion sink of sixteen 2/1 um units, and no capacitor on the dummy node. Its
+   input is now the ramp (see the next note). The node follows the ramp about 4.5 mV behind and comes
+   back within 1 mV of that 36 ns after a turn at tt and 47 ns at ss_cold (mirror_turn, thermistor
+   at 40 C), against a shortest half period of 420 ns.
+
+Steering spikes on the ramp node
+   s1 and s2 switched the steering gates rail to rail in about 0.1 ns. Because Rz ties the ramp node
+   to C1 with a time constant of about 80 ps, every unbalanced coupling current appears on the
+   comparator input as its product with Rz. Two causes were found with a block bench of converter,
+   mirror, comparators and latch around a driven C1 node. The gate edges coupled the switches'
+   channel charge into the ramp node, and the cascode drains moved by about 97 mV between the dummy
+   node at vm and the ramp at VH or VL, while both switches of a pair conducted for part of each edge
+   and joined the ramp to the dummy node. With the dummy node held ideally at vm, slower gate edges
+   still left 21 mV. With the dummy node held ideally at the ramp voltage, they left 3.5 mV. The
+   buffer therefore follows the ramp, so that no switch ever joins two different voltages. The gates
+   come from current-starved inverters whose limit devices take vbp and ibias. The PMOS limit (40/0.5
+   um) is sized so that the rising gate slews like the falling one: with a 16 um PMOS limit the
+   spike was 6 mV and the bottom turn came 2 ns later than the top turn, because the gates crossed
+   late at the bottom. The spike is now 1.5 mV at tt and 2.2 mV at ss_cold (mirror_turn, against
+   14.5 and 14.6 mV before). The slower gates add to the loop delay that Rz cancels: the effective loop delay
+   at the two turns is 0.89 and 1.35 ns at tt and 0.83 and 1.01 ns at ss_cold (loop_delay, code 16),
+   against 0.49 and 0.41 ns at tt before. Note that vm now has no load in tvfc_mirror.
+
+Ramp bottom close to the discharge floor
+   The ramp dipped 15 to 20 mV below VL, and the discharge drain reached 393 mV at tt and 384 mV at
+   ss_cold against the 0.38 V floor. The spike was part of the dip. The ramp now dips 5.5 mV below VL
+   at tt and 8.0 mV at ss_cold, and the lowest discharge drain is 413 mV at both, which leaves 30 mV
+   above the floor after 3 mV of comparator offset (3 sigma, mirror_turn). This is short of the
+   40 mV aimed at, and stays open. The rest of the dip is inherent: the comparator input sits Ix Rz
+   (4.6 mV) below C1 while discharging, and the switch drops about 4.5 mV. 40 mV needs a floor near
+   0.37 V, which the cascode bias (M23, M24) sets.
+
+Devices that must match in the layout
+   The charge and feed sources (M11, M13) match the converter's reference units, and their cascodes
+   (M12, M14) the reference cascode units. The NMOS diode and sink (M16, M18) and their cascodes
+   (M15, M17) are two matched pairs. The four steering switches (M19 to M22) are equal, and the two
+   gate drivers (M3 to M6 and M7 to M10) are mirror images, so that both gates slew alike. The
+   buffer's input pair (M30, M31) and loads (M32, M33) are pairs.
+
 Comparators and latch
 ---------------------
 
@@ -96,6 +140,55 @@ Input offset of -3.4 mV
 Slow settling on the reference
    With 4 pF the reference case crossed over at 199 kHz. The capacitor is 2.6 pF with a 36 kOhm
    resistor that adds a zero, for 300 kHz on the reference and 66 to 72 degrees at -5 C.
+
+Output sink starved at ss_cold
+   With twelve 5 uA source units, the output source gave 49 uA at ss_cold and the network took 40 uA
+   with the thermistor at 40 C, which left the sink 8.7 uA. Fourteen units leave it 16.9 uA at
+   ss_cold, 33.1 uA at tt and 56.1 uA at ff_hot (lin_sink), at 10 uA more supply current at tt. The
+   phase margin is 69.0, 72.0 and 65.9 degrees at tt, ss_cold and ff_hot (pm_lin).
+
+Thresholds and noise
+--------------------
+
+Threshold taps undecoupled
+   vh and vl carried only 20 fF of wire, so the comparators' kickback and the mirror's buffer, which
+   then sat on vm, moved vh by 4.0 mV and vl by 5.8 mV peak to peak at each turn (mirror_turn, tt,
+   thermistor at 40 C). Each of vh and vl now has 1 pF of cap_cmim to vss, and they move by 0.22 and
+   0.23 mV. The taps' source resistances of 5 and 24 kOhm give time constants under 30 ns, and
+   start-up stays at 4.2 us at ss_cold (startup), far inside the 10 us wait before the first trial.
+   vm is left undecoupled, since nothing loads it now.
+
+Noise estimate
+   ngspice's devices are silent in transient, so the period jitter is an estimate from .noise (the
+   noise bench) on the operating point of each crossing. The bench uses the sparse solver, because
+   KLU breaks .noise, and first checks that an rppd unit gives its 4kTR. The comparator's figure is
+   its second stage's output noise up to 10 GHz, referred to the ramp by the low-frequency gain. That
+   stage falls 3 dB near 250 MHz and the later stages are slower, so the figure bounds the noise that
+   reaches the decision. A threshold error moves its turn twice, because the ramp overshoots and comes
+   back, so each turn counts its threshold noise twice and the ramp current noise, integrated on C1
+   over the half period, once. Turns are taken as uncorrelated, and the count over eight periods
+   carries the jitter of sixteen turns. Four uncorrelated crossings a period would give 0.71 times the
+   threshold part.
+
+   The figures below are at tt with Rref selected (Vout 2.0 V, Ix 5.0 uA, 0.5 us half period).
+
+   ==========================================================  ====================
+   Quantity                                                    Estimate
+   ==========================================================  ====================
+   rppd unit (5.21 kOhm), .noise over sqrt(4kTR)               1.002
+   Ramp at VH, referred from cmp_h's second stage              747 uV rms
+   Ramp at VL, referred from cmp_l's second stage              752 uV rms
+   Divider, Rz and mirror at cmp_h's inputs, to 250 MHz        81 uV rms
+   Ramp current noise on C1 over a half period                 41 uV rms
+   Period jitter, all sources                                  5.4 ns rms
+   Count error over eight periods, all sources                 0.98 counts rms
+   Period jitter without the comparators' own noise            0.61 ns rms
+   Count error without the comparators' own noise              0.11 counts rms
+   ==========================================================  ====================
+
+   The comparators' wideband noise dominates. Its bound of about one count rms is as large as the
+   calibration's own resolution, so the comparators' noise bandwidth needs a closer look when they
+   are resized.
 
 Bias reference
 --------------

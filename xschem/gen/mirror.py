@@ -4,7 +4,7 @@ from sch import mos, sizes, write
 
 P = sizes(dict(src_n=12, ref_w=32, ref_l=2, cas_w=16, cas_l=1, sink_w=30, sink_l=2, ncas_w=15, ncas_l=1,
          bt_w=4, bt_l=4, bd_w=10, bd_l=1, pu_w=2, pu_l=2, bin_w=20, bin_l=0.5, bld_w=2, bld_l=2, cc_side=12, rz_l=14,
-         sw_w=2, sw_l=0.45, cd_side=0, lp_w=16, ln_w=4, lim_l=0.5, dp_w=4, dn_w=2,
+         sw_w=2, sw_l=0.45, cd_side=0, lp_w=40, ln_w=4, lim_l=0.5, dp_w=4, dn_w=2,
          tail_n=6, sink_n=16, bsk_w=2, bsk_l=1), sys.argv[2:])
 
 
@@ -17,7 +17,7 @@ dev = [
     mos("pmos", "M1", 2, 0.45, 1, "en_b", "en_h", "vdd", "vdd", "enable inverter"),
     mos("nmos", "M2", 1, 0.45, 1, "en_b", "en_h", "vss", "vss"),
     # steering drivers, current-starved so that both gates slew alike
-    mos("pmos", "M3", P["dp_w"], 0.45, 1, "pc_mid", "s2", "vdd", "vdd", "charge gate, current-starved: about 2 ns edges keep the switches' feedthrough small"),
+    mos("pmos", "M3", P["dp_w"], 0.45, 1, "pc_mid", "s2", "vdd", "vdd", "charge gate, current-starved: slow edges of equal slope keep the switches' feedthrough small"),
     mos("pmos", "M4", P["lp_w"], P["lim_l"], 1, "g_chg", "vbp", "pc_mid", "vdd"),
     mos("nmos", "M5", P["ln_w"], P["lim_l"], 1, "g_chg", "ibias", "nc_mid", "vss"),
     mos("nmos", "M6", P["dn_w"], 0.45, 1, "nc_mid", "s2", "vss", "vss"),
