@@ -1,5 +1,5 @@
 * mirror_dc: charge and discharge currents into a held ramp, and their match
-.param vout=1.18 ramp_level=0.52 charging=1
+.param vout=1.18 ramp_level=0.536 charging=1
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ vs2 s2_drive 0 {(1-charging)*vdd}
 rs2 s2_drive s2 1k
 vramp ramp_drive 0 {ramp_level}
 rramp ramp_drive ramp 100
-vvm vm_drive 0 0.52
+vvm vm_drive 0 0.536
 rvm vm_drive vm 1k
 
 .control
@@ -29,7 +29,7 @@ save vramp#branch
 
 * sweep Vout and ramp level, charge then discharge
 foreach vout_case 1.18 2.39
-  foreach ramp_case 0.40 0.52 0.63
+  foreach ramp_case 0.43 0.536 0.64
     echo case vout $vout_case V, ramp $ramp_case V
     alterparam vout=$vout_case
     alterparam ramp_level=$ramp_case

@@ -1,6 +1,6 @@
 * noise: comparator-input noise at both crossings and ramp current noise, as period jitter and count error
 .options sparse
-.param vt=0.613 vout=2.001 charging=1
+.param vt=0.630 vout=2.001 charging=1
 
 * supplies, bias and reference input
 vdd vdd 0 {vdd}
@@ -83,7 +83,7 @@ print vn_inputs_uv
 
 * bottom crossing: mirror discharging, ramp at VL, cmp_l
 echo noise: bottom crossing
-alterparam vt=0.427
+alterparam vt=0.4435
 alterparam charging=0
 reset
 ac dec 10 1k 10k
@@ -95,7 +95,7 @@ print vn_bottom_uv
 
 * ramp current noise integrated on C1 over a half period of the reference (0.5 us)
 echo noise: ramp current
-alterparam vt=0.52
+alterparam vt=0.536
 alterparam charging=1
 reset
 noise v(isense) vtop dec 20 10 100Meg

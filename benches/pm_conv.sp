@@ -22,7 +22,7 @@ rs1 s1_drive s1 1k
 vs2 s2_drive 0 {vdd}
 rs2 s2_drive s2 1k
 xc1 ramp 0 cap_cmim w=91.3u l=91.3u m=1
-vvm vm_drive 0 0.52
+vvm vm_drive 0 0.536
 rvm vm_drive vm 1k
 
 .control

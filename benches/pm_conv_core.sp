@@ -19,7 +19,7 @@ vs1 s1_drive 0 0
 rs1 s1_drive s1 1k
 vs2 s2_drive 0 {vdd}
 rs2 s2_drive s2 1k
-vvm vm_drive 0 0.52
+vvm vm_drive 0 0.536
 rvm vm_drive vm 1k
 vlow low 0 0
 rt0 low trim0_h 1k
