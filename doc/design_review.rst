@@ -73,3 +73,84 @@ table gives the failing case, its severity, what the design does about it, and t
      - iq prints the larger of the current with the thermistor at 40 C and on Rref as in calibration.
        The synthesised logic's clock current is not in it yet.
      - iq at the typical corner; the logic's share is listed as open in signoff/pending
+   * - R3-1
+     - The active-current bench read ngspice's time column as the vdd current, because wrdata writes a time
+       column before every vector. It printed 254 uA where the circuit draws about 269 uA.
+     - Erodes i_active
+     - The waveform reader takes each vector by the name that ngspice writes above it (wr_singlescale and
+       wr_vecnames), and checks the time columns of the paired layout.
+     - tests/test_measure.py on files written by ngspice (tests/cases/wrdata); iq at tt
+   * - R3-2
+     - Comparator offsets of 11 to 13 mV sigma move the window by about 8% sigma, while the corners leave two
+       trim codes at ff_hot and four at ss_cold, so many dies could not be calibrated.
+     - Blocks freq_25c
+     - The comparators are sized for offset, the base capacitor is 49 units so that the slow and fast corners
+       keep equal margins, and a row of the project's own holds one step to spare at the binding end.
+     - trim_coverage (5 samples at ss_cold and ff_hot); make coverage (30 samples, recorded in the design notes)
+   * - R3-3
+     - loop_delay ran code 16 at every corner and printed its magnitude, while Rz C1 moves by 5 ns over the code.
+     - Erodes transfer
+     - Rz is split so that the advance is flat over the code, and the row runs codes 0 and 31 at both
+       thermistor ends with the sign kept, judged on the largest magnitude.
+     - loop_delay at every corner; planted fault rz_too_short
+   * - R3-4
+     - The supply-ramp case of bias_start was timed against its own final current, so a bias stuck low passed.
+     - Erodes bias_start
+     - The ramp case is timed from the moment the supply passes 3.0 V against 90% of the enable case's current.
+     - bias at every corner; planted fault bias_no_startup
+   * - R3-5
+     - switch_match had no mismatch samples and read zero by construction.
+     - Erodes switch_match
+     - The row takes five mismatch samples.
+     - switch_match (5 samples)
+   * - R3-6
+     - The mirror's dummy node took most of a half period to settle at each turn and dragged the taps.
+     - Erodes transfer
+     - The dummy buffer follows the ramp with a faster second stage, and the taps are decoupled.
+     - mirror_turn design bench at every corner
+   * - R3-7
+     - Steering spikes of 14 to 20 mV at each turn, and a ramp bottom at the discharge cascode's floor at
+       ss_cold with the thermistor at 40 C.
+     - Erodes transfer
+     - Slew-limited, matched steering gates and a dummy node at the ramp's voltage. VL moves to 27/40 of Vin.
+     - mirror_turn (spike, margin, pulses per period at ff_hot)
+   * - R3-8
+     - The divider taps had 20 fF each and no noise figure existed.
+     - Erodes freq_25c
+     - 1 pF of cap_cmim on vh and vl, and a .noise estimate turned into period jitter and count error.
+     - noise design bench (estimate from .noise)
+   * - R3-9
+     - The host's read-back returned a temperature for an open or shorted thermistor or a full-scale count.
+     - Erodes temp_error
+     - tvfc.network refuses a resistance outside -40 to 150 C of the curve, a zero or full-scale count and a
+       frequency that is not finite.
+     - tests/test_network.py, both sides of each limit
+   * - R3-10
+     - startup, iq, psr and loop_delay ran code 16 while the documents said otherwise.
+     - Erodes the documents
+     - startup runs code 16 as the first trial sees it, loop_delay and coverage the ends of the range, iq and
+       psr code 16, each stated in the README and signoff/pending.
+     - the benches print the code they ran
+   * - R3-11
+     - make main printed no figure that a user sees.
+     - Erodes use
+     - main prints the held code, count, calibration time, and frequency and read-back at -5, 25 and 40 C.
+     - make main; sample in the README
+   * - R3-12
+     - osc was loaded with 5 fF, two helpers were dead code, the deck's thermistor was untested, and a test
+       could not fail.
+     - Erodes the benches
+     - osc drives a kit flip-flop's D pin and 15 fF; board.inc's thermistor is tested against the curve; the
+       run-length test checks the slowest corner.
+     - tests/test_thermistor.py, tests/test_bench.py
+   * - R3-13
+     - The comparators' raw delay falls by 12% from 3.0 to 3.6 V and counts four times a period.
+     - Erodes supply_change (stretch)
+     - Attempts recorded in the design notes.
+     - psr at every corner
+   * - R3-14
+     - CI took 277 CPU minutes, beyond 120 minutes on a 2-core machine.
+     - Blocks landing
+     - The trim search is predicted from one run and confirmed in a second, the runs measure two settled
+       periods, the wake bench stops after its measurement, ipd runs 10 us.
+     - CI's CPU time, reported with each landing

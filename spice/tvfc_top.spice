@@ -34,6 +34,12 @@ xlatch cmp_l cmp_h en_h s1 s2 osc_h vdd vss tvfc_latch
 xdown osc_h osc vdd_core vss tvfc_level_down
 
 * wire loads
+* ramp, s1 and s2 carry their routes between the core and the decision cells; the core's own
+* wiring comes from its extraction.
+cw_ramp ramp vss {cw_ramp}
+cw_s1 s1 vss {cw_signal}
+cw_s2 s2 vss {cw_signal}
+cw_vs vs vss {cw_local}
 cw_vh vh vss {cw_signal}
 cw_vl vl vss {cw_signal}
 cw_vm vm vss {cw_signal}
