@@ -46,6 +46,11 @@ build/layout/tvfc_core.gds: layout/tvfc_core.tcl layout/extblock.py
 	@grep "core size" build/layout/magic.log
 	klayout -zz -r layout/extblock.py -rd source=build/layout/magic.gds -rd target=$@
 
+# measure LU.b and the wide-metal spacing rules on the drawn core
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/tvfc_core.gds tvfc_core
+
 # type out the generated leaf schematics from their device lists
 GENERATED := bias comparator converter latch level_down level_up mirror opamp_lin
 schematics:
@@ -62,6 +67,7 @@ main: setup netlists rtl layout
 
 # unit tests, then the whole sign-off of every configuration
 test: setup netlists rtl layout
+	$(MAKE) --no-print-directory rules
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending

@@ -229,3 +229,72 @@ Bias cell without a layout in the core's bench
    Listing tvfc_bias as a cell of the core's configuration made the extracted phase-margin row read
    as met on the schematic only. The bench reads the bias cell's netlist itself, so the row is judged
    on the extracted core.
+
+Rule scripts
+------------
+
+layout/rules.py measures two of the kit's rules on a GDS file with the project's own code, apart from
+the kit's DRC deck. You run it on the drawn core with ``make rules``, which ``make test`` also calls
+before pytest, or on any layout with ``python3 layout/rules.py LAYOUT CELL``. It prints each rule's
+count of violations as ``name = value`` with the place of each, and exits with 1 when any violation is
+found. It exits with 2 when the layout is missing or unreadable, when the cell is not in it or holds no
+shape on the measured layers, and when a cell with Activ has no N+ area or no substrate tie.
+
+For LU.b, N+ is taken as the kit's deck takes it: Activ not under pSD or nSD.block, outside NWell
+and PWell.block. A substrate tie is Activ under pSD outside the same two layers. Every part of every
+N+ area must lie within 20 um of a tie as a Euclidean distance. The script draws that reach as the
+ties with a 256-sided stadium around each of their edges, with every vertex on the circle, so a
+distance can read up to 2 nm high at 20 um. It also prints the largest distance found
+(lu_b_worst_um), found by halving the radius down to 1 nm. Note that the kit's deck flags only an N+
+area that the reach misses entirely, so a long area that leaves it in part is caught here alone.
+
+The spacing rules take the wide part of each line as what is left after it is shrunk and grown back
+by half the width, as in the kit's deck, and check the space between every shape and that wide part.
+A width or a run must exceed its value by one database unit (1 nm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 18 20
+
+   * - Rule
+     - Layers
+     - Wider than (um)
+     - Run above (um)
+     - Space (um)
+   * - M1.e
+     - Metal1
+     - 0.3
+     - 1
+     - 0.22
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1
+     - 0.24
+   * - M1.f to M5.f
+     - Metal1 to Metal5
+     - 10
+     - 10
+     - 0.6
+   * - TM2.bR
+     - TopMetal2
+     - 5
+     - 50
+     - 5
+
+Shielding is turned off in the spacing check. With it on, the wide part lies on its own line's edges
+and hides every pair of two wide lines, and the script then misses its case m1_e_both_wide (two
+0.4 um Metal1 lines 0.21 um apart). With it off, a pair is also measured through a shape that stands
+between the two lines. The kit's minimum width and space leave room for that only under M1.f
+(0.18 + 0.16 + 0.18 um is less than 0.6 um), where the shape between itself stands closer than the
+limit to the wide line. Inductor areas are not left out of TM2.bR as in the kit's deck, because the
+core has none.
+
+The cases in tests/cases/rules/ place each figure on both sides of its limit (N+ at 19.9 and
+20.1 um from a tie, spaces of 0.21 and 0.23 um on Metal1, widths of 0.29 and 0.31 um, runs of 0.9
+and 1.1 um, and the same pairs for the 10 um case, Metal2 to Metal5 and TopMetal2). tests/test_rules.py
+writes them as GDS files in a temporary folder and also feeds the script missing, garbled and empty
+layouts. ``python3 -m pytest -q tests/test_rules.py`` passed its 72 tests in 20 s.
+
+``make rules`` on the drawn core from ``make layout`` found no violation of any of the 12 rules in 5 s.
+The farthest part of an N+ area lies 2.550 um from a tie (60 N+ areas, 78 ties).
