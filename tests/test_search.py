@@ -183,3 +183,19 @@ def test_base_units_from_schematic(tmp_path):
     path.write_text("C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C0 m=1}\n")
     with pytest.raises(ValueError):
         search.base_units(path)
+
+
+@pytest.mark.parametrize("guess", [0, 4, 13, 14, 20, 30, 31])
+@pytest.mark.parametrize("scale", [7.2, 8.26, 10.2])
+def test_guessed_search_holds_what_the_sar_holds(guess, scale):
+    model = CapacitorCount(scale, parasitic=1.0)
+    held, _ = search.confirmed_search(model, base=48, guess=guess)
+    expected, _ = search.trim_search(lambda code: model([code])[code])
+    assert held == expected
+
+
+def test_right_guess_takes_one_run():
+    model = CapacitorCount(512 / 62.4)
+    held, _ = search.confirmed_search(model, base=48, guess=14)
+    assert held == 14
+    assert model.runs == [[14, 15]]

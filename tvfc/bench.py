@@ -174,14 +174,20 @@ class Context:
                  for after, before in windows]
         if self.scale is None:
             sel, code = steps[0]
-            self.scale = found[0] / expected_frequency(sel, tth, code)
+            self.scale = found[0] / expected_frequency(sel, tth, code, scale=1.0)
         return found
+
+
+# Codes held at the sign-off's corners in the last recorded run, a first guess that saves the probe
+# run. The search confirms the held code from the counts whatever the guess.
+FIRST_GUESS = {"tt": 13, "ss_cold": 2, "ff_hot": 27}
 
 
 def trim(ctx):
     """The code that the calibration's search holds on the transistors at this corner, and its count.
 
-    One run at code 16 predicts the code, and a second run counts it and the next code up.
+    A run at a first guess and the next code up, or at code 16 where no guess is known, predicts the
+    code, and further runs count it and the next code up until the two bracket the target.
     """
 
     def counts(codes):
@@ -189,7 +195,7 @@ def trim(ctx):
         found = ctx.frequencies(f"trial_{label}", 25, [(True, code) for code in codes])
         return {code: search.count_of(frequency) for code, frequency in zip(codes, found)}
 
-    code, seen = search.confirmed_search(counts, search.base_units())
+    code, seen = search.confirmed_search(counts, search.base_units(), guess=FIRST_GUESS.get(ctx.corner))
     for trial, value in sorted(seen.items()):
         print(f"trial code {trial}: count {value:.2f}", flush=True)
     return code, seen[code]
@@ -366,7 +372,7 @@ def loop_delay(ctx):
     vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
     delays = []
     for tth in (-5.0, 40.0):
-        columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, 0), (False, 31)], 3, vectors=vectors)
+        columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, 0), (False, 31)], 2, vectors=vectors)
         for code, window in zip((0, 31), windows):
             charge = charge_voltage(columns[top], columns[base], code, units)
             td_top, td_bottom, slope = overshoot_delays(columns["time"], charge, columns["v(xtop.vh)"],

@@ -55,16 +55,22 @@ def predict(count, base, probe=16, target_count=512, bits=BITS):
     return min(max(code, 0), 2**bits - 1)
 
 
-def confirmed_search(measure, base, probe=16, target_count=512, bits=BITS, runs=8):
+def confirmed_search(measure, base, probe=16, target_count=512, bits=BITS, runs=8, guess=None):
     """The code that trim_search holds, from a prediction and the counts that confirm it.
 
     measure(codes) returns {code: count} for the codes of one run. While the counts rise with the
     code, the code that the successive-approximation search keeps is the largest one whose count is
-    at or below the target, and the held code is the nearer of it and the next code up.
+    at or below the target, and the held code is the nearer of it and the next code up. A guess, when
+    given, is counted with the next code up in the first run in place of the probe.
     """
     top = 2**bits - 1
-    counts = dict(measure([probe]))
-    kept = predict(counts[probe], base, probe, target_count, bits)
+    if guess is None:
+        counts = dict(measure([probe]))
+        kept = predict(counts[probe], base, probe, target_count, bits)
+    else:
+        guess = min(max(int(guess), 0), top - 1)
+        counts = dict(measure([guess, guess + 1]))
+        kept = predict(counts[guess], base, guess, target_count, bits)
     for _ in range(runs):
         wanted = [code for code in (kept, kept + 1) if code <= top and code not in counts]
         if wanted:
