@@ -53,3 +53,8 @@ test: setup netlists rtl
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# comparator offset over 30 mismatch samples at the typical corner, with its sigma
+.PHONY: cmp-offset
+cmp-offset: netlists
+	signoff sim signoff/tvfc.toml cmp_offset --corner tt --samples 30 -j 2

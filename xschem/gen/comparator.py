@@ -2,8 +2,33 @@
 import sys
 from sch import mos, sizes, write
 
-P = sizes(dict(cross1_w=1, cross2_w=0.5, tail_w=8, copy_w=1.6, mirror_w=3.2, replica_w=2, replica_load_w=1.2), sys.argv[2:])
+P = sizes(dict(in_w=128, in_l=1, in_ng=16, cas_w=4, cas_l=0.5, load_a=66, tail_a=3,
+               mid_w=8, mid_l=0.5, load_b=80, tail_b=1.5,
+               last_w=4, last_l=0.5, tail_c=2, mirror_w=4, mirror_l=1, follow_w=2, follow_l=0.45,
+               trip_w=2, trip_l=0.5, replica_units=0.04, d_units=0.25, up_w=2, up_l=0.45, e_units=0.5, follow2_w=2, follow2_l=0.45, replica2_units=0.125,
+               unit_w=8, unit_l=1, casc_w=8, casc_l=0.5, ref_units=0.5, shift_p=120,
+               sink_w=2, sink_l=4, sink_casc_w=2, sink_casc_l=1, shift=80, res_w=0.5),
+          sys.argv[2:])
 
+
+def res(name, kilohm, p, m, note=""):
+    w = P["res_w"]
+    return ("res", name, f"w={w:g}u l={kilohm * 1000 / 260 * w:.1f}u b=0", {"p": p, "m": m}, note)
+
+
+def source(name, units, d, note=""):
+    """Cascoded PMOS copy of the reference unit, units times its current."""
+    w, l, cw, cl = P["unit_w"] * units, P["unit_l"], P["casc_w"] * units, P["casc_l"]
+    ng = max(1, round(units))
+    return [mos("pmos", f"{name}", w, l, ng, f"s{d}", "pb", "vdd", "vdd", note),
+            mos("pmos", f"{name}C", cw, cl, ng, d, "pc", f"s{d}", "vdd")]
+
+
+def sink(name, units, d, note="", gate="nb"):
+    """Cascoded NMOS copy of the ibias diode, units times its current."""
+    w, l, cw, cl = P["sink_w"] * units, P["sink_l"], P["sink_casc_w"] * units, P["sink_casc_l"]
+    return [mos("nmos", f"{name}", w, l, 1, f"k{d}", gate, "vss", "vss", note),
+            mos("nmos", f"{name}C", cw, cl, 1, d, "ncas", f"k{d}", "vss")]
 
 
 ports = [("in", "inp"), ("in", "inn"), ("out", "out"), ("in", "ibias"), ("in", "en_h"), ("io", "vdd"), ("io", "vss")]
@@ -11,46 +36,77 @@ dev = [
     # enable
     mos("pmos", "M30", 1, 0.45, 1, "enb", "en_h", "vdd", "vdd", "enable inverter"),
     mos("nmos", "M31", 0.5, 0.45, 1, "enb", "en_h", "vss", "vss"),
-    # bias
-    mos("nmos", "M20", 2, 0.45, 1, "ibias", "en_h", "nb", "vss", "series switch, cuts ibias in power-down"),
-    mos("nmos", "M21", 4, 2, 1, "nb", "nb", "vss", "vss", "reference diode, 5 uA"),
+
+    # nmos reference with resistor-shifted cascode gate
+    mos("nmos", "M20", 2, 0.45, 1, "ibias", "en_h", "ncas", "vss", "series switch, cuts ibias in power-down"),
+    res("R1", P["shift"], "ncas", "nb", "sets the cascode drain at about 0.4 V"),
+    mos("nmos", "M21", P["sink_w"], P["sink_l"], 1, "nb", "nb", "vss", "vss", "reference diode, 5 uA"),
     mos("nmos", "M22", 0.5, 0.45, 1, "nb", "enb", "vss", "vss", "park nb"),
-    mos("nmos", "M23", 1, 2, 1, "pb", "nb", "vss", "vss", "quarter copy, about 1.4 uA"),
-    mos("pmos", "M24", 1, 1, 1, "pb", "pb", "vdd", "vdd", "pmos reference diode"),
-    mos("pmos", "M25", 1, 0.45, 1, "pb", "en_h", "vdd", "vdd", "park pb"),
-    mos("pmos", "M26", P["tail_w"], 1, 2, "t1", "pb", "vdd", "vdd", "tail 1, about 11 uA"),
-    mos("pmos", "M27", P["tail_w"], 1, 2, "t2", "pb", "vdd", "vdd", "tail 2, about 11 uA"),
-    # first stage
-    mos("pmos", "M1", 10, 0.45, 2, "a1", "inp", "t1", "t1", "input pair, gm over area"),
-    mos("pmos", "M2", 10, 0.45, 2, "a2", "inn", "t1", "t1"),
-    mos("nmos", "M3", 2, 0.45, 1, "a1", "a1", "vss", "vss", "diode load"),
-    mos("nmos", "M4", 2, 0.45, 1, "a2", "a2", "vss", "vss"),
-    mos("nmos", "M5", P["cross1_w"], 0.45, 1, "a1", "a2", "vss", "vss", "cross load, gain about 2"),
-    mos("nmos", "M6", P["cross1_w"], 0.45, 1, "a2", "a1", "vss", "vss"),
+    mos("nmos", "M23", 0.5, 0.45, 1, "ncas", "enb", "vss", "vss", "park ncas"),
+
+    # pmos reference
+    *sink("M24", P["ref_units"], "pc", "pmos reference current"),
+    res("R2", P["shift_p"], "pb", "pc"),
+    mos("pmos", "M25", P["unit_w"] * P["ref_units"], P["unit_l"], 1, "pb", "pb", "vdd", "vdd", "pmos reference diode"),
+    mos("pmos", "M26", 1, 0.45, 1, "pb", "en_h", "vdd", "vdd", "park pb and pc"),
+    mos("pmos", "M27", 1, 0.45, 1, "pc", "en_h", "vdd", "vdd"),
+
+    # first stage, sized for offset
+    *source("M1", P["tail_a"], "t1", "tail, 10 uA"),
+    mos("pmos", "M2", P["in_w"], P["in_l"], P["in_ng"], "d1", "inp", "t1", "t1", "input pair"),
+    mos("pmos", "M3", P["in_w"], P["in_l"], P["in_ng"], "d2", "inn", "t1", "t1"),
+    mos("pmos", "M2C", P["cas_w"], P["cas_l"], 2, "a1", "vss", "d1", "d1", "cascodes hide the pair's drains"),
+    mos("pmos", "M3C", P["cas_w"], P["cas_l"], 2, "a2", "vss", "d2", "d2"),
+    res("R3", P["load_a"], "a1", "vss", "resistor loads"),
+    res("R4", P["load_a"], "a2", "vss"),
+
     # second stage
-    mos("pmos", "M7", 4, 0.45, 1, "b1", "a1", "t2", "t2", "second pair"),
-    mos("pmos", "M8", 4, 0.45, 1, "b2", "a2", "t2", "t2"),
-    mos("nmos", "M9", 2, 0.45, 1, "b1", "b1", "vss", "vss", "diode load"),
-    mos("nmos", "M10", 2, 0.45, 1, "b2", "b2", "vss", "vss"),
-    mos("nmos", "M11", P["cross2_w"], 0.45, 1, "b1", "b2", "vss", "vss", "light cross load keeps this pole fast"),
-    mos("nmos", "M12", P["cross2_w"], 0.45, 1, "b2", "b1", "vss", "vss"),
-    # output mirror
-    mos("nmos", "M13", P["copy_w"], 0.45, 1, "o", "b1", "vss", "vss", "copy of the b1 diode, carries about 6 uA"),
-    mos("nmos", "M14", P["copy_w"], 0.45, 1, "pm", "b2", "vss", "vss", "copy of the b2 diode"),
-    mos("pmos", "M15", P["mirror_w"], 0.45, 1, "pm", "pm", "vdd", "vdd", "mirror"),
-    mos("pmos", "M16", P["mirror_w"], 0.45, 1, "o", "pm", "vdd", "vdd"),
-    mos("pmos", "M17", 0.5, 0.45, 1, "pm", "en_h", "vdd", "vdd", "park pm"),
-    mos("pmos", "M18", 0.5, 0.45, 1, "o", "en_h", "vdd", "vdd", "park o"),
-    # replica trip stage
-    mos("pmos", "M50", P["replica_w"], 0.45, 1, "o2", "o", "vdd", "vdd", "scaled replica of M16, trips near the pm level"),
-    mos("nmos", "M51", P["replica_load_w"], 2, 1, "o2", "nb", "vss", "vss", "load under the replica current, trips 0.2 mV early"),
-    mos("nmos", "M52", 0.5, 0.45, 1, "o2", "enb", "vss", "vss", "park o2"),
-    # output buffer
-    mos("pmos", "M53", 1, 0.45, 1, "o3", "o2", "vdd", "vdd", "inverter"),
-    mos("nmos", "M54", 0.5, 0.45, 1, "o3", "o2", "vss", "vss"),
-    mos("pmos", "M40", 2, 0.45, 1, "x1", "enb", "vdd", "vdd", "nor with enb"),
-    mos("pmos", "M41", 2, 0.45, 1, "out", "o3", "x1", "vdd"),
-    mos("nmos", "M42", 0.5, 0.45, 1, "out", "o3", "vss", "vss"),
-    mos("nmos", "M43", 0.5, 0.45, 1, "out", "enb", "vss", "vss", "holds out low"),
+    *source("M4", P["tail_b"], "t2", "tail"),
+    mos("pmos", "M5", P["mid_w"], P["mid_l"], 1, "b1", "a1", "t2", "t2"),
+    mos("pmos", "M6", P["mid_w"], P["mid_l"], 1, "b2", "a2", "t2", "t2"),
+    res("R5", P["load_b"], "b1", "vss"),
+    res("R6", P["load_b"], "b2", "vss"),
+
+    # third stage, single-ended into o
+    *source("M7", P["tail_c"], "t3", "tail"),
+    mos("pmos", "M8", P["last_w"], P["last_l"], 1, "pm", "b1", "t3", "t3"),
+    mos("pmos", "M9", P["last_w"], P["last_l"], 1, "o", "b2", "t3", "t3"),
+    mos("nmos", "M10", P["mirror_w"], P["mirror_l"], 1, "pm", "pm", "vss", "vss", "mirror"),
+    mos("nmos", "M11", P["mirror_w"], P["mirror_l"], 1, "o", "pm", "vss", "vss"),
+    mos("nmos", "M12", P["follow_w"], P["follow_l"], 1, "t3", "vg", "o", "vss", "follower parks o just below the trip"),
+    mos("nmos", "M29", 0.5, 0.45, 1, "o", "enb", "vss", "vss", "park o"),
+
+    # park level, a quarter of the trip current through replicas of M12 and M13
+    *source("M32", P["replica_units"], "vg"),
+    mos("nmos", "M33", P["follow_w"], P["follow_l"], 1, "vg", "vg", "vr", "vss"),
+    mos("nmos", "M34", P["trip_w"], P["trip_l"], 1, "vr", "vr", "vss", "vss"),
+    mos("nmos", "M36", 0.5, 0.45, 1, "vg", "enb", "vss", "vss", "park vg"),
+
+    # current-loaded stages, each trips at its own rail
+    mos("nmos", "M13", P["trip_w"], P["trip_l"], 1, "y1", "o", "vss", "vss"),
+    mos("nmos", "M13C", P["trip_w"], 0.45, 1, "o2", "ncas", "y1", "vss", "cascode keeps its trip current off vdd"),
+    *source("M14", P["d_units"], "o2"),
+    mos("pmos", "M15", 0.5, 0.45, 1, "o2", "en_h", "vdd", "vdd", "park o2"),
+    mos("pmos", "M28", P["follow2_w"], P["follow2_l"], 1, "vss", "vg2", "o2", "o2", "follower parks o2 just above the trip"),
+
+    # park level of o2 through replicas of M16 and M28
+    mos("pmos", "M37", P["up_w"], P["up_l"], 1, "vq", "vq", "vdd", "vdd"),
+    mos("pmos", "M38", P["follow2_w"], P["follow2_l"], 1, "vg2", "vg2", "vq", "vq"),
+    *sink("M39", P["replica2_units"], "vg2", gate="nr"),
+    *source("M47", P["replica2_units"], "nr", "pmos-derived, so that o2 is not pulled down before the pmos sources are up"),
+    mos("nmos", "M48", P["sink_w"] * P["replica2_units"], P["sink_l"], 1, "nr", "nr", "vss", "vss"),
+    mos("pmos", "M46", 0.5, 0.45, 1, "vg2", "en_h", "vdd", "vdd", "park vg2"),
+
+    mos("pmos", "M16", P["up_w"], P["up_l"], 1, "o3", "o2", "vdd", "vdd"),
+    *sink("M17", P["e_units"], "o3"),
+    mos("nmos", "M18", 0.5, 0.45, 1, "o3", "enb", "vss", "vss", "park o3"),
+
+    # output gate, held low in power-down
+    mos("pmos", "M40", 1, 0.45, 1, "x1", "o3", "vdd", "vdd", "nand with en_h"),
+    mos("pmos", "M41", 1, 0.45, 1, "x1", "en_h", "vdd", "vdd"),
+    mos("nmos", "M42", 1, 0.45, 1, "x1", "o3", "x2", "vss"),
+    mos("nmos", "M43", 1, 0.45, 1, "x2", "en_h", "vss", "vss"),
+    mos("pmos", "M44", 2, 0.45, 1, "out", "x1", "vdd", "vdd", "output inverter"),
+    mos("nmos", "M45", 1, 0.45, 1, "out", "x1", "vss", "vss"),
 ]
 write(sys.argv[1], ports, dev, source="comparator.py")
