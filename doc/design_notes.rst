@@ -243,34 +243,51 @@ The matching drawn is as follows.
      - Arrangement
    * - Converter input pair, 8 units of 10/1 um
      - D A B B A A B B A D in one row
-   * - Mirror reference (8 units of 32/2 um) with the charge and feed copies
+   * - Mirror reference (8 units of 32/2 um) with the charge and feed sources (M11, M13)
      - D R R R R C F R R R R D, the copies at the centre
-   * - Reference cascode (8 units of 16/1 um) with the two copy cascodes
+   * - Reference cascode (8 units of 16/1 um) with the two copy cascodes (M12, M14)
      - the same order in the row above
    * - Converter load pair, 2 units of 8/2 um each
      - D A B B A D
-   * - NMOS mirror, 15/2 um and 7.5/1 um units
+   * - NMOS diode and sink (M16, M18), 2 units of 15/2 um each, and their cascodes (M15, M17),
+       2 units of 7.5/1 um each
      - D A B B A D in two rows
-   * - Dummy buffer input pair, 2 units of 10/2 um each
-     - A B B A
+   * - Steering switches M19 to M22, 2/0.45 um
+     - D S S S S D in one row
+   * - Steering gate drivers, M3 to M6 and M7 to M10
+     - two identical stacks side by side, the PMOS halves (M3, M4 and M7, M8) in the buffer row and
+       the NMOS halves (M6, M5 and M10, M9) in the row below
+   * - Dummy buffer input pair (M30, M31), 2 units of 10/0.5 um each
+     - D A B B A D
+   * - Dummy buffer loads (M32, M33), 2/2 um
+     - D A B D
    * - Rs, ten 5 kOhm segments
      - one row with a shorted dummy segment at each end
-   * - C1, 48 base and 1, 2, 4, 8, 16 trim units
+   * - C1, 49 base and 1, 2, 4, 8, 16 trim units
      - 9 by 9 common-centroid array in a ring of dummies
 
 The C1 array places the LSB unit at the centre and every other unit in point-symmetric pairs, so
 each bit's centroid is the array's centre. Each trim bit takes pairs spread evenly over the distance
-from the centre, the base takes the nearest pairs left, and unused pairs become dummies at the edge
-of the array. Every unit has the same bottom-plate tab and Metal4 stub through the full channel
-below it, and the top plates are joined to their active neighbours on TopMetal1. Dummy units have
-their top plate shorted to their own bottom plate on vss. The unit counts are parameters at the top
-of the script, and the plan is printed in build/layout/magic.log.
+from the centre, and the base takes the nearest pairs left. The base's odd unit sits at one edge
+place, and the unused place opposite it is a dummy. Every unit has the same bottom-plate tab and
+Metal4 stub through the full channel below it. The trim units' top plates form node top and the
+base's form node base, each joined to its neighbours of the same node on TopMetal1. Every group of
+joined plates (19 in all) drops once to its own track, from its lowest unit. The channel below each
+row of units carries the tracks in the order top, vss, base, b0 to b4, so that vss lies between the
+two plate tracks and little wiring capacitance bridges Rz2. Each track runs from its first stub to
+its trunk. Dummy units have their top plate shorted to their own bottom plate on vss. The unit counts
+and the lengths of Rz1 and Rz2 (rz1_length, rz2_length) are parameters at the top of the script.
+When Rz is retuned, you copy the schematic's lengths there. The plan is printed in
+build/layout/magic.log.
 
-The figures below are on the extracted core (capacitance only), from ``signoff run
-signoff/tvfc_core.toml`` and ``signoff sim signoff/tvfc.toml loop_delay --corner tt``. The
-schematic phase margins come from the pm_conv bench of signoff/tvfc.toml, which holds the converter
-and mirror as schematics without wire loads, and the schematic loop delay from the README's sign-off
-run with the estimated wire loads.
+The nets top and base carry the labels xtrim_top and xtrim_base, their names in the extracted core,
+because benches probe them and a layout that LVS refuses keeps only labelled names.
+
+The figures below are on the extracted core (capacitance only). The phase margins come from
+``signoff run signoff/tvfc_core.toml`` and the loop delay from ``signoff sim signoff/tvfc.toml
+loop_delay --corner CORNER``. The schematic column comes from ``signoff sim signoff/tvfc.toml
+pm_conv --corner tt``, whose bench holds the converter and mirror as schematics without wire loads,
+and from the loop_delay bench run with ``--schematic`` at tt, with the estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -282,26 +299,52 @@ run with the estimated wire loads.
      - ff_hot
      - Schematic, tt
    * - Converter phase margin, Vout of -5 C (deg)
-     - 68.6
-     - 73.9
-     - 61.8
+     - 68.3
+     - 73.7
+     - 61.5
      - 72.1
    * - Converter phase margin, Vout of 40 C (deg)
-     - 75.6
-     - 80.2
-     - 69.7
+     - 75.5
+     - 80.0
+     - 69.5
      - 78.7
-   * - Effective loop delay at the -5 C slope, code 16 (ns)
-     - 1.04
-     - not run
-     - not run
-     - 0.49
+   * - Effective loop delay, worst of both turns, codes 0 and 31, -5 and 40 C (ns)
+     - 2.11
+     - -1.32
+     - 2.77
+     - 0.90
+   * - Ramp slope at -5 C, code 0 (V/us)
+     - 0.275
+     - 0.231
+     - 0.333
+     - 0.295
 
-The core measures 274.6 by 401.9 um. Its wiring adds 2.6 pF in all, of which 0.31 pF sits on the top
-plate of C1 (0.24 pF of it to vss) and 0.07 to 0.29 pF on each bit's bottom-plate net (b0 to b4).
-A bit whose switch is open now leaves its bottom-plate wiring in series with its units, so C1 at
-code 0 reads higher than on the schematic, and the trim range should be re-centred on the extracted
-core.
+The loop delay is given with its sign, where a negative delay means that Rz advances the turn by
+more than the loop delays it. At tt it runs from 0.20 ns (upper turn, code 31, -5 C) to 2.11 ns
+(lower turn, code 0, -5 C), and the lower turn comes 0.6 to 1.1 ns after the upper one at every
+corner.
+At tt every turn comes 0.6 to 1.3 ns later on the extracted core than on the schematic. ff_hot keeps
+1.2 ns to the 4 ns row, so Rz should be retuned against the extracted core once the comparators'
+delay is final.
+
+The core measures 304.4 by 413.9 um (125,990 um2). Its wiring adds 2.70 pF in all. The wiring
+capacitance of C1's nodes is given below (extracted by ``signoff run signoff/tvfc_core.toml``).
+
+==================  ==========  =========================================
+Net                 Total (fF)  Largest parts (fF)
+==================  ==========  =========================================
+top                 252         vss 159, base 35, b4 21, b3 11, ramp 10
+base                242         vss 170, top 35, b0 18, ramp 10
+b0                  67          vss 28, base 18, b1 15
+b1                  91          vss 33, b2 31, b0 15
+b2                  104         b1 31, b3 31, vss 29
+b3                  172         b4 65, vss 55, b2 31, top 11
+b4                  238         vss 126, b3 65, top 21, trim_en_b 12
+==================  ==========  =========================================
+
+A bit whose switch is open leaves its bottom-plate wiring in series with its units, so C1 at code 0
+reads higher than on the schematic. The ramp slope at code 0 is 7% lower on the extracted core at
+tt, about 3.5 units of the base, and the trim range should be re-centred on the extracted core.
 
 pSD too close to the gate ends
    With gate contacts on the top side only, the generator placed the guard ring 0.3 um from the
@@ -322,3 +365,17 @@ Bias cell without a layout in the core's bench
    Listing tvfc_bias as a cell of the core's configuration made the extracted phase-margin row read
    as met on the schematic only. The bench reads the bias cell's netlist itself, so the row is judged
    on the extracted core.
+
+s1 kicking the ramp at every turn
+   With the new mirror drawn and the Rz split, the effective loop delay read -24.2 ns on the
+   extracted core at tt (upper turn, code 31, -5 C) against +0.9 ns on the schematic. The s1 trunk
+   ran beside the ramp's trunk, which now climbs to the buffer's input in the top mirror row, and
+   coupled 25.5 fF into the ramp. Each s1 edge put about 84 fC (25.5 fF times 3.3 V) through Rz1,
+   which pulled top 70 mV below base for about a nanosecond at the upper turn at code 0 and moved
+   C1's charge at every turn. s1 and s2 now take the first trunks, beside the vdd trunk and en_h,
+   away from the ramp and from the enable inverters' outputs. That still left the s1 track beside
+   the ramp's in the buffer row (1.4 fF), so the vdd track of the dummies' gates now runs between
+   them, and the steering gates' trunks were moved off the dummy node's trunk (3.3 fF to g_dis).
+   These two changes moved the upper turns by 0.3 to 0.4 ns at tt and the lower ones by up to
+   0.2 ns. s1 and s2 now couple 0.23 and 0.24 fF into the ramp, which cancel, and nothing into top
+   or base.

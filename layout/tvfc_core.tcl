@@ -1,10 +1,15 @@
 # DurableThermVFC drawn core
 
 # C1 unit counts, the base may move by a unit or two when the trim is re-centred
-set base_units 48
+set base_units 49
 set trim_units {1 2 4 8 16}
 set unit_size 11.55
 set unit_pitch 14.0
+
+# Rz1 (ramp to the trim plates) and Rz2 (to the base), 2 um wide; copy the lengths from the
+# trim capacitor's schematic whenever Rz is retuned
+set rz1_length 3.05
+set rz2_length 5.16
 
 # routing grid in um
 set track_pitch 0.9
@@ -71,8 +76,9 @@ proc mos_params {w l nf} {
 proc wire_stub {channel x y net} { lappend ::stubs($channel) [list $x $y $net] }
 
 # place a row of devices on one body rail, gates and top heads wired up, diffusions and bottom heads down;
-# each device is {model w l fingers {gate drain source}}, {rppd w l 1 {top bottom}} or {cap_cmim w l 1 {top bottom}}
-proc row {name x0 y0 body devices} {
+# each device is {model w l fingers {gate drain source}}, {rppd w l 1 {top bottom}} or {cap_cmim w l 1 {top bottom}};
+# the tracks above go in the order of first use, after those named in above_first
+proc row {name x0 y0 body devices {above_first {}}} {
     set above {}
     set below {}
     foreach device $devices {
@@ -88,7 +94,7 @@ proc row {name x0 y0 body devices} {
             for {set strip 0} {$strip <= $nf} {incr strip} { lappend below [expr {$strip % 2 ? $source : $drain}] }
         }
     }
-    set above_nets {}
+    set above_nets [lmap net $above_first { expr {$net in $above ? $net : [continue]} }]
     foreach net $above { if {$net ni $above_nets} { lappend above_nets $net } }
     set below_nets {}
     foreach net $below { if {$net ni $below_nets} { lappend below_nets $net } }
@@ -198,7 +204,7 @@ proc capacitor {row x body_y w l nets} {
 # distance from the centre, the base takes the nearest pairs left, spares go to the edge
 proc c1_plan {} {
     set groups [list b0 [lindex $::trim_units 0] b1 [lindex $::trim_units 1] b2 [lindex $::trim_units 2] \
-        b3 [lindex $::trim_units 3] b4 [lindex $::trim_units 4] vss $::base_units]
+        b3 [lindex $::trim_units 3] b4 [lindex $::trim_units 4] base $::base_units]
     set total 0
     foreach {net units} $groups {
         incr total $units
@@ -252,9 +258,9 @@ proc c1_plan {} {
 
     # fill the base from the centre out, then single units and spares
     for {set k 0} {$k < $count} {incr k} {
-        if {$owner($k) eq "" && $left(vss) >= 2} {
-            set owner($k) vss
-            incr left(vss) -2
+        if {$owner($k) eq "" && $left(base) >= 2} {
+            set owner($k) base
+            incr left(base) -2
         }
     }
     foreach pair $pairs index [lsearch -all $pairs *] {
@@ -280,26 +286,71 @@ proc c1_plan {} {
     return $side
 }
 
+# net of a unit's top plate, empty for a dummy or a place outside the array
+proc plate_net {r c} {
+    if {![info exists ::slot($r,$c)] || $::slot($r,$c) eq "dummy"} { return "" }
+    return [expr {$::slot($r,$c) eq "base" ? "base" : "top"}]
+}
+
+proc plate_root {key} {
+    while {$::plate_parent($key) ne $key} { set key $::plate_parent($key) }
+    return $key
+}
+
+# group the units whose top plates join on TopMetal1, and pick the lowest, rightmost unit of
+# each group to take its plate down to the tracks
+proc plate_drops {side} {
+    array unset ::plate_parent
+    for {set r 0} {$r < $side} {incr r} {
+        for {set c 0} {$c < $side} {incr c} {
+            if {[plate_net $r $c] ne ""} { set ::plate_parent($r,$c) $r,$c }
+        }
+    }
+    for {set r 0} {$r < $side} {incr r} {
+        for {set c 0} {$c < $side} {incr c} {
+            set net [plate_net $r $c]
+            if {$net eq ""} continue
+            foreach {nr nc} [list $r [expr {$c + 1}] [expr {$r + 1}] $c] {
+                if {[plate_net $nr $nc] eq $net} { set ::plate_parent([plate_root $nr,$nc]) [plate_root $r,$c] }
+            }
+        }
+    }
+    array unset best
+    foreach key [lsort -dictionary [array names ::plate_parent]] {
+        lassign [split $key ,] r c
+        set root [plate_root $key]
+        if {![info exists best($root)]} { set best($root) $key; continue }
+        lassign [split $best($root) ,] br bc
+        if {$r < $br || ($r == $br && $c > $bc)} { set best($root) $key }
+    }
+    array unset ::drop
+    foreach root [array names best] { set ::drop($best($root)) 1 }
+    return [array size best]
+}
+
 # draw the C1 array in a ring of dummies, with one channel of tracks under each row of units
 proc c1_array {x0 y0} {
     set side [c1_plan]
+    set groups [plate_drops $side]
     set cell [device_cell cap_cmim [list w $::unit_size l $::unit_size]]
     lassign $::outline($cell) left bottom right upper
-    set tracks [list top vss b0 b1 b2 b3 b4]
+
+    # keep vss between the two plate tracks, so that little wiring capacitance bridges Rz2
+    set tracks [list top vss base b0 b1 b2 b3 b4]
     set channel [expr {[llength $tracks] * $::track_pitch + 2.1}]
     set pitch_x $::unit_pitch
     set pitch_y [expr {$upper - $bottom + $channel}]
-    set drop [expr {$side - 1}]
-    while {$::slot(0,$drop) eq "dummy"} { incr drop -1 }
 
     for {set r -1} {$r <= $side} {incr r} {
         set cy [expr {$y0 + ($r + 1) * $pitch_y + $channel - $bottom}]
         set plate [expr {$cy + $bottom}]
         set stub_end [expr {$plate - 1.5 - [llength $tracks] * $::track_pitch}]
-        foreach net $tracks index {0 1 2 3 4 5 6} {
+        set index 0
+        foreach net $tracks {
             set track($net) [expr {$plate - 1.5 - ($index + 0.5) * $::track_pitch}]
+            incr index
         }
-        set used {}
+        array unset reach
         for {set c -1} {$c <= $side} {incr c} {
             set cx [expr {$x0 + ($c + 1) * $pitch_x + $pitch_x / 2}]
             set net [expr {[info exists ::slot($r,$c)] ? $::slot($r,$c) : "dummy"}]
@@ -307,13 +358,13 @@ proc c1_array {x0 y0} {
             getcell $cell child 0 0 parent [fmt $cx] [fmt $cy]
 
             # take the bottom plate to its track
-            set bottom_net [expr {$net eq "dummy" ? "vss" : $net}]
+            set bottom_net [expr {$net in {dummy base} ? "vss" : $net}]
             set xb [expr {$cx - 4.0}]
             rect metal5 [expr {$xb - 0.5}] [expr {$plate - 1.2}] [expr {$xb + 0.5}] $plate
             via via4 $xb [expr {$plate - 0.8}]
             rect metal4 [expr {$xb - 0.2}] $stub_end [expr {$xb + 0.2}] [expr {$plate - 0.8}]
             via via3 $xb $track($bottom_net)
-            if {$bottom_net ni $used} { lappend used $bottom_net }
+            if {![info exists reach($bottom_net)]} { set reach($bottom_net) $xb }
 
             # short a dummy's top plate to its own bottom plate
             set xt [expr {$cx + 3.0}]
@@ -324,36 +375,36 @@ proc c1_array {x0 y0} {
                 continue
             }
 
-            # join the top plate to its active neighbours
-            set right_net [expr {[info exists ::slot($r,[expr {$c + 1}])] ? $::slot($r,[expr {$c + 1}]) : "dummy"}]
-            if {$right_net ne "dummy"} {
+            # join the top plate to its neighbours on the same plate net
+            set top_net [plate_net $r $c]
+            if {[plate_net $r [expr {$c + 1}]] eq $top_net} {
                 rect metal6 [expr {$cx + 5.0}] [expr {$cy - 1.0}] [expr {$cx + $pitch_x - 5.0}] [expr {$cy + 1.0}]
             }
-            set up_net [expr {[info exists ::slot([expr {$r + 1}],$c)] ? $::slot([expr {$r + 1}],$c) : "dummy"}]
-            if {$up_net ne "dummy"} {
+            if {[plate_net [expr {$r + 1}] $c] eq $top_net} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$cy + 5.0}] [expr {$xt + 1.0}] [expr {$cy + $pitch_y - 5.0}]
             }
 
-            # take the top plate down to the top track once, under the last active unit of the lowest row
-            if {$r == 0 && $c == $drop} {
+            # take the group's top plate down to its track
+            if {[info exists ::drop($r,$c)]} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$plate - 2.8}] [expr {$xt + 1.0}] $cy
                 rect metal5 [expr {$xt - 0.82}] [expr {$plate - 2.62}] [expr {$xt + 0.82}] [expr {$plate - 0.98}]
                 rect via5 [expr {$xt - 0.31}] [expr {$plate - 2.11}] [expr {$xt + 0.31}] [expr {$plate - 1.49}]
                 via via4 $xt [expr {$plate - 1.8}]
-                rect metal4 [expr {$xt - 0.2}] $track(top) [expr {$xt + 0.2}] [expr {$plate - 1.8}]
-                via via3 $xt $track(top)
-                lappend used top
+                rect metal4 [expr {$xt - 0.2}] $track($top_net) [expr {$xt + 0.2}] [expr {$plate - 1.8}]
+                via via3 $xt $track($top_net)
+                if {![info exists reach($top_net)]} { set reach($top_net) $xt }
             }
         }
 
-        # run the tracks out to the trunks on the right
-        foreach net $used {
+        # run the tracks from their first stub out to the trunks on the right
+        foreach net [array names reach] {
             set x $::trunk($net)
-            rect metal3 [expr {$x0 + 0.5}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$track($net) + 0.2}]
+            rect metal3 [expr {$reach($net) - 0.2}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$track($net) + 0.2}]
             via via3 $x $track($net)
             lappend ::trunk_points($net) $track($net)
         }
     }
+    puts "C1 top plates in $groups groups"
     return [expr {$y0 + ($side + 2) * $pitch_y}]
 }
 
@@ -414,7 +465,7 @@ set p sg13_hv_pmos
 set side [c1_plan]
 set array_width [expr {($side + 2) * $unit_pitch}]
 set x [expr {$array_width + 2.0}]
-foreach net {top b0 b1 b2 b3 b4} {
+foreach net {top base b0 b1 b2 b3 b4} {
     set trunk($net) $x
     set x [expr {$x + 1.0}]
 }
@@ -432,7 +483,7 @@ set base {}
 lappend base [list $n 1 0.45 1 {trim0_h b0 vss}] [list $n 2 0.45 1 {trim1_h b1 vss}] [list $n 4 0.45 1 {trim2_h b2 vss}]
 lappend base [list $n 4 0.45 2 {trim3_h b3 vss}] [list $n 4 0.45 4 {trim4_h b4 vss}]
 lappend base [list $n 0.5 0.45 1 {en_h trim_en_b vss}] [list $n 2 0.45 1 {trim_en_b ramp vss}]
-lappend base {rppd 2 5.8 1 {ramp top}}
+lappend base [list rppd 2 $rz1_length 1 {ramp top}] [list rppd 2 $rz2_length 1 {base top}]
 lappend base {rppd 2 38.42 1 {vss vss}}
 set nodes {vs rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 vss}
 for {set k 1} {$k <= 10} {incr k} {
@@ -442,19 +493,14 @@ for {set k 1} {$k <= 10} {incr k} {
 }
 lappend base {rppd 2 38.42 1 {vss vss}}
 lappend base {rppd 1 20 1 {conv_cz vs}}
-set nodes {mir_cz r1a r1b r1c mir_dummy}
-for {set k 1} {$k <= 4} {incr k} {
-    set a [lindex $nodes [expr {$k - 1}]]
-    set b [lindex $nodes $k]
-    lappend base [list rppd 1 23 1 [expr {$k % 2 ? [list $a $b] : [list $b $a]}]]
-}
+lappend base {rppd 1 14 1 {mir_cz mir_dummy}}
 set y [row base 0 0 vss $base]
 
 # place the C1 array
 set array_top [c1_array 0 $y]
 
 # place the compensation capacitors
-set y [row caps $column $y "" [list {cap_cmim 30 30 1 {gate_p conv_cz}} {cap_cmim 27 27 1 {bx mir_cz}} {cap_cmim 26 26 1 {mir_dummy vss}}]]
+set y [row caps $column $y "" [list {cap_cmim 30 30 1 {gate_p conv_cz}} {cap_cmim 12 12 1 {bx mir_cz}}]]
 
 # place the converter bias and input pair
 set y [row cbias $column $y vss [list [list $n 10 2 1 {vss vss vss}] [list $n 10 2 1 {ib_conv ib_conv vss}] [list $n 10 2 1 {ib_conv tail vss}] \
@@ -465,7 +511,7 @@ set d [list $n 10 1 1 {vss vss vss}]
 set y [row pair $column $y vss [list $d $a $b $b $a $a $b $b $a $d]]
 
 # place the mirror's NMOS cascode, steering and bias; its PMOS copies stand in the reference and
-# cascode rows, its buffer capacitors in the capacitor row and its R1 on the base row
+# cascode rows, its Miller capacitor in the capacitor row and its R1 on the base row
 set a [list $n 15 2 1 {ndiode dio_mid vss}]
 set b [list $n 15 2 1 {ndiode dis_mid vss}]
 set d [list $n 15 2 1 {vss vss vss}]
@@ -479,20 +525,30 @@ set y [row steering $column $y vss [list $d [list $n 2 0.45 1 {g_dis chg mir_dum
     [list $n 2 0.45 1 {g_dis ramp dis}] [list $n 2 0.45 1 {g_chg mir_dummy dis}] $d \
     [list $n 10 1 1 {ib_mir ib_mir bias_mid}] [list $n 10 1 1 {ib_mir vbp copy_mid}] [list $n 4 4 1 {ib_mir bias_mid vss}] [list $n 4 4 1 {ib_mir copy_mid vss}]]]
 
-# place the mirror's switch drivers, power-down clamps and dummy buffer
-set logic {}
-foreach nets {{en_h mir_en_b vss} {s2 g_chg vss} {mir_en_b g_chg vss} {s1 g_dis vss} {mir_en_b g_dis vss} {mir_en_b ib_mir vss}
-              {mir_en_b ndiode vss} {mir_en_b mir_dummy vss} {mir_en_b chg vss} {mir_en_b dis vss} {mir_en_b bx vss}} {
-    lappend logic [list $n 1 0.45 1 $nets]
+# Place the mirror's NMOS drivers, power-down clamps, buffer loads and sink. Both drivers are drawn
+# alike, and the end dummies give each device the same neighbours in both, so that the gates slew alike.
+set logic [list [list $n 1 0.45 1 {en_h mir_en_b vss}] [list $n 4 0.5 1 {vss vss vss}]]
+lappend logic [list $n 2 0.45 1 {s2 nc_mid vss}] [list $n 4 0.5 1 {ib_mir g_chg nc_mid}]
+lappend logic [list $n 2 0.45 1 {s1 nd_mid vss}] [list $n 4 0.5 1 {ib_mir g_dis nd_mid}] [list $n 2 0.45 1 {vss vss vss}]
+foreach net {g_chg g_dis ib_mir ndiode mir_dummy chg dis bx} {
+    lappend logic [list $n 1 0.45 1 [list mir_en_b $net vss]]
 }
-lappend logic [list $n 2 2 1 {bdio bdio vss}] [list $n 2 2 1 {bdio bx vss}] [list $n 2 2 8 {bx mir_dummy vss}]
+set d [list $n 2 2 1 {vss vss vss}]
+lappend logic $d [list $n 2 2 1 {bdio bdio vss}] [list $n 2 2 1 {bdio bx vss}] $d [list $n 2 1 16 {bx mir_dummy vss}]
 set y [row mirror_logic $column $y vss $logic]
-set a [list $p 10 2 1 {vm bx btail}]
-set b [list $p 10 2 1 {mir_dummy bdio btail}]
-set y [row mirror_buffer $column $y vdd [list [list $p 2 0.45 1 {en_h mir_en_b vdd}] [list $p 4 0.45 1 {s2 gc_mid vdd}] \
-    [list $p 4 0.45 1 {mir_en_b g_chg gc_mid}] [list $p 4 0.45 1 {s1 gd_mid vdd}] [list $p 4 0.45 1 {mir_en_b g_dis gd_mid}] \
+
+# Place the mirror's PMOS drivers, bias and dummy buffer, its input pair between dummies. The vdd
+# track of the dummies' gates runs between the s1 track and the ramp's, since 1.4 fF from s1 to the
+# ramp moved the upper turn by about 0.4 ns.
+set a [list $p 10 0.5 1 {ramp bx btail}]
+set b [list $p 10 0.5 1 {mir_dummy bdio btail}]
+set d [list $p 10 0.5 1 {vdd vdd vdd}]
+set y [row mirror_buffer $column $y vdd [list [list $p 2 0.45 1 {en_h mir_en_b vdd}] [list $p 20 0.5 2 {vdd vdd vdd}] \
+    [list $p 4 0.45 1 {s2 gc_mid vdd}] [list $p 20 0.5 2 {vbp g_chg gc_mid}] \
+    [list $p 4 0.45 1 {s1 gd_mid vdd}] [list $p 20 0.5 2 {vbp g_dis gd_mid}] [list $p 4 0.45 1 {vdd vdd vdd}] \
     [list $p 2 0.45 1 {en_h vbp vdd}] [list $p 1 0.45 1 {en_h trim_en_b vdd}] \
-    [list $p 2 2 5 {vbp vbp vdd}] [list $p 2 2 2 {vbp btail vdd}] [list $p 2 2 10 {vbp mir_dummy vdd}] $a $b $b $a]]
+    [list $p 2 2 5 {vbp vbp vdd}] [list $p 2 2 6 {vbp btail vdd}] [list $p 2 2 12 {vbp mir_dummy vdd}] $d $a $b $b $a $d] \
+    {en_h vbp s2 s1 vdd ramp mir_dummy}]
 
 # place the converter's PMOS load, bias and pull-ups
 set a [list $p 8 2 1 {d1 d1 vdd}]
@@ -509,10 +565,12 @@ set r [list $p 16 1 1 {gate_pc vs ref}]
 set d [list $p 16 1 1 {vdd vdd vdd}]
 set y [row cascode $column $y vdd [list $d $r $r $r $r [list $p 16 1 1 {gate_pc chg chg_mid}] [list $p 16 1 1 {gate_pc ndiode feed_mid}] $r $r $r $r $d]]
 
-# lay trunks over the device column, clear of the capacitor terminals
+# Lay trunks over the device column, clear of the capacitor terminals. s1 and s2 swing rail to rail
+# at every turn, so they run first, beside the vdd trunk and en_h, far from the ramp's trunk and from
+# the enable inverters' outputs. The steering gates run between static nets, clear of the dummy node.
 set x [expr {$column + 1.0}]
-foreach net {vout inn vs ramp s1 s2 vm ib_conv ib_mir en_h trim_en_b conv_en_b mir_en_b gate_p gate_pc ref tail d1
-             chg_mid feed_mid chg ndiode dio_mid dis_mid dis g_chg g_dis mir_dummy vbp btail bx bdio conv_cz mir_cz} {
+foreach net {s1 s2 en_h vout inn vs ramp ib_conv vm ib_mir conv_en_b mir_en_b g_chg g_dis trim_en_b gate_p gate_pc ref
+             tail d1 chg_mid feed_mid chg ndiode dio_mid dis_mid dis mir_dummy vbp btail bx bdio conv_cz mir_cz} {
     while {[lsearch -exact [lmap taken $reserved {expr {abs($taken - $x) < 0.8}}] 1] >= 0} { set x [expr {$x + 1.0}] }
     set trunk($net) $x
     set x [expr {$x + 1.0}]
@@ -525,6 +583,14 @@ route
 foreach net $ports {
     box [fmt $trunk($net)] 0.2um [fmt $trunk($net)] 0.2um
     label $net c metal4
+}
+
+# Label C1's two inner nodes with their names in the extracted core. Benches probe them there, and
+# under a layout fault that LVS refuses only labelled nets keep their names.
+foreach {net name} {top xtrim_top base xtrim_base} {
+    set y [tcl::mathfunc::min {*}$trunk_points($net)]
+    box [fmt $trunk($net)] [fmt $y] [fmt $trunk($net)] [fmt $y]
+    label $name c metal4
 }
 select top cell
 lassign [box values] left bottom right upper
