@@ -9,7 +9,7 @@ $sources
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n $tstop $limit
+tran 2n $tstop $limit
 wrdata $out $vectors
 .endc
 .end

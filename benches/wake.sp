@@ -44,7 +44,7 @@ rt0 trim0_o trim0 1k
 + v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 
 .control
-tran 5n 90u
+tran 2n 90u
 meas tran t_pd_fall when v(pd)=v(half) fall=1
 meas tran t_done when v(done)=v(half) rise=1
 let t_from = t_done + 2u

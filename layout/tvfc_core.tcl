@@ -8,8 +8,8 @@ set unit_pitch 14.0
 
 # Rz1 (ramp to the trim plates) and Rz2 (to the base), 2 um wide; copy the lengths from the
 # trim capacitor's schematic whenever Rz is retuned
-set rz1_length 3.05
-set rz2_length 5.16
+set rz1_length 3.64
+set rz2_length 6.14
 
 # routing grid in um
 set track_pitch 0.9

@@ -21,7 +21,7 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s
 # start-up and opamp_lin settling before the first count, then the wait after each change of code
 # A settled period repeats to within 20 ppm in these runs, so two periods give the frequency that
 # the calibration counts over eight.
-SETTLE = 5.5e-6
+SETTLE = 5.0e-6
 CODE_SETTLE_PERIODS = 1.5
 SELECT_SETTLE = 5e-6
 PERIODS = 2
@@ -124,7 +124,7 @@ class Context:
             deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
                 title=name, header=self.header, netlist=self.netlist, board=board, tth=tth,
                 vsupply=self.vdd if vdd is None else vdd, sources=logic_sources(phases, stop),
-                tstop=f"{stop:.6g}", limit=(limit or ("0 5n" if start else "")) + start, out=out, vectors=" ".join(vectors))
+                tstop=f"{stop:.6g}", limit=(limit or ("0 2n" if start else "")) + start, out=out, vectors=" ".join(vectors))
             path = self.folder / f"{name}.sp"
             path.write_text(deck)
             log = self.folder / f"{name}.log"
@@ -420,16 +420,24 @@ def wake(ctx):
     body = (ROOT / "benches/wake.sp").read_text().split("\n", 1)[1]
     body = body.replace("$ROOT/build/rtl/tvfc_cal_cosim.vvp", "./tvfc_cal_cosim.vvp")
     body = body.replace(".include $ROOT/benches/top_board.inc", board_text()).replace("$ROOT", str(ROOT))
-    path = ctx.folder / "wake.sp"
-    path.write_text(f"* wake-up and calibration\n.include {ctx.header}\n.include {ctx.netlist}\n{body}\n.end\n")
     log = ctx.folder / "wake.log"
     print("running wake: calibration against Rref, then the thermistor at 25 C", flush=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=ctx.folder)
-    text = log.read_text(errors="replace")
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"ngspice failed in wake: {found.group(0) if found else done.returncode}; see {log}")
+    for limit in ("", " 0 1n"):
+        path = ctx.folder / "wake.sp"
+        deck = body.replace("tran 2n 90u\n", f"tran 2n 90u{limit}\n")
+        if limit and deck == body:
+            raise SimulationError("benches/wake.sp has no 'tran 2n 90u' line to limit")
+        path.write_text(f"* wake-up and calibration\n.include {ctx.header}\n.include {ctx.netlist}\n{deck}\n.end\n")
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=ctx.folder)
+        text = log.read_text(errors="replace")
+        found = ERRORS.search(text)
+        if done.returncode == 0 and not found:
+            break
+        if limit or "Timestep too small" not in text:
+            raise SimulationError(f"ngspice failed in wake: {found.group(0) if found else done.returncode}; see {log}")
+        (ctx.folder / "wake.attempt1.log").write_text(text)
+        print("wake: ngspice stopped on its time step; rerun with a 1 ns step limit", flush=True)
     figures = {}
     for name in ("freq_mhz", "cal_time_us", "code", "ref_count"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
@@ -437,6 +445,14 @@ def wake(ctx):
             raise SimulationError(f"wake printed no {name}; see {log}")
         figures[name] = float(match.group(1))
     return figures
+
+
+def wake_bench(ctx):
+    """The whole wake-up with the calibration logic acting, and the frequency error at 25 C after it."""
+    figures = wake(ctx)
+    for name in ("freq_mhz", "cal_time_us", "code", "ref_count"):
+        print(f"{name} = {figures[name]:g}")
+    print(f"freq_err_pct = {abs(figures['freq_mhz'] - 1.0) * 100:.4f}")
 
 
 def main_job(ctx):
@@ -462,7 +478,7 @@ def main_job(ctx):
 
 
 BENCHES = {"f25": f25, "lin": lin, "vfc": vfc, "startup": startup, "iq": iq, "psr": psr, "loop_delay": loop_delay,
-           "coverage": coverage, "main": main_job}
+           "coverage": coverage, "wake": wake_bench, "main": main_job}
 
 
 def main(argv=None):

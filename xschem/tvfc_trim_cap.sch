@@ -16,15 +16,15 @@ C {ipin.sym} -400 -20 0 0 {name=p7 lab=en_h}
 C {iopin.sym} -400 10 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=vss}
 T {loop delay cancellation} -100 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RZ1 w=2u l=3.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RZ1 w=2u l=3.64u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=ramp}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=top}
-T {Rz1, 0.43 kOhm, in series with all of C1} 20 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -150 30 0 0 {name=RZ2 w=2u l=5.16u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rz1, 0.50 kOhm, in series with all of C1} 20 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -150 30 0 0 {name=RZ2 w=2u l=6.14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 0 0 0 {name=l42 lab=top}
 C {lab_pin.sym} -150 60 0 0 {name=l43 lab=base}
-T {Rz2, 0.70 kOhm, in series with Cb alone} -130 20 0 0 0.2 0.2 {}
-T {The turn is advanced by Rz1 C1 + Rz2 Cb^2 / C1, the typical comparator and latch delay (about 10 ns),} -400 -60 0 0 0.2 0.2 {}
+T {Rz2, 0.83 kOhm, in series with Cb alone} -130 20 0 0 0.2 0.2 {}
+T {The turn is advanced by Rz1 C1 + Rz2 Cb^2 / C1, the typical comparator and latch delay (about 13 ns),} -400 -60 0 0 0.2 0.2 {}
 T {so the period loses its 4 td term. Rz2 = 1.65 Rz1 makes the advance flat to 1.5% from code 0 to 31,} -400 -40 0 0 0.2 0.2 {}
 T {where Rz1 alone would move it by 65% with C1.} -400 -20 0 0 0.2 0.2 {}
 T {base} -100 0 0 0 0.25 0.25 {}
