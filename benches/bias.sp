@@ -58,6 +58,14 @@ let t90_r = 1
 meas tran t90_a when i(vsa1)=$&target rise=last
 meas tran t90_r when i(vsr1)=$&target rise=last
 
+* An enable case that settles below 1 uA did not start, whatever its crossings; every corner gives
+* 3.9 uA or more.
+if ia1 < 1u
+  echo bias: the enable case settled at a current below 1 uA
+  let t90_a = 1
+  let t90_r = 1
+end
+
 echo enable edge
 let t_start_us = (t90_a - 2u)*1e6
 print t_start_us

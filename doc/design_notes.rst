@@ -11,15 +11,25 @@ Departures from the plan
 The switch pair takes sel_ref_h and en_h and makes both gates itself, so that power-down opens both
 switches whatever the logic drives. The level shifters then need no inverted select.
 
-The mirror holds its dummy node at vm, a third tap of the threshold divider at 0.8 Vin, through a small
-two-stage buffer. Each steered current's cascode drain then moves by no more than about 0.1 V when the
-ramp turns, which keeps the charge it carries far below the ramp's.
+The mirror's dummy node follows the ramp through a two-stage buffer, where the plan held it at vm.
+With the dummy at vm the cascode drains still jumped by about 100 mV at each turn, and an ideal
+dummy at the ramp's own voltage left 3.5 mV of spike against 21 mV at vm (see Converter and mirror).
+The vm tap is kept but loads nothing.
 
-Rz is 0.79 kOhm, set to the loaded delay of comparators and latch (9.7 ns at the -5 C slope).
+VH and VL are 39/40 and 27/40 of Vin (634 and 439 mV) from a divider of forty units, where the plan
+gave 0.95 and 0.65 Vin. The window stays 0.3 Vin, so the frequency is unchanged, and the ramp's bottom
+clears the discharge cascode's 0.38 V floor by 16 mV more (see Thresholds and noise).
+
+Rz is split in two (see Loop delay). Rz1 (0.50 kOhm) runs from the ramp to the trim bits' plates and
+Rz2 (0.83 kOhm) from there to the base capacitor. The advance of each turn is then
+Rz1 C1 + Rz2 Cb^2 / C1, which moves by 1.5% from code 0 to 31 where a single Rz moved by 65%. The
+base capacitor is 49 units.
 
 The bias cell draws about 30 uA at the typical corner for its five 5 uA outputs, above the plan's
-20 uA. Its output current is 31% above typical at ff_hot and 21% below at ss_cold. The active current
-is 254 uA at the typical corner without the logic's clock, so the budget still holds.
+20 uA. Its output current is 31% above typical at ff_hot and 21% below at ss_cold.
+
+The comparators draw 36 uA each at tt and 47 uA at ff_hot (cmp_delay), against the plan's 40 uA.
+The active current row is judged at tt, where it keeps its room (iq).
 
 Whole circuit
 -------------
@@ -45,10 +55,54 @@ Loop delay longer with wire loads
    slope, and the effective delay to 3.5 and 4.5 ns at the two turns, over the 4 ns row. Rz went from
    0.48 to 0.79 kOhm, for 0.49 and 0.41 ns at the typical corner.
 
+Whole-circuit runs stopped at every comparator trip
+   With the comparators sized for offset, every whole-circuit transient at a 5 ns step limit
+   stopped with 'timestep too small' at the lower comparator's first trip, where its third stage
+   and trip stage (o, y1) switch. Loading those nets with 10 to 30 fF, ideal resistors in place of
+   the comparator's rppd loads, moving the followers' drains and bodies, and itl4 up to 100 each
+   moved the stop or left it. A 2 ns step limit, or trtol = 1 at 5 ns, ran every case to the end,
+   and 2 ns was the cheaper by 30%. The whole-circuit runs now step at 2 ns, and a run that still
+   stops is run again at 1 ns. Every internal net of the comparator carries 3 fF of estimated wire.
+
+Operating point lost in a mismatch sample
+   One ss_cold mismatch sample of the coverage bench failed its power-down operating point (gmin and
+   source stepping, then the transient operating point). The command benches then start that run
+   from zero with the supplies up (uic), which reaches the power-down state in the first 100 ns, and
+   say so in their log. The same sample then ran to the end.
+
 Trim switches not connected
    The first trim-capacitor schematic left each bit switch's drain unlabelled, so the bit capacitors
    hung from a floating node and the operating point was singular. Each drain now carries its bit's
    label.
+
+Loop delay
+----------
+
+The loop_delay bench measures the effective delay at both turns, at codes 0 and 31 and with the
+thermistor at -5 and 40 C, with its sign. The delay is taken on C1's charge voltage, the trim bits'
+and the base's plate voltages weighted by their units, as the time from where the line fitted to the
+ramp before a turn crosses the threshold to where it meets the line fitted after the turn. The lines
+are fitted between 5 and 25 mV inside the threshold, so the steering spikes and the settling right at
+the turn stay out.
+
+Rz C1 grew with the code
+   A single Rz of 0.79 kOhm in series with C1 advanced each turn by Rz C1, from 7.7 ns at code 0 to
+   12.6 ns at code 31. At ss_cold the bench read +4.0 ns at code 0 and -4.1 ns at code 31 (schematic,
+   first-cut comparators), over the 4 ns row at both ends. Rz is now split: Rz1 in series with all of
+   C1 and Rz2 = 1.65 Rz1 in series with the base alone, which advances a turn by
+   Rz1 C1 + Rz2 Cb^2 / C1. With the first-cut comparators the split cut the spread over the code from
+   5.6 ns to 0.8 ns at tt and to 1.1 ns at ss_cold.
+
+Delay read on a spike
+   The first split measured the overshoot at the peak of the trim bits' plate, where a 2 mV steering
+   spike through Rz1 moved the reading by up to 10 ns. The bench now fits the ramp's lines away from
+   the turn, and its tests include a ramp with a spike at the turn that must leave the figure alone.
+
+Advance against the comparators' delay over the corners
+   Rz and C1 move by about 20% over the passive corners (wcs at ss_cold, bcs at ff_hot), while the
+   comparators sized for offset keep their raw delay within 0.6 ns over the corners. Rz is therefore
+   set so that the advance equals the raw delay at tt (Rz1 0.50 kOhm, Rz2 0.83 kOhm, about 13 ns on
+   the extracted core), and the corners then keep about 2 ns of either sign.
 
 Converter and mirror
 --------------------
@@ -112,6 +166,53 @@ Devices that must match in the layout
 
 Comparators and latch
 ---------------------
+
+The comparators are sized for offset. Each has a PMOS input pair of 128/1 um in 16 fingers on a
+cascoded 10 uA tail, resistor loads behind cascodes that hide the pair's drains, a second
+resistor-loaded stage and a single-ended third stage into a mirror, then two current-loaded trip
+stages and a gate that holds the output low in power-down. Every tail and load current is a
+cascoded copy of the cell's own references, so the stages' currents hardly move with the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset sigma at VH and at VL, 30 samples (mV), cmp_offset
+     - 0.80, 0.89
+     - not run
+     - not run
+   * - Raw delay to s1 at the -5 C slope, upper and lower turn (ns), cmp_delay
+     - 11.8, 12.1
+     - 12.3, 12.6
+     - 11.8, 12.0
+   * - The same at 3.0 V and at 3.6 V (ns)
+     - 11.86 / 11.77, 12.17 / 12.04
+     - not run
+     - not run
+   * - Current of one comparator (uA)
+     - 36.1
+     - 28.5
+     - 47.2
+
+The offset figures come from ``signoff sim signoff/tvfc.toml cmp_offset --corner tt --samples 30``,
+which sweeps each comparator's input across its own threshold and bisects the trip, the delays
+from ``signoff sim signoff/tvfc.toml cmp_delay`` at each corner and with ``--at vdd=3.0,3.6``. The
+sweep presets a trip far outside the range, so a sample that never trips fails its figure; every one
+of the 30 samples tripped within 2 mV of its threshold. The window VH - VL then has 1.39 mV sigma,
+0.7% of its 195 mV. These sweeps ran at VH and VL of the earlier divider (617 and 422 mV).
+
+Comparator offset of 11 to 13 mV sigma
+   The first cut's input pair was 10/0.45 um and its diode loads 2/0.45 um, so each load's mismatch
+   reached the input with little gain in front of it. In 4 of 30 samples its upper comparator never
+   tripped between 0.59 and 0.65 V; those samples were not traced further, because the cell was
+   redrawn. The input pair's area grew from 9 to 128 um2, the loads became resistors behind cascodes,
+   and the trip stages are current-loaded copies of the cell's references, which set the trip level
+   without a replica of another device.
+
 
 Comparator offset of tens of millivolts
    The mirror output rested near vdd minus one Vsg, far from the following inverter's threshold,

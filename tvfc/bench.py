@@ -15,6 +15,9 @@ import numpy as np
 from . import measure, network, search
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+# A stop on the time step comes at a comparator trip and moves with the step sequence, so a slightly
+# smaller limit usually passes at about the same cost; 1 ns is the last resort.
+RETRY_LIMITS = ("0 1.7n", "0 1n")
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.I)
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
@@ -119,8 +122,9 @@ class Context:
         print(f"running {name}: thermistor {tth} C, {steps}, to {stop * 1e6:.1f} us", flush=True)
         board = board_text()
         out = self.folder / f"{name}.txt"
+        limits = iter(RETRY_LIMITS)
         limit, start = "", ""
-        for attempt in range(3):
+        for attempt in range(len(RETRY_LIMITS) + 2):
             deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
                 title=name, header=self.header, netlist=self.netlist, board=board, tth=tth,
                 vsupply=self.vdd if vdd is None else vdd, sources=logic_sources(phases, stop),
@@ -139,13 +143,13 @@ class Context:
                 # Start from zero with the supplies up, as the power-down state is then reached in the run.
                 start = " uic"
                 print(f"{name}: the operating point failed; rerun from zero (uic)", flush=True)
-            elif "Timestep too small" in text and not limit:
-                limit = "0 1n"
-                print(f"{name}: ngspice stopped on its time step; rerun with a 1 ns step limit", flush=True)
-            else:
+                continue
+            limit = next(limits, None) if "Timestep too small" in text else None
+            if limit is None:
                 raise SimulationError(f"ngspice failed in {name}: {found.group(0) if found else done.returncode}; see {log}")
+            print(f"{name}: ngspice stopped on its time step; rerun with a step limit of {limit.split()[-1]}", flush=True)
         else:
-            raise SimulationError(f"ngspice failed in {name} after three attempts; see {log}")
+            raise SimulationError(f"ngspice failed in {name} after {attempt + 1} attempts; see {log}")
         return measure.read_wrdata(out, vectors)
 
     def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",)):

@@ -5,7 +5,7 @@ from sch import mos, sizes, write
 P = sizes(dict(in_w=128, in_l=1, in_ng=16, cas_w=4, cas_l=0.5, load_a=66, tail_a=3,
                mid_w=8, mid_l=0.5, load_b=80, tail_b=1.5,
                last_w=4, last_l=0.5, tail_c=2, mirror_w=4, mirror_l=1, follow_w=2, follow_l=0.45,
-               trip_w=2, trip_l=0.5, replica_units=0.04, d_units=0.25, up_w=2, up_l=0.45, e_units=0.5, follow2_w=2, follow2_l=0.45, replica2_units=0.125,
+               trip_w=2, trip_l=0.5, replica_units=0.04, d_units=0.25, up_w=2, up_l=0.45, e_units=0.5,
                unit_w=8, unit_l=1, casc_w=8, casc_l=0.5, ref_units=0.5, shift_p=120,
                sink_w=2, sink_l=4, sink_casc_w=2, sink_casc_l=1, shift=80, res_w=0.5),
           sys.argv[2:])
@@ -87,16 +87,6 @@ dev = [
     mos("nmos", "M13C", P["trip_w"], 0.45, 1, "o2", "ncas", "y1", "vss", "cascode keeps its trip current off vdd"),
     *source("M14", P["d_units"], "o2"),
     mos("pmos", "M15", 0.5, 0.45, 1, "o2", "en_h", "vdd", "vdd", "park o2"),
-    mos("pmos", "M28", P["follow2_w"], P["follow2_l"], 1, "vss", "vg2", "o2", "o2", "follower parks o2 just above the trip"),
-
-    # park level of o2 through replicas of M16 and M28
-    mos("pmos", "M37", P["up_w"], P["up_l"], 1, "vq", "vq", "vdd", "vdd"),
-    mos("pmos", "M38", P["follow2_w"], P["follow2_l"], 1, "vg2", "vg2", "vq", "vq"),
-    *sink("M39", P["replica2_units"], "vg2", gate="nr"),
-    *source("M47", P["replica2_units"], "nr", "pmos-derived, so that o2 is not pulled down before the pmos sources are up"),
-    mos("nmos", "M48", P["sink_w"] * P["replica2_units"], P["sink_l"], 1, "nr", "nr", "vss", "vss"),
-    mos("pmos", "M46", 0.5, 0.45, 1, "vg2", "en_h", "vdd", "vdd", "park vg2"),
-
     mos("pmos", "M16", P["up_w"], P["up_l"], 1, "o3", "o2", "vdd", "vdd"),
     *sink("M17", P["e_units"], "o3"),
     mos("nmos", "M18", 0.5, 0.45, 1, "o3", "enb", "vss", "vss", "park o3"),
