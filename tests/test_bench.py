@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from tvfc import bench
+from tvfc import bench, measure
 
 
 def square(frequency, periods, points=400):
@@ -87,11 +87,30 @@ def test_overshoot_delays_of_known_ramp(over_top, over_bottom):
     window = (time[-1] * 0.3, time[-1])
     vh = np.full_like(time, 0.617)
     vl = np.full_like(time, 0.422)
-    td_top, td_bottom, slope = bench.overshoot_delays(time, ramp, vh, vl, window)
-    print(f"top {td_top * 1e9:.3f} ns, bottom {td_bottom * 1e9:.3f} ns, slope {slope * 1e-6:.4f} V/us")
+    td_top, td_bottom, slope_up, slope_down = bench.overshoot_delays(time, ramp, vh, vl, window)
+    print(f"top {td_top * 1e9:.3f} ns, bottom {td_bottom * 1e9:.3f} ns, slopes {slope_up * 1e-6:.4f} "
+          f"and {slope_down * 1e-6:.4f} V/us")
     assert td_top == pytest.approx(over_top, abs=0.02e-9)
     assert td_bottom == pytest.approx(over_bottom, abs=0.02e-9)
-    assert slope == pytest.approx(0.25e6, rel=1e-3)
+    assert slope_up == pytest.approx(0.25e6, rel=1e-3)
+    assert slope_down == pytest.approx(0.30e6, rel=1e-3)
+
+
+def test_fixed_delay_and_offset_from_two_known_ramps():
+    # each turn overshoots by 1.5 ns fixed plus 0.6 mV (top) or 1.0 mV (bottom) over its slope
+    fits = []
+    for slope in (0.18e6, 0.36e6):
+        over_top, over_bottom = 1.5e-9 + 0.6e-3 / slope, 1.5e-9 + 1.0e-3 / (1.2 * slope)
+        time, ramp = triangle(slope, 1.2 * slope, 0.617, 0.422, over_top, over_bottom, 6)
+        vh, vl = np.full_like(time, 0.617), np.full_like(time, 0.422)
+        fits.append(bench.overshoot_delays(time, ramp, vh, vl, (time[-1] * 0.3, time[-1])))
+    (top_a, bottom_a, up_a, down_a), (top_b, bottom_b, up_b, down_b) = fits
+    fixed, offset = measure.delay_and_offset(up_a, top_a, up_b, top_b)
+    assert fixed == pytest.approx(1.5e-9, abs=0.05e-9)
+    assert offset == pytest.approx(0.6e-3, abs=0.01e-3)
+    fixed, offset = measure.delay_and_offset(down_a, bottom_a, down_b, bottom_b)
+    assert fixed == pytest.approx(1.5e-9, abs=0.05e-9)
+    assert offset == pytest.approx(1.0e-3, abs=0.01e-3)
 
 
 def test_overshoot_delays_with_swapped_thresholds_fails():

@@ -333,3 +333,31 @@ def test_worst_of_nothing_fails():
 def test_worst_with_nan_fails(values):
     with pytest.raises(ValueError):
         measure.worst(values)
+
+
+# fixed delay and threshold offset from two ramp slopes
+
+def test_delay_and_offset_of_known_turns():
+    # 2 ns fixed and 0.5 mV offset: 4 ns seen at 0.25 V/us, 3 ns at 0.5 V/us
+    fixed, offset = measure.delay_and_offset(0.25e6, 4e-9, 0.5e6, 3e-9)
+    assert fixed == pytest.approx(2e-9, abs=1e-15)
+    assert offset == pytest.approx(0.5e-3, abs=1e-12)
+
+
+def test_delay_and_offset_with_swapped_slopes_changes_the_answer():
+    fixed, offset = measure.delay_and_offset(0.5e6, 4e-9, 0.25e6, 3e-9)
+    assert fixed == pytest.approx(5e-9, abs=1e-15)
+    assert offset == pytest.approx(-0.5e-3, abs=1e-12)
+
+
+def test_delay_and_offset_of_pure_offset_has_no_fixed_part():
+    fixed, offset = measure.delay_and_offset(0.2e6, 1e-3 / 0.2e6, 0.4e6, 1e-3 / 0.4e6)
+    assert fixed == pytest.approx(0.0, abs=1e-15)
+    assert offset == pytest.approx(1e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("args", [(0.25e6, 4e-9, 0.25e6, 3e-9), (0.25e6, 4e-9, 0.255e6, 3e-9),
+                                  (-0.25e6, 4e-9, 0.5e6, 3e-9), (0.25e6, float("nan"), 0.5e6, 3e-9)])
+def test_delay_and_offset_of_bad_input_fails(args):
+    with pytest.raises(ValueError):
+        measure.delay_and_offset(*args)

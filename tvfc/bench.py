@@ -184,7 +184,7 @@ class Context:
 
 # Codes held at the sign-off's corners in the last recorded run, a first guess that saves the probe
 # run. The search confirms the held code from the counts whatever the guess.
-FIRST_GUESS = {"tt": 13, "ss_cold": 2, "ff_hot": 27}
+FIRST_GUESS = {"tt": 14, "ss_cold": 4, "ff_hot": 27}
 
 
 def trim(ctx):
@@ -354,7 +354,7 @@ def turn_delay(time, ramp, threshold, near, far, upper):
 
 
 def overshoot_delays(time, ramp, vh, vl, window, near=0.005, far=0.025):
-    """Effective loop delay at the upper and lower turns, and the rising slope, within a window."""
+    """Turn delays at the upper and lower thresholds, and the slopes that approach them, within a window."""
     after, before = window
     inside = (time >= after) & (time <= before)
     time, ramp = time[inside], ramp[inside]
@@ -362,30 +362,42 @@ def overshoot_delays(time, ramp, vh, vl, window, near=0.005, far=0.025):
         raise ValueError("too few points in the window to measure the loop delay")
     vh, vl = float(np.mean(vh[inside])), float(np.mean(vl[inside]))
     td_top, slope_up = turn_delay(time, ramp, vh, near, far, upper=True)
-    td_bottom, _ = turn_delay(time, ramp, vl, near, far, upper=False)
-    return td_top, td_bottom, slope_up
+    td_bottom, slope_down = turn_delay(time, ramp, vl, near, far, upper=False)
+    return td_top, td_bottom, slope_up, slope_down
 
 
 def loop_delay(ctx):
-    """Signed effective loop delay at both turns, codes 0 and 31, thermistor at -5 C and 40 C.
+    """Signed effective loop delay at both turns, codes 0 and 31, from the thermistor at -5 C and 40 C.
 
-    The delay is the overshoot of C1's charge voltage past the threshold over the ramp's slope.
+    A turn's delay is the overshoot of C1's charge voltage past the threshold over the ramp's slope.
+    It is a fixed time (comparator, latch and steering less Rz C1) plus a voltage offset at the
+    threshold over the slope. Only the fixed time bends the transfer; the offset scales the period
+    like the window itself, and the trim takes it out. The two thermistor ends give two slopes at
+    each code and turn, which part the two.
     """
     top, base = c1_probes(ctx.netlist)
     units = search.base_units()
     vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
-    delays = []
+    seen = {}
     for tth in (-5.0, 40.0):
         columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, 0), (False, 31)], 2, vectors=vectors)
         for code, window in zip((0, 31), windows):
             charge = charge_voltage(columns[top], columns[base], code, units)
-            td_top, td_bottom, slope = overshoot_delays(columns["time"], charge, columns["v(xtop.vh)"],
-                                                       columns["v(xtop.vl)"], window)
+            td_top, td_bottom, slope_up, slope_down = overshoot_delays(
+                columns["time"], charge, columns["v(xtop.vh)"], columns["v(xtop.vl)"], window)
             label = f"{'cold' if tth < 0 else 'hot'}_code{code}"
-            print(f"slope_{label}_v_per_us = {slope * 1e-6:.4f}")
+            print(f"slope_up_{label}_v_per_us = {slope_up * 1e-6:.4f}")
+            print(f"slope_down_{label}_v_per_us = {slope_down * 1e-6:.4f}")
             print(f"td_top_{label}_ns = {td_top * 1e9:.3f}")
             print(f"td_bottom_{label}_ns = {td_bottom * 1e9:.3f}")
-            delays += [td_top, td_bottom]
+            seen.setdefault(("top", code), []).append((slope_up, td_top))
+            seen.setdefault(("bottom", code), []).append((slope_down, td_bottom))
+    delays = []
+    for (turn, code), ((slope_a, td_a), (slope_b, td_b)) in seen.items():
+        fixed, offset = measure.delay_and_offset(slope_a, td_a, slope_b, td_b)
+        print(f"td_fixed_{turn}_code{code}_ns = {fixed * 1e9:.3f}")
+        print(f"offset_{turn}_code{code}_mv = {offset * 1e3:.3f}")
+        delays.append(fixed)
     worst = measure.worst(delays)
     print(f"td_worst_signed_ns = {worst * 1e9:.3f}")
     print(f"td_eff_ns = {abs(worst) * 1e9:.3f}")

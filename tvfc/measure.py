@@ -117,6 +117,22 @@ def linearity_error(x, y):
     return float(np.max(np.abs(y - (slope * x + offset))) / span * 100)
 
 
+def delay_and_offset(slope_a, delay_a, slope_b, delay_b):
+    """Split delays seen at two ramp slopes into a fixed time and a voltage offset.
+
+    A turn seen at slope s is delay = fixed + offset / s. Returns (fixed, offset) in s and V.
+    """
+    values = np.array([slope_a, delay_a, slope_b, delay_b], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a slope or delay is not finite")
+    if slope_a <= 0 or slope_b <= 0:
+        raise ValueError("slopes must be positive magnitudes")
+    if abs(slope_a - slope_b) < 0.05 * max(slope_a, slope_b):
+        raise ValueError("the two slopes are too close to part a fixed delay from an offset")
+    offset = (delay_a - delay_b) / (1.0 / slope_a - 1.0 / slope_b)
+    return delay_a - offset / slope_a, offset
+
+
 def worst(values, key=abs):
     """The value of largest magnitude."""
     values = list(values)

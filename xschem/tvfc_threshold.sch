@@ -101,10 +101,10 @@ C {lab_pin.sym} 0 2500 0 0 {name=l2 lab=bot}
 C {lab_pin.sym} 0 2530 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 0 2560 0 0 {name=l4 lab=vss}
 T {cuts the divider in power-down; 0.1 kOhm on, 0.1% of the string} 40 2520 0 0 0.2 0.2 {}
-T {tap decoupling, 2 pF on vh and 4 pF on vl, whose source is nine times higher; both settle in under 0.1 us} 340 -10 0 0 0.2 0.2 {}
+T {tap decoupling: 2 pF on vh (2.6 kOhm source); 24 pF on vl, whose 23 kOhm source lets the lower comparator's kickback sag it 1 mV and delay its trip 3.4 ns at 4 pF; 0.55 us to settle} 340 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 30 0 0 {name=lc1a lab=vh}
 C {lab_pin.sym} 300 90 0 0 {name=lc1b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 180 0 0 {name=C2 model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 180 0 0 {name=C2 model=cap_cmim w=51.6u l=51.6u m=6 spiceprefix=X}
 C {lab_pin.sym} 300 150 0 0 {name=lc2a lab=vl}
 C {lab_pin.sym} 300 210 0 0 {name=lc2b lab=vss}
