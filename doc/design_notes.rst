@@ -23,12 +23,17 @@ clears the discharge cascode's 0.38 V floor by 16 mV more (see Thresholds and no
 Rz is split in two (see Loop delay). Rz1 (0.50 kOhm) runs from the ramp to the trim bits' plates and
 Rz2 (0.83 kOhm) from there to the base capacitor. The advance of each turn is then
 Rz1 C1 + Rz2 Cb^2 / C1, which moves by 1.5% from code 0 to 31 where a single Rz moved by 65%. The
-base capacitor is 49 units.
+base capacitor is 43 units, where the plan gave Cb = 0.776 of C1 at code 14 (48.5 units): the
+extracted core's wiring and the comparators' offsets move the typical corner, and 43 units leave the
+slow and the fast corner equally far from the ends of the trim range (see Trim range).
+
+vl carries 24 pF of cap_cmim to vss, where the plan gave no decoupling. Its 23 kOhm source lets the
+lower comparator's kickback move it (see Loop delay).
 
 The bias cell draws about 30 uA at the typical corner for its five 5 uA outputs, above the plan's
 20 uA. Its output current is 31% above typical at ff_hot and 21% below at ss_cold.
 
-The comparators draw 36 uA each at tt and 47 uA at ff_hot (cmp_delay), against the plan's 40 uA.
+The comparators draw 33 uA each at tt and 43 uA at ff_hot (cmp_delay), against the plan's 40 uA.
 The active current row is judged at tt, where it keeps its room (iq).
 
 Whole circuit
@@ -61,8 +66,12 @@ Whole-circuit runs stopped at every comparator trip
    and trip stage (o, y1) switch. Loading those nets with 10 to 30 fF, ideal resistors in place of
    the comparator's rppd loads, moving the followers' drains and bodies, and itl4 up to 100 each
    moved the stop or left it. A 2 ns step limit, or trtol = 1 at 5 ns, ran every case to the end,
-   and 2 ns was the cheaper by 30%. The whole-circuit runs now step at 2 ns, and a run that still
-   stops is run again at 1 ns. Every internal net of the comparator carries 3 fF of estimated wire.
+   and 2 ns was the cheaper by 30%. The whole-circuit runs now step at 2 ns. About two runs in five
+   still stopped, most often at the PMOS follower (M28) that parked the trip stage's node o2 just
+   above its trip, fed by a replica chain. The follower and its chain were removed, so o2 now swings
+   between the rails, which the delay figures below include; a run that still stops is run again at
+   1.7 ns and then at 1 ns, and says so in its log (tvfc/bench.py, RETRY_LIMITS). Every internal net of the
+   comparator carries 3 fF of estimated wire.
 
 Operating point lost in a mismatch sample
    One ss_cold mismatch sample of the coverage bench failed its power-down operating point (gmin and
@@ -79,11 +88,12 @@ Loop delay
 ----------
 
 The loop_delay bench measures the effective delay at both turns, at codes 0 and 31 and with the
-thermistor at -5 and 40 C, with its sign. The delay is taken on C1's charge voltage, the trim bits'
-and the base's plate voltages weighted by their units, as the time from where the line fitted to the
-ramp before a turn crosses the threshold to where it meets the line fitted after the turn. The lines
-are fitted between 5 and 25 mV inside the threshold, so the steering spikes and the settling right at
-the turn stay out.
+thermistor at -5 and 40 C, with its sign. A turn's delay is taken on C1's charge voltage, the trim
+bits' and the base's plate voltages weighted by their units, as the time from where the line fitted
+to the ramp before a turn crosses the threshold to where it meets the line fitted after the turn. The
+lines are fitted between 5 and 25 mV inside the threshold, so the steering spikes and the settling
+right at the turn stay out. The row judges the fixed time of each turn, parted from a threshold
+offset by the two ramp slopes (see Threshold offset read as delay).
 
 Rz C1 grew with the code
    A single Rz of 0.79 kOhm in series with C1 advanced each turn by Rz C1, from 7.7 ns at code 0 to
@@ -103,6 +113,96 @@ Advance against the comparators' delay over the corners
    comparators sized for offset keep their raw delay within 0.6 ns over the corners. Rz is therefore
    set so that the advance equals the raw delay at tt (Rz1 0.50 kOhm, Rz2 0.83 kOhm, about 13 ns on
    the extracted core), and the corners then keep about 2 ns of either sign.
+
+Lower turn 1.5 to 4 ns later than the upper one
+   With the comparators sized for offset and 4 pF on vl, every lower turn came 0.7 to 4.5 ns after
+   the upper turn of the same run, most at the slowest ramp (ff_hot, code 31, -5 C: 4.4 and 8.9 ns,
+   over the 4 ns row). A bench of the two comparators and the latch on a driven ramp (cmp_delay's deck
+   with the taps' own source resistances) traced it to vl: its 23 kOhm source, nine times vh's, let
+   the lower comparator's input pair pull it about 1 mV as the pair's common source moved through the
+   crossing, and the lower trip came 15.0 ns after the crossing at 0.24 V/us against 11.7 ns with vl
+   driven from 2.6 kOhm. With 8, 16, 24 and 32 pF on vl the trip came 14.5, 13.0, 12.2 and 11.7 ns
+   after. vl now has 24 pF (six 4 pF cap_cmim units), which settle in 0.55 us after enable.
+
+Threshold offset read as delay
+   Even with 24 pF the lower turn read 1 to 2.5 ns later than the upper at the slowest ramp and
+   0.7 to 1.4 ns at the fastest, and the gap scaled with the inverse of the slope. A part of a turn's
+   delay that scales with 1/slope is a voltage offset at the threshold: it widens the window, scales
+   the period like VH - VL, and the trim takes it out, so it bends no transfer. Only the fixed time
+   (comparator, latch and steering less Rz C1) compresses the high frequencies that the row guards.
+   The bench therefore fits each turn's delays at the two thermistor ends, td = t_fixed + V_off /
+   slope, and judges t_fixed; it prints V_off beside it. The fit was tested on ramps of known delay
+   and offset (tests/test_bench.py, test_fixed_delay_and_offset_from_two_known_ramps).
+
+   The table gives the run ``signoff sim signoff/tvfc.toml loop_delay --corner tt,ss_cold,ff_hot``
+   on the whole circuit with the extracted core, Cb 43 units.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Fixed time, upper turn, code 0 / 31 (ns)
+        - 0.60 / 0.77
+        - -0.90 / -0.75
+        - 2.33 / 2.43
+      * - Fixed time, lower turn, code 0 / 31 (ns)
+        - 0.65 / 0.63
+        - -0.99 / -0.95
+        - 2.48 / 3.35
+      * - Offset, upper turn, code 0 / 31 (mV)
+        - 0.65 / 0.34
+        - 0.59 / 0.33
+        - 0.80 / 0.46
+      * - Offset, lower turn, code 0 / 31 (mV)
+        - 1.05 / 0.84
+        - 0.99 / 0.73
+        - 1.63 / 1.09
+      * - Delay as seen at the slowest ramp, lower turn, code 31, -5 C (ns)
+        - 5.11
+        - 3.72
+        - 8.30
+
+   The largest fixed time is 3.35 ns at ff_hot, 0.65 ns inside the row. The transfer rows (vfc,
+   lin) measure the whole circuit and see both parts as they are.
+
+Trim range
+----------
+
+The trim is centred so that ss_cold and ff_hot keep equal room at the ends of the range. The figures
+below are on the whole circuit with the extracted core, Cb 43 units (``signoff sim signoff/tvfc.toml
+f25 --corner tt,ss_cold,ff_hot`` and ``coverage --corner ss_cold,ff_hot``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Held code, frequency at 25 C (MHz), f25
+     - 14, 1.002
+     - 4, 1.008
+     - 27, 0.994
+   * - Reference frequency at the binding end of the range (MHz), coverage
+     -
+     - 1.0958 (code 0)
+     - 0.9512 (code 31)
+   * - Step there, steps to spare beyond 0.985 to 1.015 MHz, coverage
+     -
+     - 2.1%, 3.45
+     - 1.1%, 3.18
+
+Trim range ran out at ss_cold
+   The sign-off on a clean clone read 0.976 MHz at ss_cold after calibration (code 0), and trim
+   coverage -2.3 steps in one of its five mismatch samples there. The base of 49 units had been set
+   on the schematic before the comparators sized for offset, the retuned Rz and the extracted core's
+   wiring, which together slowed every corner by about 5%. At 45 units ss_cold kept 1.81 steps and
+   ff_hot 5.50; at 43 units they keep 3.45 and 3.18.
 
 Converter and mirror
 --------------------
@@ -182,7 +282,7 @@ cascoded copy of the cell's own references, so the stages' currents hardly move 
      - ss_cold
      - ff_hot
    * - Offset sigma at VH and at VL, 30 samples (mV), cmp_offset
-     - 0.80, 0.89
+     - 0.80, 0.76
      - not run
      - not run
    * - Raw delay to s1 at the -5 C slope, upper and lower turn (ns), cmp_delay
@@ -202,8 +302,9 @@ The offset figures come from ``signoff sim signoff/tvfc.toml cmp_offset --corner
 which sweeps each comparator's input across its own threshold and bisects the trip, the delays
 from ``signoff sim signoff/tvfc.toml cmp_delay`` at each corner and with ``--at vdd=3.0,3.6``. The
 sweep presets a trip far outside the range, so a sample that never trips fails its figure; every one
-of the 30 samples tripped within 2 mV of its threshold. The window VH - VL then has 1.39 mV sigma,
-0.7% of its 195 mV. These sweeps ran at VH and VL of the earlier divider (617 and 422 mV).
+of the 30 samples tripped within 2.1 mV of its threshold (``make coverage``, VH 634 mV and VL
+439 mV, comparators without the o2 follower). The window VH - VL then has 1.16 mV sigma, 0.6% of its
+195 mV, about 0.3 of a trim step. The delays were measured with the o2 follower still in place.
 
 Comparator offset of 11 to 13 mV sigma
    The first cut's input pair was 10/0.45 um and its diode loads 2/0.45 um, so each load's mismatch
@@ -226,6 +327,23 @@ Second comparator stage too slow
 s1 and s2 crossing far from mid-supply
    s2 was driven one inverter earlier than s1, so they crossed at 2.93 V and 0.16 V. An always-on pass
    gate in the s2 path matches the two paths, and they cross between 1.56 and 1.86 V at every corner.
+
+Supply change
+-------------
+
+The stretch row holds the frequency change from 3.0 to 3.6 V to 0.5% (psr, thermistor at 25 C). The
+first cut changed by 0.56, 0.63 and 0.53% at tt, ss_cold and ff_hot (schematic, sign-off run). Ix,
+VH and VL moved by less than 0.1 mV between the two supplies, while the comparators' raw delay fell
+by about 12% (9.9 to 8.7 ns). That delay appears four times a period, and Rz C1 cancels only a fixed
+part of it, so the period followed the supply.
+
+Attempt 1: comparator stages on cascoded copies of the cell's own references
+   The comparators sized for offset take every tail and load current from cascoded copies of their
+   own references, so their stages' currents hardly move with vdd. The raw delay then moves by 0.09
+   to 0.13 ns between 3.0 and 3.6 V (cmp_delay at tt), against 1.2 ns before. The frequency changes
+   by 0.041% at tt (psr, schematic) and by 0.098 to 0.118% over the three corners in the sign-off
+   of the whole circuit with the extracted core on a clean clone. The row is met at the first
+   attempt, and no second one was needed.
 
 Linearizing amplifier
 ---------------------
@@ -254,10 +372,12 @@ Thresholds and noise
 Threshold taps undecoupled
    vh and vl carried only 20 fF of wire, so the comparators' kickback and the mirror's buffer, which
    then sat on vm, moved vh by 4.0 mV and vl by 5.8 mV peak to peak at each turn (mirror_turn, tt,
-   thermistor at 40 C). Each of vh and vl now has 1 pF of cap_cmim to vss, and they move by 0.22 and
-   0.23 mV. The taps' source resistances of 5 and 24 kOhm give time constants under 30 ns, and
-   start-up stays at 4.2 us at ss_cold (startup), far inside the 10 us wait before the first trial.
-   vm is left undecoupled, since nothing loads it now.
+   thermistor at 40 C). With 1 pF of cap_cmim on each they moved by 0.22 and 0.23 mV. The divider of
+   forty units now sets vh at 39/40 and vl at 27/40 of Vin, so vh's source is 2.6 kOhm and vl's
+   23 kOhm. vh has 2 pF (5 ns) and vl 24 pF (0.55 us), the latter against the lower comparator's
+   kickback (see Loop delay). Start-up stays inside its row (startup), since the oscillator is within
+   1% of its final frequency before vl has settled to 0.1%, and the first trial waits 10 us. vm is
+   left undecoupled, since nothing loads it now.
 
 Noise estimate
    ngspice's devices are silent in transient, so the period jitter is an estimate from .noise (the
@@ -271,25 +391,27 @@ Noise estimate
    carries the jitter of sixteen turns. Four uncorrelated crossings a period would give 0.71 times the
    threshold part.
 
-   The figures below are at tt with Rref selected (Vout 2.0 V, Ix 5.0 uA, 0.5 us half period).
+   The figures below are at tt with Rref selected (Vout 2.0 V, Ix 5.0 uA, 0.5 us half period), from
+   ``signoff sim signoff/tvfc.toml noise --corner tt`` on the schematic, with the comparators sized
+   for offset and the taps decoupled by 2 and 24 pF.
 
    ==========================================================  ====================
-   Quantity                                                    Estimate
+   Quantity                                                    Estimate (.noise)
    ==========================================================  ====================
    rppd unit (5.21 kOhm), .noise over sqrt(4kTR)               1.002
-   Ramp at VH, referred from cmp_h's second stage              747 uV rms
-   Ramp at VL, referred from cmp_l's second stage              752 uV rms
-   Divider, Rz and mirror at cmp_h's inputs, to 250 MHz        81 uV rms
+   Ramp at VH, referred from cmp_h's second stage              135 uV rms
+   Ramp at VL, referred from cmp_l's second stage              139 uV rms
+   Divider, Rz and mirror at cmp_h's inputs, to 250 MHz        66 uV rms
    Ramp current noise on C1 over a half period                 41 uV rms
-   Period jitter, all sources                                  5.4 ns rms
-   Count error over eight periods, all sources                 0.98 counts rms
-   Period jitter without the comparators' own noise            0.61 ns rms
-   Count error without the comparators' own noise              0.11 counts rms
+   Period jitter, all sources                                  1.00 ns rms
+   Count error over eight periods, all sources                 0.18 counts rms
+   Period jitter without the comparators' own noise            0.50 ns rms
+   Count error without the comparators' own noise              0.09 counts rms
    ==========================================================  ====================
 
-   The comparators' wideband noise dominates. Its bound of about one count rms is as large as the
-   calibration's own resolution, so the comparators' noise bandwidth needs a closer look when they
-   are resized.
+   The first-cut comparators (10/0.45 um input pair) gave 747 and 752 uV rms, 5.4 ns of period
+   jitter and 0.98 counts rms. The 128/1 um pair sized for offset brings the count error to 0.18
+   counts rms, a fifth of the calibration's resolution.
 
 Bias reference
 --------------
@@ -364,7 +486,7 @@ The matching drawn is as follows.
      - D A B D
    * - Rs, ten 5 kOhm segments
      - one row with a shorted dummy segment at each end
-   * - C1, 49 base and 1, 2, 4, 8, 16 trim units
+   * - C1, 43 base and 1, 2, 4, 8, 16 trim units
      - 9 by 9 common-centroid array in a ring of dummies
 
 The C1 array places the LSB unit at the centre and every other unit in point-symmetric pairs, so
@@ -409,24 +531,21 @@ and from the loop_delay bench run with ``--schematic`` at tt, with the estimated
      - 80.0
      - 69.5
      - 78.7
-   * - Effective loop delay, worst of both turns, codes 0 and 31, -5 and 40 C (ns)
-     - 2.11
-     - -1.32
-     - 2.77
-     - 0.90
+   * - Effective loop delay, fixed time, worst of both turns and codes 0 and 31 (ns)
+     - 0.77
+     - -0.99
+     - 3.35
+     - not run
    * - Ramp slope at -5 C, code 0 (V/us)
-     - 0.275
-     - 0.231
-     - 0.333
-     - 0.295
+     - 0.297
+     - 0.251
+     - 0.361
+     - not run
 
 The loop delay is given with its sign, where a negative delay means that Rz advances the turn by
-more than the loop delays it. At tt it runs from 0.20 ns (upper turn, code 31, -5 C) to 2.11 ns
-(lower turn, code 0, -5 C), and the lower turn comes 0.6 to 1.1 ns after the upper one at every
-corner.
-At tt every turn comes 0.6 to 1.3 ns later on the extracted core than on the schematic. ff_hot keeps
-1.2 ns to the 4 ns row, so Rz should be retuned against the extracted core once the comparators'
-delay is final.
+more than the loop delays it; the table in Loop delay gives each turn and code. On the first drawn
+core every turn at tt came 0.6 to 1.3 ns later on the extracted core than on the schematic, and Rz
+is tuned on the extracted core.
 
 The core measures 304.4 by 413.9 um (125,990 um2). Its wiring adds 2.70 pF in all. The wiring
 capacitance of C1's nodes is given below (extracted by ``signoff run signoff/tvfc_core.toml``).
@@ -444,8 +563,9 @@ b4                  238         vss 126, b3 65, top 21, trim_en_b 12
 ==================  ==========  =========================================
 
 A bit whose switch is open leaves its bottom-plate wiring in series with its units, so C1 at code 0
-reads higher than on the schematic. The ramp slope at code 0 is 7% lower on the extracted core at
-tt, about 3.5 units of the base, and the trim range should be re-centred on the extracted core.
+reads higher than on the schematic. The ramp slope at code 0 was 7% lower on the extracted core at
+tt, about 3.5 units of the base, and the trim range is centred on the extracted core (see Trim
+range).
 
 pSD too close to the gate ends
    With gate contacts on the top side only, the generator placed the guard ring 0.3 um from the

@@ -84,14 +84,17 @@ table gives the failing case, its severity, what the design does about it, and t
      - Comparator offsets of 11 to 13 mV sigma move the window by about 8% sigma, while the corners leave two
        trim codes at ff_hot and four at ss_cold, so many dies could not be calibrated.
      - Blocks freq_25c
-     - The comparators are sized for offset, the base capacitor is 49 units so that the slow and fast corners
-       keep equal margins, and a row of the project's own holds one step to spare at the binding end.
+     - The comparators are sized for offset (0.80 and 0.76 mV sigma), the base capacitor is 43 units so that
+       the slow and fast corners keep equal margins (3.45 and 3.18 steps), and a row of the project's own
+       holds one step to spare at the binding end.
      - trim_coverage (5 samples at ss_cold and ff_hot); make coverage (30 samples, recorded in the design notes)
    * - R3-3
      - loop_delay ran code 16 at every corner and printed its magnitude, while Rz C1 moves by 5 ns over the code.
      - Erodes transfer
      - Rz is split so that the advance is flat over the code, and the row runs codes 0 and 31 at both
-       thermistor ends with the sign kept, judged on the largest magnitude.
+       thermistor ends with the sign kept, judged on the largest magnitude of each turn's fixed time,
+       which the two thermistor ends part from a threshold offset. vl's 24 pF stops the lower
+       comparator's kickback from delaying the lower turn.
      - loop_delay at every corner; planted fault rz_too_short
    * - R3-4
      - The supply-ramp case of bias_start was timed against its own final current, so a bias stuck low passed.
@@ -117,7 +120,8 @@ table gives the failing case, its severity, what the design does about it, and t
    * - R3-8
      - The divider taps had 20 fF each and no noise figure existed.
      - Erodes freq_25c
-     - 1 pF of cap_cmim on vh and vl, and a .noise estimate turned into period jitter and count error.
+     - 2 pF of cap_cmim on vh and 24 pF on vl, and a .noise estimate turned into period jitter (1.0 ns rms)
+       and count error (0.18 counts rms over eight periods).
      - noise design bench (estimate from .noise)
    * - R3-9
      - The host's read-back returned a temperature for an open or shorted thermistor or a full-scale count.

@@ -1,7 +1,7 @@
 # DurableThermVFC drawn core
 
 # C1 unit counts, the base may move by a unit or two when the trim is re-centred
-set base_units 43
+set base_units 44
 set trim_units {1 2 4 8 16}
 set unit_size 11.55
 set unit_pitch 14.0

@@ -6,6 +6,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import string
 import subprocess
 import sys
@@ -182,9 +183,10 @@ class Context:
         return found
 
 
-# Codes held at the sign-off's corners in the last recorded run, a first guess that saves the probe
-# run. The search confirms the held code from the counts whatever the guess.
-FIRST_GUESS = {"tt": 14, "ss_cold": 4, "ff_hot": 27}
+# Codes that the search keeps (the lower of the two that bracket the target) at the sign-off's corners
+# in the last recorded run, a first guess that saves the probe run. The search confirms the held code
+# from the counts whatever the guess.
+FIRST_GUESS = {"tt": 13, "ss_cold": 3, "ff_hot": 25}
 
 
 def trim(ctx):
@@ -508,6 +510,8 @@ def main(argv=None):
         print(f"Error: {error}", flush=True)
         return 1
     print(f"ngspice runs: {ctx.runs}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Timing capacitor C1 with 5-bit trim} -400 -300 0 0 0.4 0.4 {}
-T {C1 = Cb + code x Cu from 0.2 pF cap_cmim units: 8.6 pF at code 0, 11.4 pF at code 14, 14.8 pF at code 31, before wiring.} -400 -260 0 0 0.2 0.2 {}
+T {C1 = Cb + code x Cu from 0.2 pF cap_cmim units: 8.8 pF at code 0, 11.6 pF at code 14, 15.0 pF at code 31, before wiring.} -400 -260 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=ramp}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=trim0_h}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=trim1_h}
@@ -28,10 +28,10 @@ T {The turn is advanced by Rz1 C1 + Rz2 Cb^2 / C1, the typical comparator and la
 T {so the period loses its 4 td term. Rz2 = 1.65 Rz1 makes the advance flat to 1.5% from code 0 to 31,} -400 -40 0 0 0.2 0.2 {}
 T {where Rz1 alone would move it by 65% with C1.} -400 -20 0 0 0.2 0.2 {}
 T {base} -100 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CB model=cap_cmim w=11.55u l=11.55u m=43 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CB model=cap_cmim w=11.55u l=11.55u m=44 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l3 lab=base}
 C {lab_pin.sym} 0 130 0 0 {name=l4 lab=vss}
-T {43 units, so the slow and the fast corner hold codes equally far from the ends on the extracted core} 20 90 0 0 0.2 0.2 {}
+T {44 units, so the binding crossings (ff_slow_passives at the fast end, ff_cold at the slow end) keep a step each on the extracted core} 20 90 0 0 0.2 0.2 {}
 T {binary bits, switch width scaled with the bit so every bit has the same Ron x C} 200 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C0 model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l5 lab=top}

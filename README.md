@@ -32,54 +32,47 @@ for 1.00 MHz, holds the code and the reference count, and switches the thermisto
 
 ## Getting started
 
-You need the machine's tools on PATH (ngspice, xschem, Icarus Verilog, make, Python 3 with pip) and the
-IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The project also needs the sign-off command `signoff`,
-which judges every figure against the specification's limits. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+You need the machine's tools on PATH (ngspice, xschem, Icarus Verilog, Magic, KLayout, make, Python 3
+with pip) and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The project also needs the
+sign-off command `signoff`, which judges every figure against the specification's limits. Only a run
+whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list
+in signoff/pending, and the design is not signed off.
 
 Two commands do all the set-up on a fresh machine:
 
     make main     # whole circuit at the typical corner: wake-up, calibration, then the thermistor at -5, 25 and 40 C
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`make main` prints the calibration's held code and reference count, and the frequency and the
-temperature read back from it at three thermistor temperatures. `make test` prints signoff/pending before
-the sign-off.
+`make main` prints the calibration's held code and reference count, the calibration time, and the
+frequency and the temperature read back from it at three thermistor temperatures. A run on the
+schematic leaf cells with the extracted core printed (@MAIN_RUN@):
 
-## Results
+```
+@MAIN_OUTPUT@
+```
 
-Every figure below comes from `signoff run signoff/tvfc.toml` on the leaf cells as schematics (no layout
-is drawn yet), with the estimated wire loads, at the three corners of the specification. The rows
-judged on the real-number model and the logic flow are not built yet and stand in signoff/pending.
+`make test` prints signoff/pending before the sign-off. Other targets, run outside CI:
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Frequency at 25 C after calibration | 0.985 to 1.015 MHz | 0.998 | 1.002 | 1.001 | f25 (held code 15, 4, 29) |
-| Linearity, ten points -5 to 40 C | 1.5% of span | 1.34% | | | lin |
-| Power-down to 1% of final frequency | 20 us | 3.6 us | 4.2 us | 3.2 us | startup (T_START is 10 us) |
-| Phase margin, linearizing amplifier | 55 deg | 68.6 | 71.6 | 65.5 | pm_lin, thermistor at -5 C |
-| Phase margin, converter | 55 deg | 72.1 | 77.0 | 65.8 | pm_conv, Vout of -5 C |
-| Active current | 400 uA | 254 uA | | | iq, thermistor at 40 C, logic clock not included |
-| Power-down current | 2 uA | | | 1.00 uA | ipd, clock running into the clock gate |
-| Whole wake-up, error at 25 C | 1.5% | 0.20% | | | wake, logic in Icarus through d_cosim (held code 15, calibration 76 us) |
-| Transfer ratio error at -5 and 40 C | 1.0% | 0.20% | 0.35% | 0.09% | vfc |
-| Transfer ratio error, 5 mismatch samples | 1.0% | 0.43% | | | vfc |
-| Bias start-up to 90% | 5 us | 0.23 us | 0.29 us | 0.19 us | bias, enable edge |
-| Effective loop delay (own row) | 4 ns | 0.49 ns | 1.72 ns | 0.63 ns | loop_delay, -5 C ramp slope |
-| Switch on-resistance (own row) | 50 Ohm | 17.4 | 16.4 | 18.7 | switches |
-| Frequency change, 3.0 to 3.6 V (stretch) | 0.5% | 0.56% | 0.63% | 0.53% | psr, not met |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, reset (Icarus) |
+| Target | What it does |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges; writes doc/crossings.rst |
+| `make coverage` | 30 mismatch samples of the comparators' offset and of the trim coverage (recorded in doc/design_notes.rst) |
+| `make layout`, `make plot` | draw tvfc_core in Magic; picture of it in doc/tvfc_core_layout.png |
+| `make rules` | the project's own measurement of LU.b and the wide-metal spacing on the drawn core |
+| `make schematics` | type the generated leaf schematics out of xschem/gen/ |
 
-The bias start-up after a supply ramp reads -2.7 to -3.7 us: the current is at 90% before the ramp
-ends. The supply-change stretch row is missed at every corner and gates nothing.
-
+@RESULTS@
 ## Drawn core
 
-The converter with Rs, the mirror and the C1 array are drawn as one cell, tvfc_core, by
-layout/tvfc_core.tcl in Magic (`make layout` writes build/layout/tvfc_core.gds). Every whole-circuit
-bench simulates it as extracted by signoff (capacitance only), and signoff/tvfc_core.toml judges its
-DRC, LVS and the converter's phase margin with the loop broken at the core's own inn and vs pins.
-doc/design_notes.rst describes the matching and gives the extracted figures.
+The converter with Rs, the mirror with its steering switches and dummy buffer, and the C1 array with
+Rz are drawn as one cell, tvfc_core (304.4 by 413.9 um), by layout/tvfc_core.tcl in Magic
+(`make layout` writes build/layout/tvfc_core.gds). Every whole-circuit bench simulates it as
+extracted by signoff (capacitance only). `signoff run signoff/tvfc_core.toml` judges its DRC in the
+kit's KLayout deck, its LVS and the converter's phase margin with the loop broken at the core's own
+inn and vs pins, and ends in SIGNOFF PASS: the extracted phase margin is 68.3 and 75.5 deg at tt,
+73.7 and 80.0 deg at ss_cold and 61.5 and 69.5 deg at ff_hot (Vout of -5 and 40 C, against 55 deg).
+`make rules` measures the kit's LU.b and wide-metal spacing rules on it with the project's own
+script and finds no violation. doc/design_notes.rst describes the matching.
 
 ![tvfc_core layout](doc/tvfc_core_layout.png)
 
@@ -87,7 +80,9 @@ doc/design_notes.rst describes the matching and gives the extracted figures.
 
 Every transistor figure comes from ngspice on the kit's models at the corner that the sign-off gives:
 typical (3.3 V, 27 C), slow and cold (3.0 V, -20 C, resistors and capacitors at their worst case) and
-fast and hot (3.6 V, 85 C, best case). The leaf cells are simulated as schematics with these additions:
+fast and hot (3.6 V, 85 C, best case). In the whole circuit the core (converter, Rs, mirror and C1
+with Rz) is its extracted layout; the other leaf cells are simulated as schematics with these
+additions:
 
 - Junction areas and perimeters of every MOS device come from the kit's sg13_hv subcircuit, which
   computes as, ad, ps and pd from w and ng whenever they are given as zero, as the schematics leave them.
@@ -99,11 +94,14 @@ fast and hot (3.6 V, 85 C, best case). The leaf cells are simulated as schematic
   node X and on each switch pin.
 - The solver runs with method=gear, reltol=1e-4, gmin=1e-11 and rshunt=1e12. rshunt lets the
   power-down operating point converge where stack mid-points are left to leakage. Together they add
-  at most a few nA to any current. A command bench whose transient ngspice stops on its time step
-  runs it once more with a 1 ns step limit and says so in its log.
-- Transistor benches that run the oscillator take their trim code from a successive-approximation
-  search on the transistors at their own corner, with the same rule as the logic. The real-number
-  model's search will replace it.
+  at most a few nA to any current. Whole-circuit transients step at 2 ns at most; a run that ngspice
+  stops on its time step runs again at 1.7 ns and then 1 ns, and says so in its log.
+- Not every transistor bench runs the code that its corner holds. f25, lin and vfc take their code
+  from a search on the transistors at their own corner, with the same rule as the logic, and wake
+  and main from the calibration logic itself. startup runs code 16, the logic's first trial; iq and
+  psr run code 16; loop_delay and coverage run the ends of the range (codes 0 and 31, 0 and 1, 31 and
+  30). The real-number model's search will give each of them the code held at its corner
+  (signoff/pending, model_search).
 
 ## Pins
 
