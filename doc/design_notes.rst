@@ -23,9 +23,9 @@ clears the discharge cascode's 0.38 V floor by 16 mV more (see Thresholds and no
 Rz is split in two (see Loop delay). Rz1 (0.50 kOhm) runs from the ramp to the trim bits' plates and
 Rz2 (0.83 kOhm) from there to the base capacitor. The advance of each turn is then
 Rz1 C1 + Rz2 Cb^2 / C1, which moves by 1.5% from code 0 to 31 where a single Rz moved by 65%. The
-base capacitor is 43 units, where the plan gave Cb = 0.776 of C1 at code 14 (48.5 units): the
-extracted core's wiring and the comparators' offsets move the typical corner, and 43 units leave the
-slow and the fast corner equally far from the ends of the trim range (see Trim range).
+base capacitor is 44 units, where the plan gave Cb = 0.776 of C1 at code 14 (48.5 units): the
+extracted core's wiring and the comparators move every corner, and the crossings, not ss_cold and
+ff_hot, bind the range at both ends (see Trim range).
 
 vl carries 24 pF of cap_cmim to vss, where the plan gave no decoupling. Its 23 kOhm source lets the
 lower comparator's kickback move it (see Loop delay).
@@ -84,6 +84,17 @@ Trim switches not connected
    hung from a floating node and the operating point was singular. Each drain now carries its bit's
    label.
 
+Transfer error larger than before, cause not yet traced
+   The transfer rows are met, but with less room than the first cut had: the ratio error at -5 C
+   reads 0.28% at tt, 0.01% at ss_cold and 0.62% at ff_hot, and 0.13 to 0.89% over the five mismatch
+   samples at tt (vfc, sign-off run on a clean clone, commit a263b76), against 0.20, 0.35, 0.09 and
+   at most 0.43% with the first-cut comparators. At every corner and sample the error at 40 C is
+   about -0.3 times the error at -5 C, the shape of a fixed loop delay or of an offset in Ix, and
+   over the samples it grows with the held code (code 12: 0.13%, 13: 0.28 and 0.52%, 14: 0.36 and
+   0.40%, 15: 0.89%). The fixed loop delay at tt (0.2 to 0.5 ns) accounts for under 0.1%, so the
+   rest is not explained yet; ff_hot's 3 ns accounts for about half of its figure. This stays to
+   be traced with the model's terms, which part the loop delay, Ix's offset and the switches.
+
 Loop delay
 ----------
 
@@ -134,8 +145,8 @@ Threshold offset read as delay
    slope, and judges t_fixed; it prints V_off beside it. The fit was tested on ramps of known delay
    and offset (tests/test_bench.py, test_fixed_delay_and_offset_from_two_known_ramps).
 
-   The table gives the run ``signoff sim signoff/tvfc.toml loop_delay --corner tt,ss_cold,ff_hot``
-   on the whole circuit with the extracted core, Cb 43 units.
+   The table gives the sign-off run on a clean clone (``.ci/run``, commit a263b76, Cb 44 units), on
+   the whole circuit with the extracted core.
 
    .. list-table::
       :header-rows: 1
@@ -146,63 +157,83 @@ Threshold offset read as delay
         - ss_cold
         - ff_hot
       * - Fixed time, upper turn, code 0 / 31 (ns)
-        - 0.60 / 0.77
-        - -0.90 / -0.75
-        - 2.33 / 2.43
+        - 0.48 / 0.48
+        - -1.10 / -1.05
+        - 2.07 / 2.34
       * - Fixed time, lower turn, code 0 / 31 (ns)
-        - 0.65 / 0.63
-        - -0.99 / -0.95
-        - 2.48 / 3.35
+        - 0.16 / 0.28
+        - -1.15 / -1.24
+        - 2.70 / 3.06
       * - Offset, upper turn, code 0 / 31 (mV)
-        - 0.65 / 0.34
-        - 0.59 / 0.33
-        - 0.80 / 0.46
+        - 0.60 / 0.36
+        - 0.55 / 0.34
+        - 0.81 / 0.43
       * - Offset, lower turn, code 0 / 31 (mV)
-        - 1.05 / 0.84
-        - 0.99 / 0.73
-        - 1.63 / 1.09
+        - 1.15 / 0.84
+        - 0.93 / 0.73
+        - 1.43 / 1.15
       * - Delay as seen at the slowest ramp, lower turn, code 31, -5 C (ns)
-        - 5.11
-        - 3.72
-        - 8.30
+        - 4.87
+        - 3.49
+        - 8.36
 
-   The largest fixed time is 3.35 ns at ff_hot, 0.65 ns inside the row. The transfer rows (vfc,
+   The largest fixed time is 3.06 ns at ff_hot, 0.94 ns inside the row. The transfer rows (vfc,
    lin) measure the whole circuit and see both parts as they are.
 
 Trim range
 ----------
 
-The trim is centred so that ss_cold and ff_hot keep equal room at the ends of the range. The figures
-below are on the whole circuit with the extracted core, Cb 43 units (``signoff sim signoff/tvfc.toml
-f25 --corner tt,ss_cold,ff_hot`` and ``coverage --corner ss_cold,ff_hot``).
+The trim is centred so that the corners that bind each end of the range keep equal room. The
+figures below are on the whole circuit with the extracted core, Cb 44 units: held codes from the
+sign-off run on a clean clone (``.ci/run``, commit a263b76, f25), and the room at each end from
+``make crossings`` (coverage, nominal devices) on the same circuit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 40 30 30
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Held code, frequency at 25 C (MHz), f25
-     - 14, 1.002
-     - 4, 1.008
-     - 27, 0.994
-   * - Reference frequency at the binding end of the range (MHz), coverage
-     -
-     - 1.0958 (code 0)
-     - 0.9512 (code 31)
-   * - Step there, steps to spare beyond 0.985 to 1.015 MHz, coverage
-     -
-     - 2.1%, 3.45
-     - 1.1%, 3.18
+   * - Corner
+     - Reference frequency at the binding end (MHz)
+     - Steps to spare beyond 0.985 to 1.015 MHz
+   * - ss_cold (fast end)
+     - 1.0748 at code 0, step 2.1%
+     - 2.65
+   * - ss_hot (fast end)
+     - 1.0421 at code 0, step 2.1%
+     - 1.26
+   * - ff_slow_passives (fast end)
+     - 1.0378 at code 0, step 2.1%
+     - 1.07
+   * - ff_hot_low (slow end)
+     - 0.9412 at code 31, step 1.1%
+     - 4.21
+   * - ff_cold (slow end)
+     - 0.9729 at code 31, step 1.1%
+     - 1.12
+   * - ss_fast_passives (slow end)
+     - 0.9720 at code 31, step 1.1%
+     - 1.21
+
+The sign-off's corners hold codes 13, 4 and 25 at tt, ss_cold and ff_hot (0.999, 0.990 and
+1.006 MHz at 25 C). Over its five mismatch samples the trim_coverage row reads 2.14 to 4.21 steps at
+ss_cold and 1.95 to 5.30 at ff_hot. The crossings keep 1.07 to 1.26 steps at the binding ends, about
+three sigma of the window's mismatch (1.16 mV, 0.3 of a step); the range has no more room to give,
+as the two ends' spares add to about 2.3 steps. The crossings' row, trim_coverage_crossings, is held
+at nominal devices by ``make crossings``.
 
 Trim range ran out at ss_cold
    The sign-off on a clean clone read 0.976 MHz at ss_cold after calibration (code 0), and trim
    coverage -2.3 steps in one of its five mismatch samples there. The base of 49 units had been set
    on the schematic before the comparators sized for offset, the retuned Rz and the extracted core's
    wiring, which together slowed every corner by about 5%. At 45 units ss_cold kept 1.81 steps and
-   ff_hot 5.50; at 43 units they keep 3.45 and 3.18.
+   ff_hot 5.50, and at 43 units 3.45 and 3.18.
+
+Trim range bound at the crossings, not at ss_cold and ff_hot
+   With 43 units, ``make crossings`` found ff_cold (ff devices and bcs passives at -20 C and 3.6 V)
+   with 0.05 steps to spare at the slow end and ss_fast_passives with 0.12, while ff_hot kept 3.18:
+   cold bcs passives run faster than hot ones. At the fast end ff_slow_passives kept 1.93 and ss_hot
+   2.13 against ss_cold's 3.45. One more base unit, 44, moved about one step from each fast end to
+   each slow end.
 
 Converter and mirror
 --------------------
@@ -669,3 +700,82 @@ layouts. ``python3 -m pytest -q tests/test_rules.py`` passed its 72 tests in 20 
 
 ``make rules`` on the drawn core from ``make layout`` found no violation of any of the 12 rules in 5 s.
 The farthest part of an N+ area lies 2.550 um from a tie (60 N+ areas, 78 ties).
+
+Sign-off time
+-------------
+
+The whole ``.ci/run`` on a clean clone (commit a263b76) took 62.8 minutes on this machine's 8 cores
+while ``make crossings`` ran beside it, and 260.0 CPU minutes of user and 0.8 of sys time, as the
+CPU report at its end prints (bash's ``times``). That is over the 150 CPU minutes that CI must keep
+to, and on a 2-core machine it would take over two hours; the figure stays open in signoff/pending.
+The command benches print their own CPU time (cpu_min, user and sys of their ngspice runs); the
+deck benches' times are the spans of their run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f25 (search and 25 C)
+     - 6.7
+     - 4.6
+     - 5.2
+   * - lin (search and ten points)
+     - 26.5
+     -
+     -
+   * - startup
+     - 2.7
+     - 2.5
+     - 2.9
+   * - iq
+     - 4.9
+     -
+     -
+   * - psr (3.0 and 3.6 V)
+     - 6.5
+     - 3.7
+     - 5.3
+   * - vfc, nominal
+     - 10.2
+     - 6.8
+     - 7.4
+   * - vfc, five mismatch samples
+     - 8.1, 10.3, 10.5, 8.5, 6.7
+     -
+     -
+   * - wake
+     - 31.7
+     -
+     -
+   * - loop_delay
+     - 7.0
+     - 6.8
+     - 8.2
+   * - coverage, five mismatch samples
+     -
+     - 3.2, 3.9, 3.1, 4.9, 5.8
+     - 4.0, 3.9, 4.0, 3.7, 5.8
+   * - faults: rz_too_short (loop_delay again)
+     - 6.9
+     - 5.8
+     - 7.2
+   * - ipd, bias, pm_lin, pm_conv, switches (decks)
+     - under 0.2 each
+     - under 0.2 each
+     - ipd 2.6, others under 0.2
+
+Every whole-circuit transient costs about 12 CPU seconds for each microsecond simulated (about 500
+nodes and 400 PSP devices at a mean step of 1.2 ns), and each measured point needs 5 us of settling
+(the linearizing amplifier's loop to 0.01%) before its periods, so a point costs about 1.8 CPU
+minutes. Looser tolerances were tried: with reltol = 1e-3 every run of f25 and loop_delay at tt
+stopped with 'timestep too small', even at a 1 ns step. The ways left are fewer points (the model's
+search will give each bench its code without trial runs) and shorter settling, for example by
+starting the benches from an operating point with the amplifier already enabled.
+
+The wake bench keeps its clock analog: fed to the co-simulated logic as a digital source, its edges
+fell between the analog time points and the Icarus shim stopped the run with a time reversal when
+ngspice backed up a step.

@@ -84,10 +84,12 @@ table gives the failing case, its severity, what the design does about it, and t
      - Comparator offsets of 11 to 13 mV sigma move the window by about 8% sigma, while the corners leave two
        trim codes at ff_hot and four at ss_cold, so many dies could not be calibrated.
      - Blocks freq_25c
-     - The comparators are sized for offset (0.80 and 0.76 mV sigma), the base capacitor is 43 units so that
-       the slow and fast corners keep equal margins (3.45 and 3.18 steps), and a row of the project's own
-       holds one step to spare at the binding end.
-     - trim_coverage (5 samples at ss_cold and ff_hot); make coverage (30 samples, recorded in the design notes)
+     - The comparators are sized for offset (0.80 and 0.76 mV sigma), the base capacitor is 44 units so that
+       the corners and crossings that bind each end keep equal margins (1.07 to 1.26 steps at the
+       crossings, 1.95 to 5.30 over the sign-off's mismatch samples), and rows of the project's own hold
+       one step to spare at the binding end.
+     - trim_coverage (5 samples at ss_cold and ff_hot); trim_coverage_crossings (make crossings); make coverage
+       (30 samples, recorded in the design notes)
    * - R3-3
      - loop_delay ran code 16 at every corner and printed its magnitude, while Rz C1 moves by 5 ns over the code.
      - Erodes transfer
@@ -155,6 +157,9 @@ table gives the failing case, its severity, what the design does about it, and t
    * - R3-14
      - CI took 277 CPU minutes, beyond 120 minutes on a 2-core machine.
      - Blocks landing
-     - The trim search is predicted from one run and confirmed in a second, the runs measure two settled
-       periods, the wake bench stops after its measurement, ipd runs 10 us.
+     - The trim search predicts the code from one run at a first guess and its next code, and confirms it
+       from the counts; codes and selects step within one run; the runs measure two settled periods; the
+       wake bench stops after its measurement; ipd runs 10 us with the clock in its last 3 us. The wake
+       bench's clock stays analog, as a digital clock into the co-simulated logic stopped the run with a
+       time reversal in the Icarus shim.
      - CI's CPU time, reported with each landing

@@ -186,7 +186,7 @@ class Context:
 # Codes that the search keeps (the lower of the two that bracket the target) at the sign-off's corners
 # in the last recorded run, a first guess that saves the probe run. The search confirms the held code
 # from the counts whatever the guess.
-FIRST_GUESS = {"tt": 13, "ss_cold": 3, "ff_hot": 25}
+FIRST_GUESS = {"tt": 12, "ss_cold": 3, "ff_hot": 25}
 
 
 def trim(ctx):
