@@ -65,6 +65,84 @@ def test_context_outside_signoff_fails(monkeypatch):
         bench.Context()
 
 
+
+# Start of each run
+
+def test_held_start_enables_from_time_zero_and_holds_the_ramp():
+    phases = [bench.Phase(0.0, True, 13), bench.Phase(6e-6, True, 14)]
+    held = bench.logic_sources(phases, 12e-6, held=True)
+    assert "ven en_src 0 {vdd_core}\n" in held
+    assert bench.HOLDS in held
+    from_power_down = bench.logic_sources(phases, 12e-6)
+    assert f"pwl(0 0 {bench.EN_AT:.6g} 0" in from_power_down
+    assert ".ic" not in from_power_down
+
+
+class FakeRuns:
+    """A context whose held operating point fails, recording each run's start and length."""
+
+    def __init__(self, fail_held):
+        self.scale = None
+        self.fail_held = fail_held
+        self.starts = []
+
+    def transient(self, name, tth, phases, stop, vdd=None, vectors=(), held=False):
+        self.starts.append((held, stop))
+        if held and self.fail_held:
+            raise bench.OperatingPointError("no operating point")
+        return {"held": held}
+
+
+@pytest.mark.parametrize("fail_held", [False, True])
+def test_run_falls_back_to_power_down_when_the_held_point_fails(fail_held):
+    runs = FakeRuns(fail_held)
+    columns, windows = bench.Context.phased(runs, "probe", 25, [(True, 13)], bench.PERIODS)
+    settle = bench.SETTLE if fail_held else bench.HELD_SETTLE
+    assert columns == {"held": not fail_held}
+    assert windows[0][0] == pytest.approx(settle)
+    assert [held for held, _ in runs.starts] == ([True, False] if fail_held else [True])
+    assert runs.starts[-1][1] == pytest.approx(windows[0][1])
+
+
+class FakeReference:
+    """A context that counts the reference at a given offset, in trim steps, from the target."""
+
+    def __init__(self, corner, steps_off):
+        self.corner = corner
+        self.steps_off = steps_off
+        self.runs = []
+
+    def frequencies(self, name, tth, steps, periods=bench.PERIODS, vdd=None):
+        ((sel, code),) = steps
+        self.runs.append(code)
+        count = bench.search.TARGET_COUNT * (1 + self.steps_off / (bench.search.base_units() + code))
+        return [bench.search.count_of(1.0) / count]
+
+
+@pytest.mark.parametrize("steps_off, kept", [(0.3, True), (-0.3, True), (0.6, False), (-0.6, False)])
+def test_held_code_stands_only_when_its_count_confirms_it(monkeypatch, steps_off, kept):
+    monkeypatch.setattr(bench, "trim", lambda ctx: (99, 512.0))
+    ctx = FakeReference("tt", steps_off)
+    code, count = bench.held_code(ctx)
+    print(f"count {steps_off:+.1f} steps from the target: code {code}")
+    assert code == (bench.HELD_CODE["tt"] if kept else 99)
+    assert ctx.runs == [bench.HELD_CODE["tt"]]
+
+
+def test_mismatch_sample_keeps_the_nominal_code(monkeypatch):
+    monkeypatch.setattr(bench, "trim", lambda ctx: (99, 512.0))
+    code, count = bench.held_code(FakeReference("ss_cold", 2.0), confirm=False)
+    assert code == bench.HELD_CODE["ss_cold"]
+    assert count == pytest.approx(512 * (1 + 2.0 / (bench.search.base_units() + code)))
+
+
+def test_corner_without_a_held_code_searches(monkeypatch):
+    monkeypatch.setattr(bench, "trim", lambda ctx: (99, 512.0))
+    ctx = FakeReference("ff_cold", 0.0)
+    assert bench.held_code(ctx) == (99, 512.0)
+    assert ctx.runs == []
+
+
 # Loop delay from the overshoot of the ramp
 
 def triangle(slope_up, slope_down, vh, vl, over_top, over_bottom, turns, step=1e-9):

@@ -238,6 +238,18 @@ def test_settle_time_after_last_excursion():
     assert measure.settle_time(times, [1.0] * 7, 1.0, 0.01) == 0.0
 
 
+def test_final_value_of_settled_series():
+    assert measure.final_value([0.5, 0.9, 1.0002, 0.9999, 1.0001, 0.9998]) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_final_value_of_series_still_moving_fails():
+    print("a series still rising by 0.3% a value has not settled")
+    with pytest.raises(ValueError):
+        measure.final_value([0.990, 0.993, 0.996, 0.999])
+    with pytest.raises(ValueError):
+        measure.final_value([1.0, 1.0, 1.0])
+
+
 def test_settle_time_with_wrong_sign_fails():
     time = np.arange(0.0, 10e-6, STEP)
     value = 2.0 * (1 - np.exp(-time / 1e-6))

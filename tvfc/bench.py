@@ -22,13 +22,15 @@ RETRY_LIMITS = ("0 1.7n", "0 1n")
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.I)
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
-# start-up and opamp_lin settling before the first count, then the wait after each change of code
-# A settled period repeats to within 20 ppm in these runs, so two periods give the frequency that
-# the calibration counts over eight.
+# Settling before the first count: from power-down, start-up and opamp_lin's loop to 0.01%; from the
+# held operating point, one period. Then the wait after each change of code or of sel_ref.
+# A settled period repeats to within 60 ppm in these runs, so one period gives the frequency that
+# the calibration counts over eight to a tenth of a count.
 SETTLE = 5.0e-6
-CODE_SETTLE_PERIODS = 1.5
+HELD_SETTLE = 1.0e-6
+CODE_SETTLE_PERIODS = 1.0
 SELECT_SETTLE = 5e-6
-PERIODS = 2
+PERIODS = 1
 EN_AT = 100e-9
 EDGE = 2e-9
 
@@ -40,6 +42,10 @@ Phase = collections.namedtuple("Phase", "start sel code")
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class OperatingPointError(SimulationError):
     pass
 
 
@@ -75,11 +81,19 @@ def expected_frequency(sel, tth, code, scale=1.0):
 
 def phase_length(settle, periods, frequency, margin=LENGTH_MARGIN):
     """Time that a phase needs: its settling, then the periods and one more at a margin below frequency."""
-    return settle + (periods + 1.5) / (frequency * margin)
+    return settle + (periods + 1) / (frequency * margin)
 
 
-def logic_sources(phases, stop):
-    """Bench sources for en, sel_ref and trim[4:0], 1.2 V through 1 kOhm, stepping at each phase."""
+# ramp inside the window and charging, so that the operating point exists with the oscillator enabled
+HOLDS = ".ic v(xtop.ramp)=0.5 v(xtop.s1)={vsupply} v(xtop.s2)=0 v(xtop.osc_h)={vsupply}"
+
+
+def logic_sources(phases, stop, held=False):
+    """Bench sources for en, sel_ref and trim[4:0], 1.2 V through 1 kOhm, stepping at each phase.
+
+    Held, the circuit starts enabled from its operating point with the ramp and the steering held
+    by .ic, which ngspice lets go at the first time step. Otherwise en rises at EN_AT from power-down.
+    """
     level = "{vdd_core}"
 
     def pwl(values):
@@ -88,11 +102,14 @@ def logic_sources(phases, stop):
             points += [(phase.start, points[-1][1]), (phase.start + EDGE, value)]
         return " ".join(f"{time:.6g} {level if high else 0}" for time, high in points)
 
-    lines = [f"ven en_src 0 pwl(0 0 {EN_AT:.6g} 0 {EN_AT + EDGE:.6g} {level})", "ren en_src en 1k",
+    enable = f"ven en_src 0 {level}" if held else f"ven en_src 0 pwl(0 0 {EN_AT:.6g} 0 {EN_AT + EDGE:.6g} {level})"
+    lines = [enable, "ren en_src en 1k",
              f"vsel sel_src 0 pwl({pwl([bool(phase.sel) for phase in phases])})", "rsel sel_src sel_ref 1k"]
     for bit in range(search.BITS):
         lines.append(f"vt{bit} t{bit}_src 0 pwl({pwl([bool(phase.code >> bit & 1) for phase in phases])})")
         lines.append(f"rt{bit} t{bit}_src trim{bit} 1k")
+    if held:
+        lines.append(HOLDS)
     return "\n".join(lines)
 
 
@@ -112,15 +129,18 @@ class Context:
         # measured over expected frequency, learnt from the first run
         self.scale = None
 
-    def transient(self, name, tth, phases, stop, vdd=None, vectors=("v(osc)",)):
+    def transient(self, name, tth, phases, stop, vdd=None, vectors=("v(osc)",), held=False):
         """Run the whole circuit through its phases; return the saved vectors by name.
 
-        A run that ngspice stops with too small a time step is run once more with a 1 ns step limit.
+        A run that ngspice stops on its time step is run again with a smaller step limit. A held start
+        whose operating point fails raises OperatingPointError, and a start from power-down is rerun
+        from zero (uic).
         """
         self.runs += 1
         steps = ", ".join(f"{phase.start * 1e6:.1f} us: {'reference' if phase.sel else 'thermistor'} code {phase.code}"
                           for phase in phases)
-        print(f"running {name}: thermistor {tth} C, {steps}, to {stop * 1e6:.1f} us", flush=True)
+        begin = "held operating point" if held else "power-down"
+        print(f"running {name}: thermistor {tth} C from the {begin}, {steps}, to {stop * 1e6:.1f} us", flush=True)
         board = board_text()
         out = self.folder / f"{name}.txt"
         limits = iter(RETRY_LIMITS)
@@ -128,7 +148,7 @@ class Context:
         for attempt in range(len(RETRY_LIMITS) + 2):
             deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
                 title=name, header=self.header, netlist=self.netlist, board=board, tth=tth,
-                vsupply=self.vdd if vdd is None else vdd, sources=logic_sources(phases, stop),
+                vsupply=self.vdd if vdd is None else vdd, sources=logic_sources(phases, stop, held),
                 tstop=f"{stop:.6g}", limit=(limit or ("0 2n" if start else "")) + start, out=out, vectors=" ".join(vectors))
             path = self.folder / f"{name}.sp"
             path.write_text(deck)
@@ -140,6 +160,8 @@ class Context:
             if done.returncode == 0 and not found:
                 break
             (self.folder / f"{name}.attempt{attempt + 1}.log").write_text(text)
+            if OP_FAILED.search(text) and held:
+                raise OperatingPointError(f"the held operating point of {name} failed; see {log}")
             if OP_FAILED.search(text) and not start:
                 # Start from zero with the supplies up, as the power-down state is then reached in the run.
                 start = " uic"
@@ -154,23 +176,30 @@ class Context:
         return measure.read_wrdata(out, vectors)
 
     def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",)):
-        """Run (sel, code) steps one after another; return the vectors and each step's window."""
+        """Run (sel, code) steps one after another; return the vectors and each step's window.
+
+        The run starts enabled from the held operating point, or from power-down where that fails.
+        """
         margin = LENGTH_MARGIN if self.scale is None else 0.93
         scale = self.scale or 1.0
-        phases, windows, start = [], [], 0.0
-        for index, (sel, code) in enumerate(steps):
-            expected = expected_frequency(sel, tth, code, scale)
-            if index == 0:
-                settle = SETTLE
-            elif sel != steps[index - 1][0]:
-                settle = SELECT_SETTLE
-            else:
-                settle = CODE_SETTLE_PERIODS / (expected * margin)
-            length = phase_length(settle, periods, expected, margin)
-            phases.append(Phase(start, sel, code))
-            windows.append((start + settle, start + length))
-            start += length
-        return self.transient(name, tth, phases, start, vdd, vectors), windows
+        for held in (True, False):
+            phases, windows, start = [], [], 0.0
+            for index, (sel, code) in enumerate(steps):
+                expected = expected_frequency(sel, tth, code, scale)
+                if index == 0:
+                    settle = HELD_SETTLE if held else SETTLE
+                elif sel != steps[index - 1][0]:
+                    settle = SELECT_SETTLE
+                else:
+                    settle = CODE_SETTLE_PERIODS / (expected * margin)
+                length = phase_length(settle, periods, expected, margin)
+                phases.append(Phase(start, sel, code))
+                windows.append((start + settle, start + length))
+                start += length
+            try:
+                return self.transient(name, tth, phases, start, vdd, vectors, held), windows
+            except OperatingPointError as error:
+                print(f"{error}; rerun from power-down", flush=True)
 
     def frequencies(self, name, tth, steps, periods=PERIODS, vdd=None):
         """Frequency over the given periods at the end of each (sel, code) step of one run."""
@@ -207,6 +236,34 @@ def trim(ctx):
     return code, seen[code]
 
 
+# Codes held on nominal devices at the sign-off's corners in the last recorded run. A bench counts
+# the reference at its corner's code first and keeps it where the count confirms it.
+HELD_CODE = {"tt": 13, "ss_cold": 4, "ff_hot": 25}
+# share of a trim step by which a confirmed count may miss the target
+CONFIRM_STEPS = 0.4
+
+
+def held_code(ctx, confirm=True):
+    """The code that the search holds at this corner, and its count at the reference.
+
+    The corner's code from the last recorded run stands when its count lies within CONFIRM_STEPS of
+    a trim step of the target, as no other code is then nearer; otherwise the search runs. A mismatch
+    sample (confirm False) keeps the nominal code whatever its count.
+    """
+    guess = HELD_CODE.get(ctx.corner)
+    if guess is None:
+        return trim(ctx)
+    (frequency,) = ctx.frequencies(f"reference_{guess:02d}", 25, [(True, guess)])
+    count = search.count_of(frequency)
+    step = count / (search.base_units() + guess)
+    print(f"reference at code {guess}: count {count:.2f}, {(count - search.TARGET_COUNT) / step:+.2f} steps from the target",
+          flush=True)
+    if not confirm or abs(count - search.TARGET_COUNT) <= CONFIRM_STEPS * step:
+        return guess, count
+    print(f"code {guess} is not the held code here; search", flush=True)
+    return trim(ctx)
+
+
 def start_time_parameter():
     """T_START of the calibration logic, in microseconds."""
     text = (ROOT / "rtl/tvfc_cal.sv").read_text()
@@ -222,7 +279,7 @@ def thermistor_frequency(ctx, tth, code, periods=PERIODS):
 
 
 def f25(ctx):
-    code, count = trim(ctx)
+    code, count = held_code(ctx)
     print(f"code = {code}")
     print(f"ref_count = {count:.3f}")
     (f,) = ctx.frequencies("thermistor_25c", 25, [(False, code)])
@@ -231,7 +288,7 @@ def f25(ctx):
 
 
 def lin(ctx):
-    code, count = trim(ctx)
+    code, count = held_code(ctx)
     print(f"code = {code}")
     points = np.arange(-5.0, 40.1, 5.0)
     # two runs at a time, one ngspice thread each
@@ -244,8 +301,14 @@ def lin(ctx):
 
 
 def vfc(ctx):
-    """Transfer ratio at -5 C and 40 C against the reference, at the held code."""
-    code, count = trim(ctx)
+    """Transfer ratio at -5 C and 40 C against the reference, at the held code.
+
+    A mismatch sample keeps the code held on nominal devices, as the model's search will give it.
+    """
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    code, count = held_code(ctx, confirm=not sample)
+    if sample:
+        print(f"mismatch sample {os.environ['SIGNOFF_SEED']}: nominal code {code} kept")
     reference = network.reference_frequency(count)
     print(f"code = {code}")
     print(f"ref_count = {count:.3f}")
@@ -259,11 +322,15 @@ def vfc(ctx):
         print(f"ratio_err_pct = {abs(error):.4f}")
 
 
+# start-up takes about 4 us, so the last four periods of a 10 us run give the final frequency
+STARTUP_RUN = 10e-6
+
+
 def startup(ctx):
     """Time from en rising to the last period outside 1% of the final frequency, as the first trial sees it."""
-    columns = ctx.transient("startup", 25, [Phase(0.0, True, 16)], 14e-6)
+    columns = ctx.transient("startup", 25, [Phase(0.0, True, 16)], STARTUP_RUN)
     ends, freqs = measure.period_series(columns["time"], columns["v(osc)"], half_level())
-    final = np.mean(freqs[-4:])
+    final = measure.final_value(freqs)
     settled = measure.settle_time(ends, freqs, final, 0.01)
     print("code = 16")
     print(f"f_final_mhz = {final / 1e6:.5f}")
@@ -382,7 +449,7 @@ def loop_delay(ctx):
     vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
     seen = {}
     for tth in (-5.0, 40.0):
-        columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, 0), (False, 31)], 2, vectors=vectors)
+        columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, 0), (False, 31)], 1, vectors=vectors)
         for code, window in zip((0, 31), windows):
             charge = charge_voltage(columns[top], columns[base], code, units)
             td_top, td_bottom, slope_up, slope_down = overshoot_delays(

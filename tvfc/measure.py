@@ -104,6 +104,18 @@ def settle_time(times, values, final, tolerance):
     return float(times[outside[-1] + 1])
 
 
+def final_value(values, count=4, tolerance=1e-3):
+    """Mean of the last values, which must agree within a relative tolerance."""
+    values = np.asarray(values, dtype=float)
+    if values.size < count or not np.all(np.isfinite(values[-count:])):
+        raise ValueError(f"need {count} finite values at the end")
+    last = values[-count:]
+    final = float(np.mean(last))
+    if final == 0 or np.max(np.abs(last / final - 1.0)) > tolerance:
+        raise ValueError("the last values have not settled")
+    return final
+
+
 def linearity_error(x, y):
     """Largest distance from the least-squares line, as a share of span in percent."""
     x = np.asarray(x, dtype=float)

@@ -5,6 +5,7 @@ import pathlib
 import re
 
 BITS = 5
+TARGET_COUNT = 512
 
 
 def count_of(frequency, clock_hz=32.0e6, periods=8):
@@ -14,7 +15,7 @@ def count_of(frequency, clock_hz=32.0e6, periods=8):
     return periods * 2 * clock_hz / frequency
 
 
-def trim_search(measure, target_count=512, bits=BITS):
+def trim_search(measure, target_count=TARGET_COUNT, bits=BITS):
     """Code held by the search, and the counts it saw: {code: count}.
 
     measure(code) returns the count over eight periods. A larger code lowers the
@@ -46,7 +47,7 @@ def base_units(schematic=None):
     return int(found.group(1))
 
 
-def predict(count, base, probe=16, target_count=512, bits=BITS):
+def predict(count, base, probe=16, target_count=TARGET_COUNT, bits=BITS):
     """Largest code whose count is predicted at or below the target, from the count at the probe code.
 
     The count scales with C1, which is base + code units.
@@ -55,7 +56,7 @@ def predict(count, base, probe=16, target_count=512, bits=BITS):
     return min(max(code, 0), 2**bits - 1)
 
 
-def confirmed_search(measure, base, probe=16, target_count=512, bits=BITS, runs=8, guess=None):
+def confirmed_search(measure, base, probe=16, target_count=TARGET_COUNT, bits=BITS, runs=8, guess=None):
     """The code that trim_search holds, from a prediction and the counts that confirm it.
 
     measure(codes) returns {code: count} for the codes of one run. While the counts rise with the
