@@ -7,9 +7,8 @@ rhalf_bottom half 0 100k
 .model to_digital adc_bridge in_low={0.5*vdd_core} in_high={0.5*vdd_core}
 .model to_analog dac_bridge out_low=0 out_high={vdd_core} t_rise=1n t_fall=1n
 
-* Bench clock, reset and power-down through their source impedance
-vclk clk_source 0 pulse(0 {vdd_core} 0 1n 1n 14.625n 31.25n)
-rclk clk_source clk 100
+* Reset and power-down through their source impedance
+* The 32 MHz clock runs inside the co-simulated logic.
 vrst rst_source 0 pwl(0 {vdd_core} 100n {vdd_core} 102n 0 500n 0 502n {vdd_core})
 rrst rst_source rst_n 1k
 vpd pd_source 0 pwl(0 {vdd_core} 1u {vdd_core} 1.002u 0)
@@ -22,8 +21,8 @@ rosc osc_source osc 1k
 * Calibration logic in Icarus, built by make rtl
 * Keep $ROOT free of capitals, because ngspice lowers the case of the sim_args path.
 * A .vvp that cannot be opened is reported but does not stop the run, so check the log.
-abridge [clk rst_n pd osc] [clk_d rst_n_d pd_d osc_d] to_digital
-acal [clk_d rst_n_d pd_d osc_d]
+abridge [rst_n pd osc] [rst_n_d pd_d osc_d] to_digital
+acal [rst_n_d pd_d osc_d]
 + [en_d sel_ref_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d
 + count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
 + cal_range_d] tvfc_cal_model

@@ -1,9 +1,9 @@
 * mirror_turn: dummy-node settling, steering spike, ramp bottom and comparator pulses at each turn
 .include $ROOT/benches/top_bench.inc
 
-* The held codes of the f25 bench at tt, ss_cold and ff_hot, chosen by the corner's supply.
+* The held codes of the f25 bench at tt, ss_cold and ff_hot (13, 4 and 25), chosen by the corner's supply.
 * Pass --at code=N once the trim array moves.
-.param tth=40 sel=0 code={vdd < 3.15 ? 4 : (vdd > 3.45 ? 29 : 15)}
+.param tth=40 sel=0 code={vdd < 3.15 ? 4 : (vdd > 3.45 ? 25 : 13)}
 
 * discharge cascode floor, from mirror_dc, and 3 sigma of comparator offset
 .csparam floor_v=0.38

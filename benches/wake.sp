@@ -5,11 +5,9 @@
 rhalf_top vdd_core half 100k
 rhalf_bottom half 0 100k
 
-* bench clock, reset and power-down through their source impedance
-* The clock stays an analog source: fed to the logic as a digital source, its edges fall between the
-* analog time points, and the Icarus shim then reports a time reversal when ngspice backs up a step.
-vclk clk_src 0 pulse(0 {vdd_core} 0 1n 1n 14.625n 31.25n)
-rclk clk_src clk 100
+* reset and power-down through their source impedance
+* The 32 MHz clock runs inside the co-simulated logic, so that the analog solver takes no time
+* point at its edges.
 vrst rst_src 0 pwl(0 0 200n 0 202n {vdd_core})
 rrst rst_src rst_n 1k
 vpd pd_src 0 pwl(0 {vdd_core} 1u {vdd_core} 1.002u 0)
@@ -19,8 +17,8 @@ rpd pd_src pd 1k
 .model to_digital adc_bridge in_low={0.5*vdd_core} in_high={0.5*vdd_core}
 .model to_analog dac_bridge out_low=0 out_high={vdd_core} t_rise=1n t_fall=1n
 .model tvfc_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tvfc_cal_cosim.vvp"]
-abridge [clk rst_n pd osc] [clk_d rst_n_d pd_d osc_d] to_digital
-acal [clk_d rst_n_d pd_d osc_d]
+abridge [rst_n pd osc] [rst_n_d pd_d osc_d] to_digital
+acal [rst_n_d pd_d osc_d]
 + [en_d sel_ref_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d
 + count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
 + cal_range_d] tvfc_cal_model

@@ -135,7 +135,7 @@ table gives the failing case, its severity, what the design does about it, and t
      - startup, iq, psr and loop_delay ran code 16 while the documents said otherwise.
      - Erodes the documents
      - startup runs code 16 as the first trial sees it, loop_delay and coverage the ends of the range, iq and
-       psr code 16, each stated in the README and signoff/pending.
+       psr the code held at their corner on nominal devices, each stated in the README and signoff/pending.
      - the benches print the code they ran
    * - R3-11
      - make main printed no figure that a user sees.

@@ -143,6 +143,11 @@ def test_corner_without_a_held_code_searches(monkeypatch):
     assert ctx.runs == []
 
 
+@pytest.mark.parametrize("corner, code", [("tt", 13), ("ss_cold", 4), ("ff_hot", 25), ("ff_cold", 16)])
+def test_fixed_code_benches_take_the_corner_table(corner, code):
+    assert bench.table_code(FakeReference(corner, 0.0)) == code
+
+
 # Loop delay from the overshoot of the ramp
 
 def triangle(slope_up, slope_down, vh, vl, over_top, over_bottom, turns, step=1e-9):

@@ -347,12 +347,18 @@ def supply_current(time, current, osc, periods=4):
     return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
+def table_code(ctx):
+    """The code held at this corner on nominal devices, unconfirmed; code 16 at a corner with none."""
+    return HELD_CODE.get(ctx.corner, 16)
+
+
 def iq(ctx):
-    """Active current with the thermistor at 40 C, and on Rref as during calibration, at code 16."""
+    """Active current with the thermistor at 40 C, and on Rref as during calibration, at the held code."""
+    code = table_code(ctx)
     worst = []
     for name, tth, sel in (("thermistor_40c", 40, False), ("reference", 25, True)):
         vectors = ("v(osc)", "i(vvdd)", "i(vvdd_core)")
-        columns, _ = ctx.phased(f"iq_{name}", tth, [(sel, 16)], 4, vectors=vectors)
+        columns, _ = ctx.phased(f"iq_{name}", tth, [(sel, code)], 4, vectors=vectors)
         time, osc = columns["time"], columns["v(osc)"]
         i_vdd = -supply_current(time, columns["i(vvdd)"], osc) * 1e6
         i_core = -supply_current(time, columns["i(vvdd_core)"], osc) * 1e6
@@ -360,15 +366,16 @@ def iq(ctx):
         print(f"i_{name}_core_ua = {i_core:.3f}")
         print(f"i_{name}_ua = {i_vdd + i_core:.3f}")
         worst.append(i_vdd + i_core)
-    print("code = 16")
+    print(f"code = {code}")
     print(f"i_active_ua = {max(worst):.3f}")
 
 
 def psr(ctx):
-    """Frequency change between 3.0 and 3.6 V with the thermistor at 25 C, at code 16."""
-    (low,) = ctx.frequencies("supply_3v0", 25, [(False, 16)], vdd=3.0)
-    (high,) = ctx.frequencies("supply_3v6", 25, [(False, 16)], vdd=3.6)
-    print("code = 16")
+    """Frequency change between 3.0 and 3.6 V with the thermistor at 25 C, at the held code."""
+    code = table_code(ctx)
+    (low,) = ctx.frequencies("supply_3v0", 25, [(False, code)], vdd=3.0)
+    (high,) = ctx.frequencies("supply_3v6", 25, [(False, code)], vdd=3.6)
+    print(f"code = {code}")
     print(f"f_3v0_mhz = {low / 1e6:.5f}")
     print(f"f_3v6_mhz = {high / 1e6:.5f}")
     print(f"df_pct = {abs(high - low) / (0.5 * (high + low)) * 100:.4f}")

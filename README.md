@@ -161,12 +161,21 @@ additions:
   power-down operating point converge where stack mid-points are left to leakage. Together they add
   at most a few nA to any current. Whole-circuit transients step at 2 ns at most; a run that ngspice
   stops on its time step runs again at 1.7 ns and then 1 ns, and says so in its log.
-- Not every transistor bench runs the code that its corner holds. f25, lin and vfc take their code
-  from a search on the transistors at their own corner, with the same rule as the logic, and wake
-  and main from the calibration logic itself. startup runs code 16, the logic's first trial; iq and
-  psr run code 16; loop_delay and coverage run the ends of the range (codes 0 and 31, 0 and 1, 31 and
-  30). The real-number model's search will give each of them the code held at its corner
-  (signoff/pending, model_search).
+- Whole-circuit command benches start enabled from an operating point in which ngspice holds the
+  ramp at 0.5 V, the steering and the oscillator latch in one state (.ic), released at time zero, so
+  the oscillator runs from its first period; the amplifier and thresholds are settled from the
+  start, and a run measures after 1 us. Where that operating point does not converge, the run starts
+  from power-down with 5 us of settling and says so in its log. A frequency is measured over one
+  period, which repeats within 60 ppm once settled, so the count is good to a tenth of a count.
+- Not every transistor bench searches for the code that its corner holds. f25, lin and vfc count
+  the reference at the code held on nominal devices at their corner in the last recorded run (13,
+  4 and 25 at tt, ss_cold and ff_hot) and keep it where the count lies within 0.4 of a trim step of
+  512, so that no other code is nearer; otherwise they run the search on the transistors, with the
+  same rule as the logic. A mismatch sample keeps the nominal code and says so. iq and psr run the
+  corner's held code unconfirmed; startup runs code 16, the logic's first trial; wake and main take
+  the code from the calibration logic itself; loop_delay and coverage run the ends of the range
+  (codes 0 and 31, 0 and 1, 31 and 30). The real-number model's search will give each bench the code
+  held at its corner (signoff/pending, model_search).
 
 ## Pins
 
