@@ -86,12 +86,14 @@ Trim switches not connected
 
 Transfer error larger than before, cause not yet traced
    The transfer rows are met, but with less room than the first cut had: the ratio error at -5 C
-   reads 0.28% at tt, 0.01% at ss_cold and 0.62% at ff_hot, and 0.13 to 0.89% over the five mismatch
-   samples at tt (vfc, sign-off run on a clean clone, commit a263b76), against 0.20, 0.35, 0.09 and
-   at most 0.43% with the first-cut comparators. At every corner and sample the error at 40 C is
-   about -0.3 times the error at -5 C, the shape of a fixed loop delay or of an offset in Ix, and
-   over the samples it grows with the held code (code 12: 0.13%, 13: 0.28 and 0.52%, 14: 0.36 and
-   0.40%, 15: 0.89%). The fixed loop delay at tt (0.2 to 0.5 ns) accounts for under 0.1%, so the
+   reads 0.28% at tt, 0.00% at ss_cold and 0.63% at ff_hot, and 0.12 to 0.88% over the five mismatch
+   samples at tt (vfc, sign-off run on a clean clone, commit 13c9999, each sample at the nominal code
+   13), against 0.20, 0.35, 0.09 and at most 0.43% with the first-cut comparators. At every corner
+   and sample the error at 40 C is about -0.3 times the error at -5 C, the shape of a fixed loop
+   delay or of an offset in Ix. In the earlier run (commit a263b76), where each sample searched its
+   own code, it grew with the held code (code 12: 0.13%, 13: 0.28 and 0.52%, 14: 0.36 and 0.40%, 15:
+   0.89%); at the nominal code the largest error goes with the lowest reference count (497: 0.88%)
+   and the smallest with the highest (518: 0.12%), though not strictly in between. The fixed loop delay at tt (0.2 to 0.5 ns) accounts for under 0.1%, so the
    rest is not explained yet; ff_hot's 3 ns accounts for about half of its figure. This stays to
    be traced with the model's terms, which part the loop delay, Ix's offset and the switches.
 
@@ -145,8 +147,9 @@ Threshold offset read as delay
    slope, and judges t_fixed; it prints V_off beside it. The fit was tested on ramps of known delay
    and offset (tests/test_bench.py, test_fixed_delay_and_offset_from_two_known_ramps).
 
-   The table gives the sign-off run on a clean clone (``.ci/run``, commit a263b76, Cb 44 units), on
-   the whole circuit with the extracted core.
+   The table gives the sign-off run on a clean clone (``.ci/run``, commit 13c9999, Cb 44 units), on
+   the whole circuit with the extracted core, each run started from the held operating point and
+   measured over one period a code.
 
    .. list-table::
       :header-rows: 1
@@ -157,27 +160,30 @@ Threshold offset read as delay
         - ss_cold
         - ff_hot
       * - Fixed time, upper turn, code 0 / 31 (ns)
-        - 0.48 / 0.48
-        - -1.10 / -1.05
-        - 2.07 / 2.34
+        - 0.46 / 0.49
+        - -1.19 / -1.00
+        - 2.01 / 2.44
       * - Fixed time, lower turn, code 0 / 31 (ns)
-        - 0.16 / 0.28
-        - -1.15 / -1.24
-        - 2.70 / 3.06
+        - 0.59 / 0.69
+        - -1.15 / -1.25
+        - 2.25 / 2.64
       * - Offset, upper turn, code 0 / 31 (mV)
-        - 0.60 / 0.36
-        - 0.55 / 0.34
-        - 0.81 / 0.43
+        - 0.58 / 0.35
+        - 0.58 / 0.34
+        - 0.83 / 0.40
       * - Offset, lower turn, code 0 / 31 (mV)
-        - 1.15 / 0.84
-        - 0.93 / 0.73
-        - 1.43 / 1.15
+        - 0.98 / 0.76
+        - 0.93 / 0.70
+        - 1.63 / 1.28
       * - Delay as seen at the slowest ramp, lower turn, code 31, -5 C (ns)
-        - 4.87
-        - 3.49
-        - 8.36
+        - 4.83
+        - 3.30
+        - 8.56
 
-   The largest fixed time is 3.06 ns at ff_hot, 0.94 ns inside the row. The transfer rows (vfc,
+   The largest fixed time is 2.64 ns at ff_hot, 1.36 ns inside the row. Against the earlier run
+   (commit a263b76: 0.48, -1.24 and 3.06 ns at the three corners, started from power-down with two
+   periods a code) single turns differ by up to 0.45 ns, the scatter of one turn's fixed time from
+   run to run, about a tenth of the 4 ns row. The transfer rows (vfc,
    lin) measure the whole circuit and see both parts as they are.
 
 Trim range
@@ -185,7 +191,7 @@ Trim range
 
 The trim is centred so that the corners that bind each end of the range keep equal room. The
 figures below are on the whole circuit with the extracted core, Cb 44 units: held codes from the
-sign-off run on a clean clone (``.ci/run``, commit a263b76, f25), and the room at each end from
+sign-off run on a clean clone (``.ci/run``, commit 13c9999, f25), and the room at each end from
 ``make crossings`` (coverage, nominal devices) on the same circuit.
 
 .. list-table::
@@ -215,8 +221,8 @@ sign-off run on a clean clone (``.ci/run``, commit a263b76, f25), and the room a
      - 1.21
 
 The sign-off's corners hold codes 13, 4 and 25 at tt, ss_cold and ff_hot (0.999, 0.990 and
-1.006 MHz at 25 C). Over its five mismatch samples the trim_coverage row reads 2.14 to 4.21 steps at
-ss_cold and 1.95 to 5.30 at ff_hot. The crossings keep 1.07 to 1.26 steps at the binding ends, about
+1.006 MHz at 25 C). Over its five mismatch samples the trim_coverage row reads 2.12 to 4.20 steps at
+ss_cold and 1.96 to 5.32 at ff_hot. The crossings keep 1.07 to 1.26 steps at the binding ends, about
 three sigma of the window's mismatch (1.16 mV, 0.3 of a step); the range has no more room to give,
 as the two ends' spares add to about 2.3 steps. The crossings' row, trim_coverage_crossings, is held
 at nominal devices by ``make crossings``.
@@ -258,7 +264,7 @@ Dummy node slow to settle
    into a 20/0.5 um input pair in weak inversion, a 0.22 pF Miller capacitor with 3.6 kOhm, a 12 uA
    source and a weak-inversion sink of sixteen 2/1 um units, and no capacitor on the dummy node. Its
    input is now the ramp (see the next note). The node follows the ramp about 4.5 mV behind and comes
-   back within 1 mV of that 36 ns after a turn at tt and 47 ns at ss_cold (mirror_turn, thermistor
+   back within 1 mV of that 37 ns after a turn at tt and 49 ns at ss_cold (mirror_turn, thermistor
    at 40 C), against a shortest half period of 420 ns.
 
 Steering spikes on the ramp node
@@ -281,12 +287,16 @@ Steering spikes on the ramp node
 
 Ramp bottom close to the discharge floor
    The ramp dipped 15 to 20 mV below VL, and the discharge drain reached 393 mV at tt and 384 mV at
-   ss_cold against the 0.38 V floor. The spike was part of the dip. The ramp now dips 5.5 mV below VL
-   at tt and 8.0 mV at ss_cold, and the lowest discharge drain is 413 mV at both, which leaves 30 mV
-   above the floor after 3 mV of comparator offset (3 sigma, mirror_turn). This is short of the
-   40 mV aimed at, and stays open. The rest of the dip is inherent: the comparator input sits Ix Rz
-   (4.6 mV) below C1 while discharging, and the switch drops about 4.5 mV. 40 mV needs a floor near
-   0.37 V, which the cascode bias (M23, M24) sets.
+   ss_cold against the 0.38 V floor. The spike was part of the dip. With the
+   slew-limited steering gates, VL at 27/40 of Vin (439 mV) and the comparators sized for offset, the
+   ramp dips 6.2, 7.7 and 6.2 mV below VL at tt, ss_cold and ff_hot, and the lowest discharge drain is
+   428.3, 428.9 and 427.0 mV, which leaves 45.3, 45.9 and 44.0 mV above the floor after 3 mV of
+   comparator offset (3 sigma), against the 40 mV aimed at (``signoff sim signoff/tvfc.toml
+   mirror_turn --corner CORNER --schematic``, thermistor at 40 C, codes 13, 4 and 25; the deck probes
+   nodes inside the mirror, so it runs on the schematic core). The rest of the dip is inherent: the
+   comparator input sits Ix Rz below C1 while discharging, and the switch drops a few mV. In the same
+   runs the spike is 0.39, 0.88 and 0.70 mV, the dummy node settles in 36.6, 48.6 and 31.0 ns against
+   a 393 ns half period, and each comparator gives one pulse a period.
 
 Devices that must match in the layout
    The charge and feed sources (M11, M13) match the converter's reference units, and their cascodes
@@ -517,13 +527,13 @@ The matching drawn is as follows.
      - D A B D
    * - Rs, ten 5 kOhm segments
      - one row with a shorted dummy segment at each end
-   * - C1, 43 base and 1, 2, 4, 8, 16 trim units
+   * - C1, 44 base and 1, 2, 4, 8, 16 trim units
      - 9 by 9 common-centroid array in a ring of dummies
 
 The C1 array places the LSB unit at the centre and every other unit in point-symmetric pairs, so
 each bit's centroid is the array's centre. Each trim bit takes pairs spread evenly over the distance
-from the centre, and the base takes the nearest pairs left. The base's odd unit sits at one edge
-place, and the unused place opposite it is a dummy. Every unit has the same bottom-plate tab and
+from the centre, and the base takes the nearest pairs left. The six places left over are
+dummies at the array's edge. Every unit has the same bottom-plate tab and
 Metal4 stub through the full channel below it. The trim units' top plates form node top and the
 base's form node base, each joined to its neighbours of the same node on TopMetal1. Every group of
 joined plates (19 in all) drops once to its own track, from its lowest unit. The channel below each
@@ -704,78 +714,102 @@ The farthest part of an N+ area lies 2.550 um from a tie (60 N+ areas, 78 ties).
 Sign-off time
 -------------
 
-The whole ``.ci/run`` on a clean clone (commit a263b76) took 62.8 minutes on this machine's 8 cores
-while ``make crossings`` ran beside it, and 260.0 CPU minutes of user and 0.8 of sys time, as the
-CPU report at its end prints (bash's ``times``). That is over the 150 CPU minutes that CI must keep
-to, and on a 2-core machine it would take over two hours; the figure stays open in signoff/pending.
-The command benches print their own CPU time (cpu_min, user and sys of their ngspice runs); the
-deck benches' times are the spans of their run folders.
+The whole ``.ci/run`` on a clean clone (commit 13c9999) took 29.7 minutes on this machine's 8 cores
+and 105.7 CPU minutes of user and 0.5 of sys time, 106.2 in all, as the CPU report at its end prints
+(bash's ``times``); ``make main`` ran beside it for its first 20 minutes. That is within the 150 CPU
+minutes that CI keeps to, and about 55 minutes on a 2-core machine. The earlier run (commit a263b76)
+took 260.8 CPU minutes. The command benches print their own CPU time (cpu_min, user and sys of their
+ngspice runs); the deck benches' times are the spans of their run folders.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Bench
+   * - Bench (CPU minutes)
      - tt
      - ss_cold
      - ff_hot
-   * - f25 (search and 25 C)
-     - 6.7
-     - 4.6
-     - 5.2
-   * - lin (search and ten points)
-     - 26.5
+   * - f25 (reference at the held code, then 25 C)
+     - 1.5
+     - 2.9
+     - 2.8
+   * - lin (ten points)
+     - 7.8
      -
      -
    * - startup
-     - 2.7
-     - 2.5
-     - 2.9
+     - 1.8
+     - 1.7
+     - 1.9
    * - iq
-     - 4.9
+     - 3.0
      -
      -
    * - psr (3.0 and 3.6 V)
-     - 6.5
-     - 3.7
-     - 5.3
+     - 1.5
+     - 3.0
+     - 1.5
    * - vfc, nominal
-     - 10.2
-     - 6.8
-     - 7.4
+     - 2.2
+     - 3.5
+     - 3.5
    * - vfc, five mismatch samples
-     - 8.1, 10.3, 10.5, 8.5, 6.7
+     - 2.2, 2.0, 2.0, 2.1, 1.9
      -
      -
    * - wake
-     - 31.7
+     - 18.6
      -
      -
    * - loop_delay
-     - 7.0
-     - 6.8
-     - 8.2
+     - 3.1
+     - 3.8
+     - 3.4
    * - coverage, five mismatch samples
      -
-     - 3.2, 3.9, 3.1, 4.9, 5.8
-     - 4.0, 3.9, 4.0, 3.7, 5.8
+     - 2.1, 1.3, 1.3, 3.7, 1.2
+     - 1.6, 1.6, 2.2, 1.5, 1.4
    * - faults: rz_too_short (loop_delay again)
-     - 6.9
-     - 5.8
-     - 7.2
+     - 2.1
+     - 2.0
+     - 2.4
    * - ipd, bias, pm_lin, pm_conv, switches (decks)
-     - under 0.2 each
-     - under 0.2 each
-     - ipd 2.6, others under 0.2
+     - under 0.1 each
+     - under 0.1 each
+     - ipd 3.1, others under 0.1
 
 Every whole-circuit transient costs about 12 CPU seconds for each microsecond simulated (about 500
-nodes and 400 PSP devices at a mean step of 1.2 ns), and each measured point needs 5 us of settling
-(the linearizing amplifier's loop to 0.01%) before its periods, so a point costs about 1.8 CPU
-minutes. Looser tolerances were tried: with reltol = 1e-3 every run of f25 and loop_delay at tt
-stopped with 'timestep too small', even at a 1 ns step. The ways left are fewer points (the model's
-search will give each bench its code without trial runs) and shorter settling, for example by
-starting the benches from an operating point with the amplifier already enabled.
+nodes and 400 PSP devices at a mean step of 1.2 ns; one Newton iteration of the whole circuit takes
+about 2.2 ms, 80% of it loading the device matrix), so the time goes into fewer microseconds:
 
-The wake bench keeps its clock analog: fed to the co-simulated logic as a digital source, its edges
-fell between the analog time points and the Icarus shim stopped the run with a time reversal when
-ngspice backed up a step.
+- Each run starts enabled from an operating point with the ramp held at 0.5 V and the steering and
+  the oscillator latch held in one state (.ic), which ngspice releases at time zero. The oscillator
+  then runs from its first period and the amplifier and thresholds are settled at once, so a run
+  measures after 1 us in place of 5 us from power-down. Without the latch held, the operating point
+  failed in one mismatch sample at ss_cold (gmin and source stepping both failed); with it, it
+  converged in every run of the sign-off but two, which fell back to power-down and said so in their
+  logs (one sample of coverage at ss_cold, one supply point of psr at ss_cold). The held start takes
+  about 8 CPU seconds of gmin stepping.
+- A frequency is measured over one period, because a settled period repeats within 60 ppm and one
+  period gives the count to a tenth of a count. A code step settles in one period.
+- f25, lin and vfc count the reference at the code held at their corner in the last recorded run
+  and keep it when the count lies within 0.4 of a trim step of 512, so that no other code is nearer;
+  they search on the transistors only otherwise. Mismatch samples keep the nominal code, as the
+  model's search will give it.
+- startup runs 10 us and takes the final frequency from its last four periods, which must agree
+  within 0.1%.
+- The wake bench's clock runs inside the co-simulated logic (below).
+
+Two ways failed. With reltol = 1e-3 every run of f25 and loop_delay at tt stopped with 'timestep too
+small', even at a 1 ns step. A larger step limit (3 to 20 ns) either stopped with 'timestep too
+small' at node vin or saved little. At 4 ns the run took 11% fewer iterations and moved the
+frequency by 0.025%.
+
+The wake bench's 32 MHz clock runs inside the co-simulated logic's wrapper
+(tests/rtl/tvfc_cal_cosim.sv), so the analog solver never steps through its edges. As an analog
+pulse source it cost ngspice two 1 ns edges every 31.25 ns. Fed to the logic as a digital source,
+its edges fell between the analog time points, and the Icarus shim stopped the run with a time
+reversal when ngspice backed up a step. With the clock inside Icarus the wake bench at tt took 16.3
+CPU minutes against 31.7 and held the same code (13), reference count (513) and calibration time
+(74.85 us), at 0.9985 MHz (``signoff sim signoff/tvfc.toml wake --corner tt``, extracted core). In
+the sign-off run it took 18.6 CPU minutes beside ``make main``.

@@ -118,6 +118,8 @@ table gives the failing case, its severity, what the design does about it, and t
        ss_cold with the thermistor at 40 C.
      - Erodes transfer
      - Slew-limited, matched steering gates and a dummy node at the ramp's voltage. VL moves to 27/40 of Vin.
+       The spike is under 1 mV, and the discharge drain keeps 44 to 46 mV above the floor after 3 mV of
+       comparator offset at every corner.
      - mirror_turn (spike, margin, pulses per period at ff_hot)
    * - R3-8
      - The divider taps had 20 fF each and no noise figure existed.
@@ -157,9 +159,9 @@ table gives the failing case, its severity, what the design does about it, and t
    * - R3-14
      - CI took 277 CPU minutes, beyond 120 minutes on a 2-core machine.
      - Blocks landing
-     - The trim search predicts the code from one run at a first guess and its next code, and confirms it
-       from the counts; codes and selects step within one run; the runs measure two settled periods; the
-       wake bench stops after its measurement; ipd runs 10 us with the clock in its last 3 us. The wake
-       bench's clock stays analog, as a digital clock into the co-simulated logic stopped the run with a
-       time reversal in the Icarus shim.
+     - Whole-circuit runs start enabled from a held operating point and measure one settled period.
+       f25, lin and vfc confirm the corner's held code by one count of the reference and search only
+       where it is not confirmed, and mismatch samples keep the nominal code. The wake bench's clock
+       runs inside the co-simulated logic, and ipd runs 10 us with the clock in its last 3 us. CI
+       took 106.2 CPU minutes (29.7 minutes on 8 cores).
      - CI's CPU time, reported with each landing

@@ -46,10 +46,10 @@ Two commands do all the set-up on a fresh machine:
 `make main` prints the calibration's held code and reference count, the calibration time, and the
 frequency and the temperature read back from it at three thermistor temperatures, as figures. A run
 on the schematic leaf cells with the extracted core, Cb 44 units (`signoff sim signoff/tvfc.toml main
---corner tt`, the command that `make main` runs; 37 CPU minutes), printed:
+--corner tt`, the command that `make main` runs, at commit 13c9999; 20.6 CPU minutes), printed:
 
 ```
-main tt: code=13, ref_count=513, cal_time_us=74.85, f_m5c_mhz=0.59087, t_m5c_c=-4.813, f_25c_mhz=0.99848, t_25c_c=25.03, f_40c_mhz=1.1933, t_40c_c=39.996, cpu_min=36.72
+main tt: code=13, ref_count=513, cal_time_us=74.85, f_m5c_mhz=0.59085, t_m5c_c=-4.814, f_25c_mhz=0.9985, t_25c_c=25.032, f_40c_mhz=1.1934, t_40c_c=40.003, cpu_min=20.58
 ```
 
 The bench's own log, build/signoff/tvfc.sim.main/spec/main/tt/command.log, gives the same as a table:
@@ -60,21 +60,20 @@ calibrated in 74.8 us: code 13, reference count 513, reference 0.9981 MHz
 code = 13
 ref_count = 513
 cal_time_us = 74.85
-running thermistor_-05c: thermistor -5.0 C, 0.0 us: thermistor code 13, to 12.8 us
-running thermistor_+40c: thermistor 40.0 C, 0.0 us: thermistor code 13, to 8.1 us
-thermistor_+40c: ngspice stopped on its time step; rerun with a step limit of 1.7n
+running thermistor_-05c: thermistor -5.0 C from the held operating point, 0.0 us: thermistor code 13, to 5.4 us
+running thermistor_+40c: thermistor 40.0 C from the held operating point, 0.0 us: thermistor code 13, to 2.8 us
 thermistor C   frequency MHz   read back C
-        -5.0         0.59087        -4.813
-f_m5c_mhz = 0.59087
-t_m5c_c = -4.813
-        25.0         0.99848        25.030
-f_25c_mhz = 0.99848
-t_25c_c = 25.030
-        40.0         1.19333        39.996
-f_40c_mhz = 1.19333
-t_40c_c = 39.996
+        -5.0         0.59085        -4.814
+f_m5c_mhz = 0.59085
+t_m5c_c = -4.814
+        25.0         0.99850        25.032
+f_25c_mhz = 0.99850
+t_25c_c = 25.032
+        40.0         1.19341        40.003
+f_40c_mhz = 1.19341
+t_40c_c = 40.003
 ngspice runs: 3
-cpu_min = 36.72
+cpu_min = 20.58
 ```
 
 `make test` prints signoff/pending before the sign-off. Other targets, run outside CI:
@@ -89,7 +88,7 @@ cpu_min = 36.72
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone (`.ci/run`, commit a263b76,
+Every figure below comes from one run of `make test` on a clean clone (`.ci/run`, commit 13c9999,
 Cb 44 units), which ran `signoff run signoff/tvfc.toml` and `signoff run signoff/tvfc_core.toml` at
 the specification's three corners. In the whole-circuit benches (marked W) the core, tvfc_core, is
 its extracted layout (capacitance only) and every other leaf cell a schematic with estimated wire
@@ -100,32 +99,32 @@ flow are not built yet and stand in signoff/pending, so the sign-off ends in SIG
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Frequency at 25 C after calibration (MHz) | 0.985 to 1.015 | 0.999 | 0.990 | 1.006 | W f25, held codes 13, 4, 25 |
+| Frequency at 25 C after calibration (MHz) | 0.985 to 1.015 | 0.999 | 0.990 | 1.006 | W f25, held codes 13, 4, 25, each confirmed by its count |
 | Linearity, ten points -5 to 40 C (% of span) | 1.5 | 1.31 | | | W lin, code 13 |
 | Power-down to 1% of final frequency (us) | 20 | 3.60 | 4.19 | 3.23 | W startup, code 16 |
 | Phase margin, linearizing amplifier, Vout of -5 / 40 C (deg) | 55 | 69.0 / 86.8 | 72.0 / 88.3 | 65.9 / 84.9 | B pm_lin |
 | Phase margin, converter, schematic (deg) | 55 | 72.1 / 78.7 | 77.0 / 82.9 | 65.8 / 73.2 | B pm_conv |
 | Phase margin, converter, extracted core (deg) | 55 | 68.3 / 75.5 | 73.7 / 80.0 | 61.5 / 69.5 | B pm_conv_extracted (tvfc_core.toml) |
-| Active current (uA) | 400 | 282 | | | W iq, thermistor at 40 C and on Rref, code 16; logic clock not included |
+| Active current (uA) | 400 | 282 | | | W iq, thermistor at 40 C and on Rref, code 13; logic clock not included |
 | Power-down current (uA) | 2 | | | 1.03 | W ipd, clock running into the clock gate |
 | Whole wake-up, error at 25 C (%) | 1.5 | 0.15 | | | W wake, logic in Icarus through d_cosim |
-| Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.28 / 0.10 | 0.01 / 0.02 | 0.62 / 0.24 | W vfc |
-| Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.13 to 0.89 | | | W vfc |
+| Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.28 / 0.09 | 0.00 / 0.05 | 0.63 / 0.23 | W vfc |
+| Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.05 to 0.88 | | | W vfc, nominal code 13 kept |
 | Bias start-up to 90% (us) | 5 | 0.23 | 0.29 | 0.19 | B bias, enable edge and supply ramp |
-| Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.117 | 0.099 | 0.136 | W psr, code 16 |
-| Effective loop delay, fixed time, signed worst (ns, own row) | 4 | 0.48 | -1.24 | 3.06 | W loop_delay, codes 0 and 31 |
+| Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.125 | 0.090 | 0.123 | W psr, codes 13, 4, 25 |
+| Effective loop delay, fixed time, signed worst (ns, own row) | 4 | 0.69 | -1.25 | 2.64 | W loop_delay, codes 0 and 31 |
 | Switch on-resistance (Ohm, own row) | 50 | 17.4 | 16.4 | 18.7 | B switches |
 | Switch mismatch, 5 samples (Ohm, own row) | 31 | 0.08 to 0.33 | | | B switches |
-| Trim steps to spare, 5 samples (own row) | 1 | | 2.14 to 4.21 | 1.95 to 5.30 | W coverage, codes 0 and 1 / 31 and 30 |
+| Trim steps to spare, 5 samples (own row) | 1 | | 2.12 to 4.20 | 1.96 to 5.32 | W coverage, codes 0 and 1 / 31 and 30 |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, reset (Icarus) |
 
 The supply-change stretch row is met at every corner. `make crossings` (doc/crossings.rst) runs the
 shortest benches at six crossings of the specification's ranges, and every row met there, including
 the project's own row of one trim step to spare at the crossings that bind the trim range.
 
-That `.ci/run` took 62.8 minutes on 8 cores and 260.8 CPU minutes (user and sys, printed at its
-end), over the 150 CPU minutes that CI is to keep to; this stands in signoff/pending (ci_time), and
-doc/design_notes.rst (Sign-off time) gives each bench's share.
+That `.ci/run` took 29.7 minutes on this machine's 8 cores and 106.2 CPU minutes (user and sys,
+printed at its end), within the 150 CPU minutes that CI keeps to, so about 55 minutes on a 2-core
+machine; doc/design_notes.rst (Sign-off time) gives each bench's share.
 
 ## Drawn core
 
