@@ -1,6 +1,8 @@
 * mirror_turn: dummy-node settling, steering spike, ramp bottom and comparator pulses at each turn
 .include $ROOT/benches/top_bench.inc
 
+* Run with --schematic, because the extracted core does not name the mirror's inner nodes probed here.
+
 * The held codes of the f25 bench at tt, ss_cold and ff_hot (13, 4 and 25), chosen by the corner's supply.
 * Pass --at code=N once the trim array moves.
 .param tth=40 sel=0 code={vdd < 3.15 ? 4 : (vdd > 3.45 ? 25 : 13)}

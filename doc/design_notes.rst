@@ -264,8 +264,8 @@ Dummy node slow to settle
    into a 20/0.5 um input pair in weak inversion, a 0.22 pF Miller capacitor with 3.6 kOhm, a 12 uA
    source and a weak-inversion sink of sixteen 2/1 um units, and no capacitor on the dummy node. Its
    input is now the ramp (see the next note). The node follows the ramp about 4.5 mV behind and comes
-   back within 1 mV of that 37 ns after a turn at tt and 49 ns at ss_cold (mirror_turn, thermistor
-   at 40 C), against a shortest half period of 420 ns.
+   back within 1 mV of that 37 ns after a turn at tt and 49 ns at ss_cold (mirror_turn on the
+   schematic core, thermistor at 40 C, held codes 13 and 4), against a 393 ns half period.
 
 Steering spikes on the ramp node
    s1 and s2 switched the steering gates rail to rail in about 0.1 ns. Because Rz ties the ramp node
@@ -292,8 +292,10 @@ Ramp bottom close to the discharge floor
    ramp dips 6.2, 7.7 and 6.2 mV below VL at tt, ss_cold and ff_hot, and the lowest discharge drain is
    428.3, 428.9 and 427.0 mV, which leaves 45.3, 45.9 and 44.0 mV above the floor after 3 mV of
    comparator offset (3 sigma), against the 40 mV aimed at (``signoff sim signoff/tvfc.toml
-   mirror_turn --corner CORNER --schematic``, thermistor at 40 C, codes 13, 4 and 25; the deck probes
-   nodes inside the mirror, so it runs on the schematic core). The rest of the dip is inherent: the
+   mirror_turn --corner CORNER --schematic``, thermistor at 40 C, codes 13, 4 and 25). Run on the
+   extracted core, the deck stopped with 'no such vector', because the extracted netlist does not
+   name the mirror's inner nodes (dis, dummy) or the trim capacitor's top plate. It therefore runs on
+   the schematic core, which the deck's first lines say. The rest of the dip is inherent: the
    comparator input sits Ix Rz below C1 while discharging, and the switch drops a few mV. In the same
    runs the spike is 0.39, 0.88 and 0.70 mV, the dummy node settles in 36.6, 48.6 and 31.0 ns against
    a 393 ns half period, and each comparator gives one pulse a period.

@@ -119,7 +119,7 @@ table gives the failing case, its severity, what the design does about it, and t
      - Erodes transfer
      - Slew-limited, matched steering gates and a dummy node at the ramp's voltage. VL moves to 27/40 of Vin.
        The spike is under 1 mV, and the discharge drain keeps 44 to 46 mV above the floor after 3 mV of
-       comparator offset at every corner.
+       comparator offset at every corner (mirror_turn on the schematic core).
      - mirror_turn (spike, margin, pulses per period at ff_hot)
    * - R3-8
      - The divider taps had 20 fF each and no noise figure existed.

@@ -121,23 +121,28 @@ class FakeReference:
 
 @pytest.mark.parametrize("steps_off, kept", [(0.3, True), (-0.3, True), (0.6, False), (-0.6, False)])
 def test_held_code_stands_only_when_its_count_confirms_it(monkeypatch, steps_off, kept):
-    monkeypatch.setattr(bench, "trim", lambda ctx: (99, 512.0))
+    guesses = []
+    monkeypatch.setattr(bench, "trim", lambda ctx, guess=None: guesses.append(guess) or (99, 512.0))
     ctx = FakeReference("tt", steps_off)
     code, count = bench.held_code(ctx)
     print(f"count {steps_off:+.1f} steps from the target: code {code}")
     assert code == (bench.HELD_CODE["tt"] if kept else 99)
     assert ctx.runs == [bench.HELD_CODE["tt"]]
 
+    # a miss searches from the code below the target that the count predicts
+    held = bench.HELD_CODE["tt"]
+    assert guesses == ([] if kept else [held - 1 if steps_off > 0 else held])
+
 
 def test_mismatch_sample_keeps_the_nominal_code(monkeypatch):
-    monkeypatch.setattr(bench, "trim", lambda ctx: (99, 512.0))
+    monkeypatch.setattr(bench, "trim", lambda ctx, guess=None: (99, 512.0))
     code, count = bench.held_code(FakeReference("ss_cold", 2.0), confirm=False)
     assert code == bench.HELD_CODE["ss_cold"]
     assert count == pytest.approx(512 * (1 + 2.0 / (bench.search.base_units() + code)))
 
 
 def test_corner_without_a_held_code_searches(monkeypatch):
-    monkeypatch.setattr(bench, "trim", lambda ctx: (99, 512.0))
+    monkeypatch.setattr(bench, "trim", lambda ctx, guess=None: (99, 512.0))
     ctx = FakeReference("ff_cold", 0.0)
     assert bench.held_code(ctx) == (99, 512.0)
     assert ctx.runs == []

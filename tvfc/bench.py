@@ -212,17 +212,11 @@ class Context:
         return found
 
 
-# Codes that the search keeps (the lower of the two that bracket the target) at the sign-off's corners
-# in the last recorded run, a first guess that saves the probe run. The search confirms the held code
-# from the counts whatever the guess.
-FIRST_GUESS = {"tt": 12, "ss_cold": 3, "ff_hot": 25}
-
-
-def trim(ctx):
+def trim(ctx, guess=None):
     """The code that the calibration's search holds on the transistors at this corner, and its count.
 
-    A run at a first guess and the next code up, or at code 16 where no guess is known, predicts the
-    code, and further runs count it and the next code up until the two bracket the target.
+    A run at a guess and the next code up, or at code 16 where no guess is known, predicts the code,
+    and further runs count it and the next code up until the two bracket the target.
     """
 
     def counts(codes):
@@ -230,7 +224,7 @@ def trim(ctx):
         found = ctx.frequencies(f"trial_{label}", 25, [(True, code) for code in codes])
         return {code: search.count_of(frequency) for code, frequency in zip(codes, found)}
 
-    code, seen = search.confirmed_search(counts, search.base_units(), guess=FIRST_GUESS.get(ctx.corner))
+    code, seen = search.confirmed_search(counts, search.base_units(), guess=guess)
     for trial, value in sorted(seen.items()):
         print(f"trial code {trial}: count {value:.2f}", flush=True)
     return code, seen[code]
@@ -247,8 +241,9 @@ def held_code(ctx, confirm=True):
     """The code that the search holds at this corner, and its count at the reference.
 
     The corner's code from the last recorded run stands when its count lies within CONFIRM_STEPS of
-    a trim step of the target, as no other code is then nearer; otherwise the search runs. A mismatch
-    sample (confirm False) keeps the nominal code whatever its count.
+    a trim step of the target, as no other code is then nearer; otherwise the search runs from the
+    code that this count predicts. A mismatch sample (confirm False) keeps the nominal code whatever
+    its count.
     """
     guess = HELD_CODE.get(ctx.corner)
     if guess is None:
@@ -261,7 +256,7 @@ def held_code(ctx, confirm=True):
     if not confirm or abs(count - search.TARGET_COUNT) <= CONFIRM_STEPS * step:
         return guess, count
     print(f"code {guess} is not the held code here; search", flush=True)
-    return trim(ctx)
+    return trim(ctx, search.predict(count, search.base_units(), guess))
 
 
 def start_time_parameter():
