@@ -718,9 +718,11 @@ Sign-off time
 
 The whole ``.ci/run`` on a clean clone (commit 13c9999) took 29.7 minutes on this machine's 8 cores
 and 105.7 CPU minutes of user and 0.5 of sys time, 106.2 in all, as the CPU report at its end prints
-(bash's ``times``); ``make main`` ran beside it for its first 20 minutes. That is within the 150 CPU
-minutes that CI keeps to, and about 55 minutes on a 2-core machine. The earlier run (commit a263b76)
-took 260.8 CPU minutes. The command benches print their own CPU time (cpu_min, user and sys of their
+(bash's ``times``); ``make main`` ran beside it for its first 20 minutes. A second run on a clean
+clone of commit 2ff6ee6, alone on the machine, gave the same figures (values.csv equal) in 23.6
+minutes and 90.0 CPU minutes (89.6 user, 0.4 sys), the wake bench taking 15.8. That is within the
+150 CPU minutes that CI keeps to, and about 45 minutes on a 2-core machine. The earlier run (commit
+a263b76) took 260.8 CPU minutes. The table gives the run of commit 13c9999. The command benches print their own CPU time (cpu_min, user and sys of their
 ngspice runs); the deck benches' times are the spans of their run folders.
 
 .. list-table::

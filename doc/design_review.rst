@@ -163,5 +163,5 @@ table gives the failing case, its severity, what the design does about it, and t
        f25, lin and vfc confirm the corner's held code by one count of the reference and search only
        where it is not confirmed, and mismatch samples keep the nominal code. The wake bench's clock
        runs inside the co-simulated logic, and ipd runs 10 us with the clock in its last 3 us. CI
-       took 106.2 CPU minutes (29.7 minutes on 8 cores).
+       took 90.0 CPU minutes (23.6 minutes on 8 cores, clean clone of commit 2ff6ee6).
      - CI's CPU time, reported with each landing

@@ -123,8 +123,10 @@ shortest benches at six crossings of the specification's ranges, and every row m
 the project's own row of one trim step to spare at the crossings that bind the trim range.
 
 That `.ci/run` took 29.7 minutes on this machine's 8 cores and 106.2 CPU minutes (user and sys,
-printed at its end), within the 150 CPU minutes that CI keeps to, so about 55 minutes on a 2-core
-machine; doc/design_notes.rst (Sign-off time) gives each bench's share.
+printed at its end) with `make main` running beside it. A second `.ci/run` on a clean clone of
+commit 2ff6ee6, alone on the machine, gave the same figures in 23.6 minutes and 90.0 CPU minutes,
+within the 150 that CI keeps to, so about 45 minutes on a 2-core machine. doc/design_notes.rst
+(Sign-off time) gives each bench's share.
 
 ## Drawn core
 
