@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists schematics layout plot main test clean crossings coverage
+.PHONY: all setup netlists layout plot main test clean crossings coverage
 
 all: setup netlists rtl layout
 
@@ -50,11 +50,6 @@ build/layout/tvfc_core.gds: layout/tvfc_core.tcl layout/extblock.py
 .PHONY: rules
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/tvfc_core.gds tvfc_core
-
-# type out the generated leaf schematics from their device lists
-GENERATED := bias comparator converter latch level_down level_up mirror opamp_lin
-schematics:
-	cd xschem/gen && for cell in $(GENERATED); do $(PYTHON) $$cell.py ../tvfc_$$cell.sch || exit 1; done
 
 clean:
 	rm -rf build
