@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout plot main test clean crossings coverage
+.PHONY: all setup netlists layout plot main test clean crossings coverage model-params
 
 all: setup netlists rtl layout
 
@@ -94,3 +94,11 @@ plot: doc/tvfc_core_layout.png
 
 doc/tvfc_core_layout.png: build/layout/tvfc_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=700 -rd height=1000
+
+# model parameters at the sign-off's corners for the logic's testbench (outside CI)
+MODEL_CORNERS := tt ss_cold ff_hot
+model-params: setup netlists rtl layout
+	signoff sim signoff/tvfc.toml caltime --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ',') -j 3 --out build/model-params
+	for corner in $(MODEL_CORNERS); do \
+	  $(PYTHON) -m tvfc.model params build/model-params/spec/caltime/$$corner model/params/$$corner.args || exit 1; \
+	done

@@ -21,3 +21,11 @@ build/rtl/tvfc_cal_cosim.vvp: tests/rtl/tvfc_cal_cosim.sv rtl/tvfc_cal.sv $(RTL_
 
 test-rtl:
 	bash tests/rtl/run_rtl.sh
+
+# Build the model's wake-up bench
+MODEL_SOURCES := model/tvfc_model_tb.sv model/tvfc_analog.sv rtl/tvfc_cal.sv $(RTL_CELLS)
+rtl: build/rtl/tvfc_model_tb.vvp
+
+build/rtl/tvfc_model_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s tvfc_model_tb -o $@ $^

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import measure, network, search
+from . import measure, model, network, search, thermistor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 # A stop on the time step comes at a comparator trip and moves with the step sequence, so a slightly
@@ -212,51 +212,19 @@ class Context:
         return found
 
 
-def trim(ctx, guess=None):
-    """The code that the calibration's search holds on the transistors at this corner, and its count.
-
-    A run at a guess and the next code up, or at code 16 where no guess is known, predicts the code,
-    and further runs count it and the next code up until the two bracket the target.
-    """
-
-    def counts(codes):
-        label = "_".join(f"{code:02d}" for code in codes)
-        found = ctx.frequencies(f"trial_{label}", 25, [(True, code) for code in codes])
-        return {code: search.count_of(frequency) for code, frequency in zip(codes, found)}
-
-    code, seen = search.confirmed_search(counts, search.base_units(), guess=guess)
-    for trial, value in sorted(seen.items()):
-        print(f"trial code {trial}: count {value:.2f}", flush=True)
-    return code, seen[code]
+def model_code(ctx, **options):
+    """The code that the model's search finds at this corner, printed with its scale."""
+    found = model.search(ctx, **options)
+    found.report()
+    return found
 
 
-# Codes held on nominal devices at the sign-off's corners in the last recorded run. A bench counts
-# the reference at its corner's code first and keeps it where the count confirms it.
-HELD_CODE = {"tt": 13, "ss_cold": 4, "ff_hot": 25}
-# share of a trim step by which a confirmed count may miss the target
-CONFIRM_STEPS = 0.4
-
-
-def held_code(ctx, confirm=True):
-    """The code that the search holds at this corner, and its count at the reference.
-
-    The corner's code from the last recorded run stands when its count lies within CONFIRM_STEPS of
-    a trim step of the target, as no other code is then nearer; otherwise the search runs from the
-    code that this count predicts. A mismatch sample (confirm False) keeps the nominal code whatever
-    its count.
-    """
-    guess = HELD_CODE.get(ctx.corner)
-    if guess is None:
-        return trim(ctx)
-    (frequency,) = ctx.frequencies(f"reference_{guess:02d}", 25, [(True, guess)])
-    count = search.count_of(frequency)
-    step = count / (search.base_units() + guess)
-    print(f"reference at code {guess}: count {count:.2f}, {(count - search.TARGET_COUNT) / step:+.2f} steps from the target",
-          flush=True)
-    if not confirm or abs(count - search.TARGET_COUNT) <= CONFIRM_STEPS * step:
-        return guess, count
-    print(f"code {guess} is not the held code here; search", flush=True)
-    return trim(ctx, search.predict(count, search.base_units(), guess))
+def reference_count(ctx, found):
+    """The transistors' count of the reference at the model's code, from the search's transient where it ran there."""
+    code, frequency = found.reference_hz
+    if code != found.code:
+        (frequency,) = ctx.frequencies(f"reference_{found.code:02d}", 25, [(True, found.code)])
+    return search.count_of(frequency)
 
 
 def start_time_parameter():
@@ -274,7 +242,8 @@ def thermistor_frequency(ctx, tth, code, periods=PERIODS):
 
 
 def f25(ctx):
-    code, count = held_code(ctx)
+    found = model_code(ctx)
+    code, count = found.code, reference_count(ctx, found)
     print(f"code = {code}")
     print(f"ref_count = {count:.3f}")
     (f,) = ctx.frequencies("thermistor_25c", 25, [(False, code)])
@@ -283,7 +252,7 @@ def f25(ctx):
 
 
 def lin(ctx):
-    code, count = held_code(ctx)
+    code = model_code(ctx).code
     print(f"code = {code}")
     points = np.arange(-5.0, 40.1, 5.0)
     # two runs at a time, one ngspice thread each
@@ -296,14 +265,19 @@ def lin(ctx):
 
 
 def vfc(ctx):
-    """Transfer ratio at -5 C and 40 C against the reference, at the held code.
+    """Transfer ratio at -5 C and 40 C against the reference, at the model's code.
 
-    A mismatch sample keeps the code held on nominal devices, as the model's search will give it.
+    A mismatch sample keeps the code that the model's search finds on nominal devices, and counts the
+    reference on its own.
     """
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    code, count = held_code(ctx, confirm=not sample)
+    found = model_code(ctx, nominal=sample)
     if sample:
-        print(f"mismatch sample {os.environ['SIGNOFF_SEED']}: nominal code {code} kept")
+        print(f"mismatch sample {os.environ['SIGNOFF_SEED']}: nominal code {found.code} kept")
+        (frequency,) = ctx.frequencies(f"reference_{found.code:02d}", 25, [(True, found.code)])
+        code, count = found.code, search.count_of(frequency)
+    else:
+        code, count = found.code, reference_count(ctx, found)
     reference = network.reference_frequency(count)
     print(f"code = {code}")
     print(f"ref_count = {count:.3f}")
@@ -321,15 +295,30 @@ def vfc(ctx):
 STARTUP_RUN = 10e-6
 
 
-def startup(ctx):
-    """Time from en rising to the last period outside 1% of the final frequency, as the first trial sees it."""
-    columns = ctx.transient("startup", 25, [Phase(0.0, True, 16)], STARTUP_RUN)
+def start_up(ctx, name, code):
+    """Start-up time from en rising, and the final frequency, with the reference selected."""
+    columns = ctx.transient(name, 25, [Phase(0.0, True, code)], STARTUP_RUN)
     ends, freqs = measure.period_series(columns["time"], columns["v(osc)"], half_level())
     final = measure.final_value(freqs)
     settled = measure.settle_time(ends, freqs, final, 0.01)
-    print("code = 16")
+    return (settled - EN_AT), final
+
+
+def startup(ctx):
+    """Time from en rising to the last period outside 1% of the final frequency.
+
+    The first run is the first trial's (code 16), and its final frequency scales the model. The second
+    runs at the code that the model's search finds.
+    """
+    first, final = start_up(ctx, "startup_16", 16)
+    print(f"t_settle_first_us = {first * 1e6:.3f}")
+    print(f"f_first_mhz = {final / 1e6:.5f}")
+    found = model_code(ctx, reference=(16, final))
+    held, final = start_up(ctx, f"startup_{found.code:02d}", found.code)
+    print(f"code = {found.code}")
+    print(f"t_settle_held_us = {held * 1e6:.3f}")
     print(f"f_final_mhz = {final / 1e6:.5f}")
-    print(f"t_settle_us = {(settled - EN_AT) * 1e6:.3f}")
+    print(f"t_settle_us = {max(first, held) * 1e6:.3f}")
     print(f"t_start_param_us = {start_time_parameter():.3f}")
 
 
@@ -342,14 +331,9 @@ def supply_current(time, current, osc, periods=4):
     return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def table_code(ctx):
-    """The code held at this corner on nominal devices, unconfirmed; code 16 at a corner with none."""
-    return HELD_CODE.get(ctx.corner, 16)
-
-
 def iq(ctx):
-    """Active current with the thermistor at 40 C, and on Rref as during calibration, at the held code."""
-    code = table_code(ctx)
+    """Active current with the thermistor at 40 C, and on Rref as during calibration, at the model's code."""
+    code = model_code(ctx).code
     worst = []
     for name, tth, sel in (("thermistor_40c", 40, False), ("reference", 25, True)):
         vectors = ("v(osc)", "i(vvdd)", "i(vvdd_core)")
@@ -366,8 +350,8 @@ def iq(ctx):
 
 
 def psr(ctx):
-    """Frequency change between 3.0 and 3.6 V with the thermistor at 25 C, at the held code."""
-    code = table_code(ctx)
+    """Frequency change between 3.0 and 3.6 V with the thermistor at 25 C, at the model's code."""
+    code = model_code(ctx).code
     (low,) = ctx.frequencies("supply_3v0", 25, [(False, code)], vdd=3.0)
     (high,) = ctx.frequencies("supply_3v6", 25, [(False, code)], vdd=3.6)
     print(f"code = {code}")
@@ -438,7 +422,7 @@ def overshoot_delays(time, ramp, vh, vl, window, near=0.005, far=0.025):
 
 
 def loop_delay(ctx):
-    """Signed effective loop delay at both turns, codes 0 and 31, from the thermistor at -5 C and 40 C.
+    """Signed effective loop delay at both turns, codes 0 and 31 and the model's code, from the thermistor at -5 C and 40 C.
 
     A turn's delay is the overshoot of C1's charge voltage past the threshold over the ramp's slope.
     It is a fixed time (comparator, latch and steering less Rz C1) plus a voltage offset at the
@@ -448,11 +432,15 @@ def loop_delay(ctx):
     """
     top, base = c1_probes(ctx.netlist)
     units = search.base_units()
+    held = model_code(ctx).code
+    codes = sorted({0, held, 31})
+    print(f"code = {held}")
     vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
     seen = {}
     for tth in (-5.0, 40.0):
-        columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, 0), (False, 31)], 1, vectors=vectors)
-        for code, window in zip((0, 31), windows):
+        columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, code) for code in codes], 1,
+                                      vectors=vectors)
+        for code, window in zip(codes, windows):
             charge = charge_voltage(columns[top], columns[base], code, units)
             td_top, td_bottom, slope_up, slope_down = overshoot_delays(
                 columns["time"], charge, columns["v(xtop.vh)"], columns["v(xtop.vl)"], window)
@@ -535,10 +523,15 @@ def wake(ctx):
 
 
 def wake_bench(ctx):
-    """The whole wake-up with the calibration logic acting, and the frequency error at 25 C after it."""
+    """The whole wake-up with the calibration logic acting, and the frequency error at 25 C after it.
+
+    The model's search at the same corner gives the code that the logic should hold.
+    """
     figures = wake(ctx)
     for name in ("freq_mhz", "cal_time_us", "code", "ref_count"):
         print(f"{name} = {figures[name]:g}")
+    found = model_code(ctx)
+    print(f"code_from_model_steps = {int(figures['code']) - found.code}")
     print(f"freq_err_pct = {abs(figures['freq_mhz'] - 1.0) * 100:.4f}")
 
 
@@ -564,8 +557,79 @@ def main_job(ctx):
         print(f"t_{label}_c = {readback:.3f}")
 
 
+def caltime(ctx):
+    """Power-down to calibrated output of the model with the calibration logic acting."""
+    found = model_code(ctx)
+    print(f"code = {found.code}")
+    print(f"cal_range = {found.figures['cal_range']:.0f}")
+    print(f"t_cal_unscaled_us = {model.wake(ctx.folder, dict(found.parameters, scale=1.0), name='model_check')['t_cal_us']:.3f}")
+    print(f"t_cal_us = {found.figures['t_cal_us']:.3f}")
+
+
+# thermistor points of the temperature error, 1 C apart
+TERR_POINTS = np.arange(-5.0, 40.5, 1.0)
+
+
+def readback_errors(figures, points, reference):
+    """Read-back temperature less the thermistor's, at each point of a model run."""
+    found = np.array([figures[f"point_{index}"] for index in range(len(points))])
+    return np.asarray(network.invert(found, reference=reference)) - points
+
+
+def terr(ctx):
+    """Temperature error of the model over -5 to 40 C, calibrated at this corner, read back with the held count.
+
+    The budget splits it into the count's quantisation (held count against the model's own reference
+    frequency at the held code), the ratio error of the analog part with the switches, and the
+    switches' share (a run with both switches ideal). The trim step's share is the error of a host
+    that took 1.00 MHz for the reference instead of the held count, which the readout avoids.
+    """
+    found = model_code(ctx)
+    points = [(f"{index}", float(thermistor.resistance(celsius))) for index, celsius in enumerate(TERR_POINTS)]
+    run = model.wake(ctx.folder, found.parameters, points, name="model_terr")
+    ideal = model.wake(ctx.folder, dict(found.parameters, ron_th=0.0, ron_ref=0.0), points, name="model_terr_switches")
+    count = run["ref_count"]
+    exact = run[f"ref_hz_{int(run['code'])}"]
+    error = readback_errors(run, TERR_POINTS, network.reference_frequency(count))
+    exact_error = readback_errors(run, TERR_POINTS, exact)
+    no_switch = readback_errors(ideal, TERR_POINTS, ideal[f"ref_hz_{int(ideal['code'])}"])
+    nominal = readback_errors(run, TERR_POINTS, 1.0e6)
+    worst = int(np.argmax(np.abs(error)))
+    print(f"code = {int(run['code'])}")
+    print(f"ref_count = {count:.0f}")
+    print(f"worst_at_c = {TERR_POINTS[worst]:.0f}")
+    print(f"err_count_c = {np.max(np.abs(error - exact_error)):.4f}")
+    print(f"err_ratio_c = {np.max(np.abs(no_switch)):.4f}")
+    print(f"err_switch_c = {np.max(np.abs(exact_error - no_switch)):.4f}")
+    print(f"err_trim_step_c = {np.max(np.abs(nominal)):.4f}")
+    print(f"err_signed_c = {error[worst]:.4f}")
+    print(f"err_c = {np.max(np.abs(error)):.4f}")
+
+
+def agree(ctx):
+    """Model against transistors: the reference at the code next to the one that scales it, and the
+    thermistor at -5, 25 and 40 C at the model's code.
+    """
+    found = model_code(ctx, neighbour=True)
+    (neighbour, measured), = found.neighbour.items()
+    modelled = found.figures[f"ref_hz_{neighbour}"]
+    print(f"ref_code = {neighbour}")
+    print(f"ref_err_pct = {abs(modelled / measured - 1) * 100:.4f}")
+    points = [(f"{int(celsius):+03d}c", float(thermistor.resistance(celsius))) for celsius in model.THERMISTOR_POINTS]
+    run = model.wake(ctx.folder, found.parameters, points, name="model_points")
+    errors = []
+    for (label, _), celsius in zip(points, model.THERMISTOR_POINTS):
+        measured = thermistor_frequency(ctx, celsius, found.code)
+        error = (run[f"point_{label}"] / measured - 1) * 100
+        print(f"err_{label}_pct = {error:.4f}")
+        errors.append(abs(error))
+    print(f"code = {found.code}")
+    print(f"err_pct = {max(errors):.4f}")
+
+
 BENCHES = {"f25": f25, "lin": lin, "vfc": vfc, "startup": startup, "iq": iq, "psr": psr, "loop_delay": loop_delay,
-           "coverage": coverage, "wake": wake_bench, "main": main_job}
+           "coverage": coverage, "wake": wake_bench, "main": main_job, "caltime": caltime, "terr": terr,
+           "agree": agree}
 
 
 def main(argv=None):
@@ -575,7 +639,7 @@ def main(argv=None):
     try:
         ctx = Context()
         BENCHES[args.bench](ctx)
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, model.ModelError, ValueError) as error:
         print(f"Error: {error}", flush=True)
         return 1
     print(f"ngspice runs: {ctx.runs}")

@@ -18,18 +18,27 @@ status=0
 echo "extracting sg13g2_lgcp_1"
 make --no-print-directory -f rtl.mk build/rtl/sg13g2_lgcp_1.v || exit 1
 
-# Run the calibration testbench
+# Run the calibration testbench around the model, at each corner's parameters
 if [ "$part" != reset ]; then
-echo "building tvfc_cal_tb"
-iverilog -g2012 -I tests/rtl -o "$out/tvfc_cal_tb.vvp" tests/rtl/tvfc_cal_tb.sv rtl/tvfc_cal.sv $cells || exit 1
-echo "running tvfc_cal_tb"
-vvp -n "$out/tvfc_cal_tb.vvp" | tee "$out/tvfc_cal_tb.log"
-summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tvfc_cal_tb.log" | tail -n 1)
-if [ -z "$summary" ]; then
-    echo "tvfc_cal_tb gave no summary"
-    exit 1
-fi
-failures=$(echo "$summary" | sed -E 's/^[0-9]+ passed, ([0-9]+) failed$/\1/')
+echo "building tvfc_cal_model_tb"
+iverilog -g2012 -s tvfc_cal_model_tb -o "$out/tvfc_cal_model_tb.vvp" tests/rtl/tvfc_cal_model_tb.sv \
+    model/tvfc_analog.sv rtl/tvfc_cal.sv $cells || exit 1
+failures=0
+for corner in tt ss_cold ff_hot; do
+    params=model/params/$corner.args
+    if [ ! -s "$params" ]; then
+        echo "missing model parameters: $params"
+        exit 1
+    fi
+    echo "running tvfc_cal_model_tb at the parameters of $corner"
+    vvp -n "$out/tvfc_cal_model_tb.vvp" $(grep -v '^#' "$params") +corner=$corner | tee "$out/tvfc_cal_model_tb_$corner.log"
+    summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tvfc_cal_model_tb_$corner.log" | tail -n 1)
+    if [ -z "$summary" ]; then
+        echo "tvfc_cal_model_tb gave no summary at $corner"
+        exit 1
+    fi
+    failures=$((failures + $(echo "$summary" | sed -E 's/^[0-9]+ passed, ([0-9]+) failed$/\1/')))
+done
 echo "failures = $failures"
 fi
 
