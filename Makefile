@@ -17,7 +17,7 @@ setup: build/.setup
 
 build/.setup:
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout matplotlib
 	@touch $@
 
 netlists: $(NETLISTS) build/netlists/tvfc_core.spice

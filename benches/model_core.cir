@@ -67,49 +67,36 @@ while index < length(v(vs))
   let index = index + 1
 end
 
-* C1 at each bit alone from the ramp's admittance at 100 kHz, where the series resistance is negligible,
-* and the series resistance at 1 MHz, where it is not
+* C1 at codes of one and two bits from the ramp's admittance at 100 kHz, where the series
+* resistance is negligible, and the series resistance at 1 MHz, where it is not
+* The bits are set with alter, because a reset for each code costs more than the AC itself.
 alter vs1 dc=$vsupply
 alter vs2 dc=0
 alter vout dc=$vref
 foreach trial $codes
-  alter vt0 dc=0
-  alter vt1 dc=0
-  alter vt2 dc=0
-  alter vt3 dc=0
-  alter vt4 dc=0
-  if $$trial = 1
-    alter vt0 dc=$vsupply
-  end
-  if $$trial = 2
-    alter vt1 dc=$vsupply
-  end
-  if $$trial = 4
-    alter vt2 dc=$vsupply
-  end
-  if $$trial = 8
-    alter vt3 dc=$vsupply
-  end
-  if $$trial = 16
-    alter vt4 dc=$vsupply
-  end
+  let word = $$trial
+  let bit = word - 2*floor(word/2)
+  alter vt0 dc = $vsupply*bit
+  let word = floor(word/2)
+  let bit = word - 2*floor(word/2)
+  alter vt1 dc = $vsupply*bit
+  let word = floor(word/2)
+  let bit = word - 2*floor(word/2)
+  alter vt2 dc = $vsupply*bit
+  let word = floor(word/2)
+  let bit = word - 2*floor(word/2)
+  alter vt3 dc = $vsupply*bit
+  let word = floor(word/2)
+  alter vt4 dc = $vsupply*word
   ac lin 1 100k 100k
   let value = imag(-i(vramp))
   echo "y_100k_$$trial = $$&value"
-  if $$trial = 0
-    ac lin 1 1meg 1meg
-    let value = real(-i(vramp))
-    echo "g_1meg_$$trial = $$&value"
-  end
-  if $$trial = 16
-    ac lin 1 1meg 1meg
-    let value = real(-i(vramp))
-    echo "g_1meg_$$trial = $$&value"
-  end
-  if $$trial = 4
-    ac lin 1 1meg 1meg
-    let value = real(-i(vramp))
-    echo "g_1meg_$$trial = $$&value"
+  foreach other $rz_codes
+    if $$trial = $$other
+      ac lin 1 1meg 1meg
+      let value = real(-i(vramp))
+      echo "g_1meg_$$trial = $$&value"
+    end
   end
 end
 .endc

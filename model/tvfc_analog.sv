@@ -27,6 +27,7 @@ module tvfc_analog (
     real iref_mid;              // Iref at which the ratios are taken
     real c_base;                // C1 at code 0, with the off switches, mirror and wiring
     real c_bit [5];             // added by each bit, with its switch
+    real c_pair [5][5];         // added when bits j < k are both on, from the array's shared wiring
     real c_cmp;                 // comparator inputs on the ramp
     real rz1, rz2_q;            // series resistance of C1: rz1 + rz2_q / C1^2
     real kh, kl;                // thresholds over Vin
@@ -60,6 +61,9 @@ module tvfc_analog (
         c_base    = get("c_base", 9.7e-12);
         for (int k = 0; k < 5; k++)
             c_bit[k] = get($sformatf("c_bit%0d", k), 0.21e-12 * (1 << k));
+        for (int j = 0; j < 5; j++)
+            for (int k = 0; k < 5; k++)
+                c_pair[j][k] = j < k ? get($sformatf("c_pair%0d%0d", j, k), 0.0) : 0.0;
         c_cmp     = get("c_cmp", 0.0);
         rz1       = get("rz1", 0.0);
         rz2_q     = get("rz2_q", 0.0);
@@ -101,13 +105,17 @@ module tvfc_analog (
         return iref * (ratio_d + slope_d * (iref - iref_mid));
     endfunction
 
-    // C1(code) = Cb + code Cu, each bit with its switch's parasitics
+    // C1(code) = Cb + code Cu, each bit with its switch's parasitics, and a term for each pair of bits on
     function automatic real c1_of(input logic [4:0] code);
         real c;
         c = c_base + c_cmp;
         for (int k = 0; k < 5; k++)
-            if (code[k])
+            if (code[k]) begin
                 c += c_bit[k];
+                for (int j = 0; j < k; j++)
+                    if (code[j])
+                        c += c_pair[j][k];
+            end
         return c;
     endfunction
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from tvfc import bench, measure
+from tvfc import bench, measure, model, network
 
 
 def square(frequency, periods, points=400):
@@ -105,52 +105,42 @@ def test_run_falls_back_to_power_down_when_the_held_point_fails(fail_held):
 
 
 class FakeReference:
-    """A context that counts the reference at a given offset, in trim steps, from the target."""
+    """A context that runs the reference at a known frequency for each code."""
 
-    def __init__(self, corner, steps_off):
-        self.corner = corner
-        self.steps_off = steps_off
+    def __init__(self, hz):
+        self.hz = hz
         self.runs = []
 
     def frequencies(self, name, tth, steps, periods=bench.PERIODS, vdd=None):
-        ((sel, code),) = steps
-        self.runs.append(code)
-        count = bench.search.TARGET_COUNT * (1 + self.steps_off / (bench.search.base_units() + code))
-        return [bench.search.count_of(1.0) / count]
+        self.runs.append((name, tth, steps))
+        return [self.hz[code] for _, code in steps]
 
 
-@pytest.mark.parametrize("steps_off, kept", [(0.3, True), (-0.3, True), (0.6, False), (-0.6, False)])
-def test_held_code_stands_only_when_its_count_confirms_it(monkeypatch, steps_off, kept):
-    guesses = []
-    monkeypatch.setattr(bench, "trim", lambda ctx, guess=None: guesses.append(guess) or (99, 512.0))
-    ctx = FakeReference("tt", steps_off)
-    code, count = bench.held_code(ctx)
-    print(f"count {steps_off:+.1f} steps from the target: code {code}")
-    assert code == (bench.HELD_CODE["tt"] if kept else 99)
-    assert ctx.runs == [bench.HELD_CODE["tt"]]
-
-    # a miss searches from the code below the target that the count predicts
-    held = bench.HELD_CODE["tt"]
-    assert guesses == ([] if kept else [held - 1 if steps_off > 0 else held])
+def found_at(code, reference):
+    return model.Search(code, 512, {"scale": 1.0}, code, reference, {})
 
 
-def test_mismatch_sample_keeps_the_nominal_code(monkeypatch):
-    monkeypatch.setattr(bench, "trim", lambda ctx, guess=None: (99, 512.0))
-    code, count = bench.held_code(FakeReference("ss_cold", 2.0), confirm=False)
-    assert code == bench.HELD_CODE["ss_cold"]
-    assert count == pytest.approx(512 * (1 + 2.0 / (bench.search.base_units() + code)))
-
-
-def test_corner_without_a_held_code_searches(monkeypatch):
-    monkeypatch.setattr(bench, "trim", lambda ctx, guess=None: (99, 512.0))
-    ctx = FakeReference("ff_cold", 0.0)
-    assert bench.held_code(ctx) == (99, 512.0)
+def test_reference_count_reuses_the_search_transient_at_the_held_code():
+    ctx = FakeReference({13: 1.0e6})
+    assert bench.reference_count(ctx, found_at(13, (13, 0.998e6))) == pytest.approx(512 / 0.998)
     assert ctx.runs == []
 
 
-@pytest.mark.parametrize("corner, code", [("tt", 13), ("ss_cold", 4), ("ff_hot", 25), ("ff_cold", 16)])
-def test_fixed_code_benches_take_the_corner_table(corner, code):
-    assert bench.table_code(FakeReference(corner, 0.0)) == code
+def test_reference_count_runs_the_held_code_when_the_search_scaled_another():
+    ctx = FakeReference({13: 1.002e6, 14: 0.990e6})
+    assert bench.reference_count(ctx, found_at(13, (14, 0.990e6))) == pytest.approx(512 / 1.002)
+    assert ctx.runs == [("reference_13", 25, [(True, 13)])]
+
+
+# Temperature read back from the model's points
+
+def test_readback_error_has_the_sign_of_the_reading():
+    reference = 0.997e6
+    figures = {"point_0": reference * float(network.frequency_ratio(11.0)),
+               "point_1": reference * float(network.frequency_ratio(30.0))}
+    errors = bench.readback_errors(figures, np.array([10.0, 30.0]), reference)
+    # the data sheet's table and its Steinhart-Hart fit differ by under 0.01 C here
+    assert errors == pytest.approx([1.0, 0.0], abs=0.01)
 
 
 # Loop delay from the overshoot of the ramp

@@ -21,6 +21,8 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s
 VOUT_SWEEP = (1.1, 2.5, 0.7)
 THERMISTOR_POINTS = (-5, 25, 40)
 BIT_CODES = (0, 1, 2, 4, 8, 16)
+PAIR_CODES = tuple((1 << j) | (1 << k) for k in range(5) for j in range(k))
+C1_CODES = BIT_CODES + PAIR_CODES
 RZ_CODES = (0, 4, 16)
 
 
@@ -137,7 +139,8 @@ def block_parameters(folder, header, netlist, vdd):
     mid = 0.5 * (kh_v + kl_v)
     core = run_deck(folder, "model_core", "model_core.cir", header, netlist,
                     vout_low=VOUT_SWEEP[0], vout_high=VOUT_SWEEP[1], vout_step=VOUT_SWEEP[2], vref=f"{vout_ref:.6g}",
-                    ramp=f"{mid:.6g}", vm=f"{vm:.6g}", vsupply=f"{vdd:g}", codes=" ".join(map(str, BIT_CODES)),
+                    ramp=f"{mid:.6g}", vm=f"{vm:.6g}", vsupply=f"{vdd:g}", codes=" ".join(map(str, C1_CODES)),
+                    rz_codes=" ".join(map(str, RZ_CODES)),
                     **{name: f"{value:.6g}" for name, value in currents.items() if name in ("ib_conv", "ib_mir")})
     (p["rs"],) = need(core, "rs")
     count = round((VOUT_SWEEP[1] - VOUT_SWEEP[0]) / VOUT_SWEEP[2]) + 1
@@ -153,12 +156,16 @@ def block_parameters(folder, header, netlist, vdd):
     p["slope_d"], p["ratio_d"] = fit_line(iref - p["iref_mid"], np.asarray(discharge) / iref)
     # C = Im(Y) / w at 100 kHz; R = Re(Y) / (w C)^2 at 1 MHz, where Re(Y) is the series resistance's
     c1 = {code: value / (2 * math.pi * 1e5) for code, value in
-          zip(BIT_CODES, need(core, *(f"y_100k_{code}" for code in BIT_CODES)))}
+          zip(C1_CODES, need(core, *(f"y_100k_{code}" for code in C1_CODES)))}
     rz = [value / (2 * math.pi * 1e6 * c1[code]) ** 2 for code, value in
           zip(RZ_CODES, need(core, *(f"g_1meg_{code}" for code in RZ_CODES)))]
     p["c_base"] = c1[0]
     for bit in range(5):
         p[f"c_bit{bit}"] = c1[1 << bit] - c1[0]
+    for k in range(5):
+        for j in range(k):
+            both = (1 << j) | (1 << k)
+            p[f"c_pair{j}{k}"] = c1[both] - c1[1 << j] - c1[1 << k] + c1[0]
     p["rz1"], p["rz2_q"] = fit_series_resistance([c1[code] for code in RZ_CODES], rz)
 
     slope = charge[len(charge) // 2] / c1[16]
