@@ -201,6 +201,11 @@ class Context:
             except OperatingPointError as error:
                 print(f"{error}; rerun from power-down", flush=True)
 
+    def expect(self, code, frequency):
+        """Size the runs on a predicted reference frequency at a code, until a run measures one."""
+        if self.scale is None:
+            self.scale = frequency / expected_frequency(True, 25, code, scale=1.0)
+
     def frequencies(self, name, tth, steps, periods=PERIODS, vdd=None):
         """Frequency over the given periods at the end of each (sel, code) step of one run."""
         columns, windows = self.phased(name, tth, steps, periods, vdd)
@@ -564,6 +569,11 @@ def caltime(ctx):
     print(f"cal_range = {found.figures['cal_range']:.0f}")
     print(f"t_cal_unscaled_us = {model.wake(ctx.folder, dict(found.parameters, scale=1.0), name='model_check')['t_cal_us']:.3f}")
     print(f"t_cal_us = {found.figures['t_cal_us']:.3f}")
+
+    # trace the scaled wake-up for the datasheet's calibration plot
+    trace = pathlib.Path(ctx.folder) / "model_trace.txt"
+    model.wake(ctx.folder, found.parameters, trace=str(trace), name="model_trace")
+    print(f"calibration trace in {trace.name}")
 
 
 # thermistor points of the temperature error, 1 C apart

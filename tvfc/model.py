@@ -243,6 +243,9 @@ def search(ctx, nominal=False, reference=None, neighbour=False):
     unscaled = int(first["code"])
     print(f"model without scale: code {unscaled}, count {first['ref_count']:.0f}", flush=True)
     if reference is None:
+        # size the transient on the model's frequency, so that a slow circuit still gets its periods
+        if hasattr(ctx, "expect"):
+            ctx.expect(unscaled, first[f"ref_hz_{unscaled}"])
         runner = ctx
         if nominal:
             runner = copy.copy(ctx)
