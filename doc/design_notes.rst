@@ -476,6 +476,52 @@ Second stable state
    stable state and a 7% supply dependence. It was removed, and the ff_hot output stays 31% above
    typical.
 
+Real-number model
+-----------------
+
+model/tvfc_analog.sv holds the analog part as its equations: Vout from the board network with the
+amplifier's offset, finite gain and settling, Ix = (k Vout - Vos) / Rs, the mirror's charge and
+discharge ratios with their slope in Iref, C1(code) from the drawn array, the window with the
+comparators' offsets, and each turn's delay less Rz C1. The ramp moves by events, one at each turn,
+with steps of a quarter of the amplifier's time constant only while Vout settles, so a whole wake-up
+with tvfc_cal takes about 40 ms in Icarus.
+
+Its parameters come from three block decks at the bench's own corner, through the corner's header
+and the extracted core: benches/model_front.cir (bias, amplifier, switches and thresholds, about
+5 CPU seconds), benches/model_core.cir (converter, mirror and C1, 16 s) and benches/model_decision.cir
+(comparators and latch on two ramp slopes, 12 s). One transistor transient of the oscillator at the
+reference, at the code that the model holds before it is scaled, then gives the scale of the model's
+frequency. The scaled model's search gives the code that every oscillator bench runs.
+
+C1 is not the sum of its bits
+   The model's frequency at the reference agreed with the transient at the code that scaled it but
+   read 0.48% low at the next code (model_reference, tt, code 14 against 13). The AC capacitance of
+   the drawn array at all 32 codes departed from the sum of its bits by up to -0.27 pF: two bits on
+   together give less than their sum, by 118 fF at code 14 (bits 1, 2 and 3), because their plates
+   share wiring in the layout. A term for each pair of bits, from ten more AC runs, fits all 32 codes
+   within 9 fF, and the row reads 0.005% at tt (``signoff sim signoff/tvfc.toml agree --corner tt``).
+
+C1 read high at 1 MHz
+   The first cut took C1 from the ramp's admittance at 1 MHz, where the series resistance of the
+   array already adds to Im(Y). C1 now comes from 100 kHz, and the resistance from Re(Y) at 1 MHz at
+   codes 0, 4 and 16.
+
+Block deck slowed by a reset at each code
+   Setting each AC's code with alterparam and reset took the core deck to 30 CPU seconds. The bits
+   are now set with alter, at the same capacitance to the printed digit, in 16 s.
+
+Unscaled model fast by 1 to 2.4%
+   Before its scale, the model runs 1.41% fast at tt, 1.03% at ss_cold and 2.37% at ff_hot (caltime,
+   model_scale_pct). The block decks measure the currents and the comparators on held or linear
+   ramps, and miss what happens at each turn in the whole circuit, such as the mirror's output
+   recovering after the steering switches. The scale from one transient takes it out, and the scaled
+   model agrees with the transistors within 0.35% at -5, 25 and 40 C at every corner (agree).
+
+Reference transient too short for a slow circuit
+   With the planted fault tests/faults/vl_wrong_tap.patch the circuit runs at 0.63 MHz, and the
+   transient at the reference, sized for 1 MHz, saw one rising edge and stopped the bench. The run is
+   now sized on the model's own frequency at that code, and the fault reads 130 us on cal_time at tt.
+
 Calibration logic
 -----------------
 

@@ -257,9 +257,11 @@ module tvfc_cal #(
         end
     end
 
-    // Keep the result through power-down
-    always_ff @(posedge gclk or negedge rst_n) begin
-        if (!rst_n) begin
+    // Hold the result until power-down
+    // The logic's supply is switched off in power-down, so ref_count and cal_range
+    // start from reset at every wake-up and read zero until the code is held.
+    always_ff @(posedge gclk or negedge arst_n) begin
+        if (!arst_n) begin
             ref_count <= 11'd0;
             cal_range <= 1'b0;
         end else if (state == HOLD && timer == '0) begin
