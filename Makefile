@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlists layout plot main test clean crossings coverage model-params
 
-all: setup netlists rtl layout
+all: setup netlists rtl layout logic
 
 # install the Python packages that the project imports
 setup: build/.setup
@@ -61,7 +61,7 @@ main: setup netlists rtl layout
 	signoff sim signoff/tvfc.toml main --corner tt
 
 # unit tests, then the whole sign-off of every configuration
-test: setup netlists rtl layout
+test: setup netlists rtl layout logic
 	$(MAKE) --no-print-directory rules
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
@@ -102,3 +102,5 @@ model-params: setup netlists rtl layout
 	for corner in $(MODEL_CORNERS); do \
 	  $(PYTHON) -m tvfc.model params build/model-params/spec/caltime/$$corner model/params/$$corner.args || exit 1; \
 	done
+
+include flow/flow.mk

@@ -529,6 +529,27 @@ done one cycle early
    The hold timer ended one cycle short of T_SETTLE after sel_ref fell. done now fires when the timer
    reaches T_SETTLE.
 
+Logic leakage over the power-down limit
+   With the synthesised logic as transistors (690 kit cells, 93 of them flip-flops), the ipd bench
+   read 6.07 uA at ff_hot against the 2 uA limit, nearly all of it on vdd_core. One sg13g2_dfrbpq_1
+   leaks 21 nA at ff_hot and a two-input gate about 1.4 nA, so no smaller logic would fit beside the
+   analog part's share. The logic now runs from its own rail, vdd_logic, through a header switch
+   (tvfc_logic_power, a 50 um core PMOS) that pd turns off, with a small NMOS that holds the rail at
+   vss meanwhile. In power-down the logic and its switch then draw 0.19 uA at ff_hot (an operating
+   point of the logic with the switch, kit models at ff, 85 C, 1.32 V).
+
+Logic released before its rail was up, cut before its reset
+   A switch driven by pd alone would let the logic leave reset while its rail was still rising, and
+   cut the rail before the reset had cleared en on the way down. The switch cell therefore delays pd
+   by an RC of about 30 ns and makes two signals from it: pd_logic, which rises with pd and falls
+   late, drives the logic's pd input, and the header's gate, which falls with pd and rises late.
+   On the way up the rail is within 5% 2 to 4 ns after pd falls, and pd_logic falls 22 to 26 ns
+   after it; on the way down pd_logic rises within 1 ns and the header opens 24 to 26 ns later, at
+   every corner (the cell alone with 10 pF and 24 kOhm on its rail). The first cut with thick-oxide
+   gates took 93 ns to raise the rail at ss_cold, because their threshold leaves little drive at
+   1.08 V; core devices add about 10 nA of leakage and switch in nanoseconds. ref_count and cal_range
+   now reset with the rest of the logic, because their flip-flops lose their state with the rail.
+
 Clock-gate model in Icarus
    Icarus does not parse the kit's whole cell library (ifnone on edge-sensitive paths). The build takes
    sg13g2_lgcp_1 alone from it.

@@ -51,8 +51,8 @@ module tvfc_cal #(
     logic run;
 
     // Gate the clock
-    // The gate closes on done as well as pd, so the logic draws only leakage
-    // once the code is held. done is cleared by pd, which opens the gate again.
+    // The gate closes on done, so the logic draws only leakage once the code is
+    // held. done is cleared by pd, which opens the gate again.
     assign arst_n = rst_n & ~pd;
 
     sg13g2_lgcp_1 clock_gate (
@@ -157,15 +157,8 @@ module tvfc_cal #(
         if (!run) begin
             state         <= START;
             timer         <= '0;
-            bit_index     <= 3'd4;
-            zero_trial    <= 1'b0;
-            code          <= 5'd0;
             periods       <= 4'd0;
             half_cycles   <= 12'd0;
-            kept_count    <= 11'd0;
-            dropped_count <= 11'd0;
-            any_kept      <= 1'b0;
-            any_dropped   <= 1'b0;
             en            <= 1'b0;
             sel_ref       <= 1'b1;
             trim          <= 5'b10000;
@@ -207,34 +200,12 @@ module tvfc_cal #(
                             periods <= periods + 4'd1;
                     end
 
-                    // Keep or drop the bit
+                    // Go on to the next trial, or hold after the last
                     if (trial_done) begin
                         timer <= '0;
                         state <= SETTLE;
-
-                        if (zero_trial) begin
-                            kept_count <= trial_count;
-                            state      <= HOLD;
-                        end else begin
-                            if (trial_count <= TARGET) begin
-                                code       <= trial_code;
-                                kept_count <= trial_count;
-                                any_kept   <= 1'b1;
-                            end else begin
-                                dropped_count <= trial_count;
-                                any_dropped   <= 1'b1;
-                            end
-
-                            // Count code 0 only when every bit was dropped
-                            if (bit_index == 3'd0) begin
-                                if (any_kept || trial_count <= TARGET)
-                                    state <= HOLD;
-                                else
-                                    zero_trial <= 1'b1;
-                            end else begin
-                                bit_index <= bit_index - 3'd1;
-                            end
-                        end
+                        if (zero_trial || (bit_index == 3'd0 && (any_kept || trial_count <= TARGET)))
+                            state <= HOLD;
                     end
                 end
 
@@ -257,14 +228,64 @@ module tvfc_cal #(
         end
     end
 
+    // Keep or drop the bit at the end of each trial
+    // These registers change only on the edge that ends a trial, so their clock
+    // passes a gate of its own and runs for that edge alone.
+    logic tclk;
+
+    sg13g2_lgcp_1 trial_gate (
+        .GCLK (tclk),
+        .CLK  (clk),
+        .GATE (~pd & ~done & trial_done)
+    );
+
+    always_ff @(posedge tclk or negedge run) begin
+        if (!run) begin
+            bit_index     <= 3'd4;
+            zero_trial    <= 1'b0;
+            code          <= 5'd0;
+            kept_count    <= 11'd0;
+            dropped_count <= 11'd0;
+            any_kept      <= 1'b0;
+            any_dropped   <= 1'b0;
+        end else if (zero_trial) begin
+            kept_count <= trial_count;
+        end else begin
+            if (trial_count <= TARGET) begin
+                code       <= trial_code;
+                kept_count <= trial_count;
+                any_kept   <= 1'b1;
+            end else begin
+                dropped_count <= trial_count;
+                any_dropped   <= 1'b1;
+            end
+
+            // Count code 0 only when every bit was dropped
+            if (bit_index == 3'd0) begin
+                if (!any_kept && trial_count > TARGET)
+                    zero_trial <= 1'b1;
+            end else begin
+                bit_index <= bit_index - 3'd1;
+            end
+        end
+    end
+
     // Hold the result until power-down
     // The logic's supply is switched off in power-down, so ref_count and cal_range
     // start from reset at every wake-up and read zero until the code is held.
-    always_ff @(posedge gclk or negedge arst_n) begin
+    logic hclk;
+
+    sg13g2_lgcp_1 hold_gate (
+        .GCLK (hclk),
+        .CLK  (clk),
+        .GATE (~pd & (state == HOLD) & (timer == '0))
+    );
+
+    always_ff @(posedge hclk or negedge arst_n) begin
         if (!arst_n) begin
             ref_count <= 11'd0;
             cal_range <= 1'b0;
-        end else if (state == HOLD && timer == '0) begin
+        end else begin
             ref_count <= held_count;
             cal_range <= (held_code == 5'd0 || held_code == 5'd31) && distance(held_count) > STEP;
         end

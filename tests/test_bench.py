@@ -1,5 +1,7 @@
 """Tests of the command benches' own measurements"""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -230,3 +232,36 @@ def test_c1_probes_follow_the_netlist(tmp_path):
     extracted = tmp_path / "extracted.spice"
     extracted.write_text(".subckt tvfc_core vout ramp\nC1 xtrim_top 0 1p\n.ends\n")
     assert bench.c1_probes(extracted) == ("v(xtop.xcore.xtrim_top)", "v(xtop.xcore.xtrim_base)")
+
+
+# Logic power from OpenSTA's report
+# tests/cases/power/tvfc_cal_typ.log is flow/power.tcl's report on the synthesised tvfc_cal at the
+# typical Liberty with a data activity of 0.1, as OpenSTA wrote it.
+POWER_CASE = pathlib.Path(__file__).resolve().parent / "cases/power/tvfc_cal_typ.log"
+
+
+def test_logic_power_takes_the_gated_clock_power_out():
+    report = POWER_CASE.read_text()
+    total = 2.011392935e-04
+    gated = [float(line.split()[0]) for line in report.split("gated flip-flops")[1].splitlines()
+             if line.strip().endswith("_")]
+    assert len(gated) == 45
+    share = 7 / 2460
+    assert bench.logic_power(report) == pytest.approx(total - sum(gated) * (1 - share), rel=1e-9)
+    # about 102 uA at 1.2 V, where the whole clock would draw 168 uA
+    assert bench.logic_power(report) / 1.2 == pytest.approx(101.55e-6, rel=1e-3)
+
+
+def test_logic_power_with_a_gated_flip_flop_missing_fails():
+    report = POWER_CASE.read_text()
+    lines = report.splitlines()
+    cut = next(index for index, line in enumerate(lines) if line.strip().endswith("_DFFE_PN0P_"))
+    with pytest.raises(bench.SimulationError):
+        bench.logic_power("\n".join(lines[:cut] + lines[cut + 1:]))
+
+
+def test_logic_power_reads_the_total_column():
+    report = POWER_CASE.read_text()
+    swapped = report.replace("Total                1.768569782e-04 2.416224743e-05 1.200663888e-07 2.011392935e-04",
+                             "Total                2.011392935e-04 2.416224743e-05 1.200663888e-07 1.768569782e-04")
+    assert bench.logic_power(swapped) != pytest.approx(bench.logic_power(report), rel=1e-3)

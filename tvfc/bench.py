@@ -336,10 +336,54 @@ def supply_current(time, current, osc, periods=4):
     return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
+# Logic's power estimate: data toggle rate, and the edges that the trial and hold gates pass in a
+# calibration of about 77 us (six trials and the hold in 2460 cycles of clk)
+LOGIC_ACTIVITY = 0.1
+GATED_EDGES = 7
+CALIBRATION_CYCLES = 2460
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
+POWER_INSTANCE = re.compile(r"^\s*([0-9.eE+-]+)\s+[0-9.eE+-]+\s+[0-9.eE+-]+\s+[0-9.eE+-]+\s+\S+$", re.M)
+
+
+def logic_power(report, gated_share=GATED_EDGES / CALIBRATION_CYCLES):
+    """Logic power in watts from OpenSTA's report: the total, less the clock power of the gated
+    flip-flops for the cycles in which their gates are shut."""
+    total = POWER_TOTAL.search(report)
+    head, _, gated = report.partition("gated flip-flops")
+    if not total or not gated:
+        raise SimulationError("the power report has no total or no gated flip-flops")
+    internal = [float(value) for value in POWER_INSTANCE.findall(gated)]
+    count = int(gated.split()[0])
+    if len(internal) != count:
+        raise SimulationError(f"the power report lists {len(internal)} of {count} gated flip-flops")
+    return float(total.group(4)) - sum(internal) * (1.0 - gated_share)
+
+
+def logic_clock_current(ctx):
+    """Core current of the synthesised logic while it calibrates, estimated by OpenSTA at the
+    typical Liberty corner (1.2 V, 25 C) from the synthesised netlist (make logic)."""
+    netlist = ROOT / "build/logic/tvfc_cal.v"
+    if not netlist.exists():
+        raise SimulationError(f"{netlist} is missing: run make logic")
+    flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    env = dict(os.environ, TIMING_LIB=f"{flow}/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+               LOGIC_NETLIST=str(netlist), TVFC_SDC=str(ROOT / "flow/tvfc_cal.sdc"), ACTIVITY=f"{LOGIC_ACTIVITY}")
+    log = pathlib.Path(ctx.folder) / "logic_power.log"
+    done = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", str(ROOT / "flow/power.tcl")],
+                          capture_output=True, text=True, env=env, cwd=ctx.folder)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^(Error|Warning)", done.stdout, re.M):
+        raise SimulationError(f"OpenSTA failed on the logic's power; see {log}")
+    return logic_power(done.stdout) / 1.2
+
+
 def iq(ctx):
-    """Active current with the thermistor at 40 C, and on Rref as during calibration, at the model's code."""
+    """Active current with the thermistor at 40 C, and on Rref as during calibration, at the model's code.
+
+    The calibration state adds the logic's clock current, estimated by OpenSTA, to the simulated one.
+    """
     code = model_code(ctx).code
-    worst = []
+    totals = {}
     for name, tth, sel in (("thermistor_40c", 40, False), ("reference", 25, True)):
         vectors = ("v(osc)", "i(vvdd)", "i(vvdd_core)")
         columns, _ = ctx.phased(f"iq_{name}", tth, [(sel, code)], 4, vectors=vectors)
@@ -348,10 +392,14 @@ def iq(ctx):
         i_core = -supply_current(time, columns["i(vvdd_core)"], osc) * 1e6
         print(f"i_{name}_vdd_ua = {i_vdd:.3f}")
         print(f"i_{name}_core_ua = {i_core:.3f}")
-        print(f"i_{name}_ua = {i_vdd + i_core:.3f}")
-        worst.append(i_vdd + i_core)
+        totals[name] = i_vdd + i_core
+    logic = logic_clock_current(ctx) * 1e6
+    print(f"i_logic_clock_ua = {logic:.3f}")
+    totals["reference"] += logic
+    for name, total in totals.items():
+        print(f"i_{name}_ua = {total:.3f}")
     print(f"code = {code}")
-    print(f"i_active_ua = {max(worst):.3f}")
+    print(f"i_active_ua = {max(totals.values()):.3f}")
 
 
 def psr(ctx):
