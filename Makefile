@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/tvfc_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout plot main test clean crossings coverage model-params
+.PHONY: all setup netlists layout plot main test clean crossings coverage model-params datasheet
 
 all: setup netlists rtl layout logic
 
@@ -104,3 +104,9 @@ model-params: setup netlists rtl layout
 	done
 
 include flow/flow.mk
+
+# datasheet curves and characteristics table from the last sign-off run (outside CI)
+DATASHEET_RUN ?= signoff run at $(shell git rev-parse --short HEAD)
+datasheet: setup
+	$(PYTHON) doc/plots.py build/signoff/tvfc/spec "$(DATASHEET_RUN)"
+	$(PYTHON) doc/characteristics.py "$(DATASHEET_RUN)" doc/characteristics.rst build/signoff/tvfc/spec build/signoff/tvfc_core/spec

@@ -23,9 +23,9 @@ test-rtl:
 	bash tests/rtl/run_rtl.sh
 
 # Build the model's wake-up bench
-MODEL_SOURCES := model/tvfc_model_tb.sv model/tvfc_analog.sv rtl/tvfc_cal.sv $(RTL_CELLS)
+MODEL_SOURCES := model/tvfc_model_tb.sv model/tvfc_analog.sv rtl/tvfc_cal.sv $(RTL_CELLS) model/tvfc_model_harness.svh
 rtl: build/rtl/tvfc_model_tb.vvp
 
 build/rtl/tvfc_model_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -s tvfc_model_tb -o $@ $^
+	iverilog -g2012 -I model -s tvfc_model_tb -o $@ $(filter %.sv %.v,$^)

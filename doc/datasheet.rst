@@ -36,7 +36,8 @@ almost none of the comparators' delay.
     Rt:   X - th_sw  --\                                  comparators x2 --> SR latch --> level shift --> osc
     Rref: X - ref_sw --+-- switch pair <--------- level shift <-- en, sel_ref, trim[4:0] <-- tvfc_cal
                                                                                                ^
-                                                                          clk 32 MHz, pd ------+--> done, ref_count, cal_range
+                                               pd --> tvfc_logic_power --> vdd_logic, pd_logic --+
+                                                                                 clk 32 MHz ----+--> done, ref_count, cal_range
 
 Pins
 ----
@@ -76,7 +77,7 @@ Pins
    * - rst_n
      - in
      - vdd_core
-     - Asynchronous reset of the logic, active low; clears ref_count and cal_range
+     - Asynchronous reset of the logic, active low
    * - pd
      - in
      - vdd_core
@@ -92,7 +93,7 @@ Pins
    * - ref_count[10:0]
      - out
      - vdd_core
-     - Clock half-cycles over eight reference periods at the held code; kept through power-down
+     - Clock half-cycles over eight reference periods at the held code; valid from done until pd rises
    * - cal_range
      - out
      - vdd_core
@@ -102,9 +103,17 @@ Pins
      -
      - 3.0 to 3.6 V analog supply, 1.08 to 1.32 V core supply, ground
 
-The IP is delivered as two blocks, the analog part tvfc_top and the logic tvfc_cal, which the
-integrator joins by en, sel_ref and trim[4:0] (tvfc_cal's outputs, tvfc_top's inputs, all in the
-vdd_core domain; tvfc_top shifts them up itself). tvfc_cal also takes osc back from tvfc_top.
+The IP is delivered as three blocks: the analog part tvfc_top, the logic tvfc_cal, and the logic's
+power switch tvfc_logic_power. The integrator joins tvfc_cal's en, sel_ref and trim[4:0] to
+tvfc_top's inputs of the same names (vdd_core levels, which tvfc_top shifts up itself) and osc back
+to tvfc_cal. tvfc_cal runs from vdd_logic, the switched rail that tvfc_logic_power makes from
+vdd_core, and takes its pd from the switch's pd_logic output, while the host's pd drives the switch.
+
+In power-down the switch turns the logic's rail off, so the logic draws no leakage, and its outputs
+(en, sel_ref, trim, done, ref_count and cal_range) sit at vss with the rail. When pd falls the rail
+is up within 4 ns and the logic leaves reset about 25 ns later. When pd rises the logic is reset at
+once, so en falls, and the rail is cut about 25 ns later. The host must therefore read ref_count
+after done and before it raises pd.
 
 Operating conditions
 --------------------
@@ -175,7 +184,8 @@ half-cycles over eight output periods, and keeps its bit when the count is 512 o
 faster, because a larger code lowers the frequency). The code held is the nearer to 512 of the last
 kept and the last dropped code. The logic then sets the held code, switches the thermistor in, and
 raises done 4 us later. The clock gate closes on done, so the logic draws only leakage until the
-next pd.
+next pd. Inside a calibration the registers of the trial results and of the held count take their
+clock through gates of their own, which pass only the edges that change them.
 
 .. list-table::
    :header-rows: 1

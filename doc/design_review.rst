@@ -20,8 +20,7 @@ table gives the failing case, its severity, what the design does about it, and t
      - Blocks i_powerdown
      - The clock passes the kit's clock-gate cell sg13g2_lgcp_1, which is open only while pd is low and
        calibration is not done.
-     - ipd bench at ff_hot with the clock running into the gate cell as transistors; the synthesised
-       logic joins it with the flow
+     - ipd bench at ff_hot with the synthesised logic as transistors; see R4-1 for its leakage
    * - DR-2
      - The loop delay adds four times to each period, and hurts most at -5 C where the ramp is slowest.
        10 ns gives 1.67% of ratio error at -5 C against the 1.0% transfer limit.
@@ -70,9 +69,9 @@ table gives the failing case, its severity, what the design does about it, and t
      - The active-current bench measured only after calibration and at no stated thermistor
        temperature, missing the calibration state and the extra network current at 40 C.
      - Erodes i_active
-     - iq prints the larger of the current with the thermistor at 40 C and on Rref as in calibration.
-       The synthesised logic's clock current is not in it yet.
-     - iq at the typical corner; the logic's share is listed as open in signoff/pending
+     - iq prints the larger of the current with the thermistor at 40 C and on Rref as in calibration,
+       with the synthesised logic's clock current in the calibration state (see R4-2).
+     - iq at the typical corner
    * - R3-1
      - The active-current bench read ngspice's time column as the vdd current, because wrdata writes a time
        column before every vector. It printed 254 uA where the circuit draws about 269 uA.
@@ -165,3 +164,32 @@ table gives the failing case, its severity, what the design does about it, and t
        runs inside the co-simulated logic, and ipd runs 10 us with the clock in its last 3 us. CI
        took 90.0 CPU minutes (23.6 minutes on 8 cores, clean clone of commit 2ff6ee6).
      - CI's CPU time, reported with each landing
+   * - R4-1
+     - With the synthesised logic in the power-down bench (690 kit cells, 93 flip-flops) the IP drew
+       6.07 uA at ff_hot. The clock gate stops only the clock, and one flip-flop leaks 21 nA there.
+     - Blocks i_powerdown
+     - The logic runs from a switched rail. tvfc_logic_power cuts it in power-down and orders the
+       switch and the logic's reset so that the logic leaves reset only with its rail up and is reset
+       before the rail goes. ref_count and cal_range reset at every wake-up.
+     - ipd at ff_hot with the synthesised logic as transistors behind its switch
+   * - R4-2
+     - With every flip-flop clocked at 32 MHz through a calibration the logic draws about 140 uA
+       (OpenSTA, typical Liberty), which with the analog part's 271 uA on Rref passes the 400 uA limit.
+     - Blocks i_active
+     - The trial results and the held count, 45 flip-flops, take their clock through gates that pass
+       only the edges that change them, for about 102 uA in all.
+     - iq at tt, with the logic's share estimated by OpenSTA from the synthesised netlist
+   * - R4-3
+     - The model's C1 as the sum of its bits put the model 0.48% off the transistors one code from
+       the code that scaled it, because bits on together give less than their sum in the drawn array.
+     - Blocks model_reference
+     - C1 has a term for each pair of bits, from AC runs of the drawn array at every one- and two-bit
+       code.
+     - agree at every corner
+   * - R4-4
+     - Each oscillator bench kept a code from a table of earlier runs or searched on the transistors,
+       where the specification asks for the code that the model's search finds at the same corner.
+     - Erodes every row after calibration
+     - The benches take the model's code, from block simulations and one reference transient of
+       their own, and print it with the model's scale; a mismatch sample keeps the nominal code.
+     - f25, lin, vfc, startup, iq, psr, loop_delay and wake print the model's code

@@ -21,7 +21,7 @@ make --no-print-directory -f rtl.mk build/rtl/sg13g2_lgcp_1.v || exit 1
 # Run the calibration testbench around the model, at each corner's parameters
 if [ "$part" != reset ]; then
 echo "building tvfc_cal_model_tb"
-iverilog -g2012 -s tvfc_cal_model_tb -o "$out/tvfc_cal_model_tb.vvp" tests/rtl/tvfc_cal_model_tb.sv \
+iverilog -g2012 -I model -s tvfc_cal_model_tb -o "$out/tvfc_cal_model_tb.vvp" tests/rtl/tvfc_cal_model_tb.sv \
     model/tvfc_analog.sv rtl/tvfc_cal.sv $cells || exit 1
 failures=0
 for corner in tt ss_cold ff_hot; do

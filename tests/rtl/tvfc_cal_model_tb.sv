@@ -4,44 +4,12 @@
 
 module tvfc_cal_model_tb;
 
-    localparam real CLOCK_HALF = 15.625;
     localparam int  TARGET_COUNT = 512;
     localparam int  STEP_COUNTS = 8;
     localparam int  CASE_CYCLES = 8000;
     localparam real CAL_LIMIT_NS = 100000.0;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        pd = 1'b0;
-    logic        osc;
-    logic        en, sel_ref, done, cal_range;
-    logic [4:0]  trim;
-    logic [10:0] ref_count;
-
-    tvfc_cal dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .pd        (pd),
-        .osc       (osc),
-        .en        (en),
-        .sel_ref   (sel_ref),
-        .trim      (trim),
-        .done      (done),
-        .ref_count (ref_count),
-        .cal_range (cal_range)
-    );
-
-    tvfc_analog analog (
-        .en      (en),
-        .sel_ref (sel_ref),
-        .trim    (trim),
-        .osc     (osc)
-    );
-
-    initial begin
-        #1.7;
-        forever #(CLOCK_HALF) clk = ~clk;
-    end
+    `include "tvfc_model_harness.svh"
 
     // Count of clock half-cycles over eight reference periods, from the model's arithmetic
     function automatic real exact_count(input int code);

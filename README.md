@@ -84,7 +84,8 @@ cpu_min = 20.58
 | `make coverage` | 30 mismatch samples of the comparators' offset and of the trim coverage (recorded in doc/design_notes.rst) |
 | `make layout`, `make plot` | draw tvfc_core in Magic; picture of it in doc/tvfc_core_layout.png |
 | `make rules` | the project's own measurement of LU.b and the wide-metal spacing on the drawn core |
-| `make schematics` | type the generated leaf schematics out of xschem/gen/ |
+| `make model-params` | the model's parameters at the three corners for the logic's testbench (model/params) |
+| `make datasheet` | the datasheet's curves and characteristics table from the last sign-off run |
 
 ## Results
 
@@ -168,57 +169,35 @@ additions:
   start, and a run measures after 1 us. Where that operating point does not converge, the run starts
   from power-down with 5 us of settling and says so in its log. A frequency is measured over one
   period, which repeats within 60 ppm once settled, so the count is good to a tenth of a count.
-- Not every transistor bench searches for the code that its corner holds. f25, lin and vfc count
-  the reference at the code held on nominal devices at their corner in the last recorded run (13,
-  4 and 25 at tt, ss_cold and ff_hot) and keep it where the count lies within 0.4 of a trim step of
-  512, so that no other code is nearer; otherwise they run the search on the transistors, with the
-  same rule as the logic. A mismatch sample keeps the nominal code and says so. iq and psr run the
-  corner's held code unconfirmed; startup runs code 16, the logic's first trial; wake and main take
-  the code from the calibration logic itself; loop_delay and coverage run the ends of the range
-  (codes 0 and 31, 0 and 1, 31 and 30). The real-number model's search will give each bench the code
-  held at its corner (signoff/pending, model_search).
+- Every transistor bench that runs the oscillator (f25, lin, vfc, startup, iq, psr, loop_delay's
+  held code and wake's comparison) takes the code that the real-number model's search finds at its
+  corner, and prints it with the model's scale. The model's parameters come from block simulations
+  at the same corner, and one transistor transient at the reference scales its frequency. A mismatch
+  sample keeps the code of nominal devices and says so. wake and main take the code from the
+  calibration logic itself, and loop_delay and coverage also run the ends of the range.
+- The calibration logic is simulated in three ways. In wake and main it runs in Icarus Verilog
+  through ngspice's d_cosim, at the RTL. In ipd it is the synthesised netlist as the kit's cells in
+  transistors, behind its power switch. In iq its clock current in the calibration state is an
+  OpenSTA estimate from the synthesised netlist at the typical Liberty corner (flow/power.tcl).
 
-## Pins
+## Datasheet
 
-| Pin | Direction | Supply | Function |
-|---|---|---|---|
-| vin | in | analog | Reference voltage from the board, 0.650 V, 1 nF decoupling at the pin |
-| amp_out | out | vdd | Linearizing amplifier output, to Rf; pulled low in power-down |
-| amp_fb | in | vdd | Amplifier feedback input, junction of Rf and Rcal |
-| th_sw | inout | vdd | Thermistor switch to vss |
-| ref_sw | inout | vdd | Reference resistor switch to vss |
-| en | in | vdd_core | Analog enable from the logic |
-| sel_ref | in | vdd_core | Selects Rref in place of the thermistor |
-| trim[4:0] | in | vdd_core | C1 trim code; a larger code lowers the frequency |
-| osc | out | vdd_core | Oscillator output |
-| clk | in | vdd_core | 32 MHz clock for the calibration count only (logic) |
-| pd | in | vdd_core | Power-down request (logic) |
-| done | out | vdd_core | The thermistor output is calibrated and settled (logic) |
-| ref_count[10:0] | out | vdd_core | Clock half-cycles over eight reference periods at the held code (logic) |
-| cal_range | out | vdd_core | Held code at an end of the range and more than one step from 512 (logic) |
-
-## Reading temperature
-
-The host measures the output frequency f and converts it with the held reference count:
-
-    f_ref = 8 x 64 MHz / ref_count
-    Rt = Rf / ((f / f_ref) g_ref - 1) - Rcal,   g_ref = 1 + Rf / (Rref + Rcal)
-    1/T = A1 + B1 ln(Rt/R25) + C1 ln^2(Rt/R25) + D1 ln^3(Rt/R25)
-
-with Rf = 43.2 kOhm, Rcal = 10.78 kOhm, Rref = 10.0 kOhm (0.1% board resistors) and the Steinhart-Hart
-coefficients of the thermistor's data sheet. `tvfc.network.invert` does this in Python. Using the
-reference count in place of a nominal 1.00 MHz removes the trim step from the temperature error.
+doc/datasheet.rst is the integrator's datasheet: pins, operating conditions, the electrical
+characteristics over the corners, the calibration sequence, the host's conversion with the held
+reference count, the board parts and the main curves.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells as xschem schematics; xschem/gen/ holds the device lists and the script that types out all but the threshold, trim capacitor and switch pair |
+| xschem/ | Leaf cells as xschem schematics, drawn by hand |
 | spice/ | tvfc_core.spice and tvfc_top.spice, which join the leaf cells, and the estimated wire loads |
 | layout/ | The Magic script that draws tvfc_core, the EXTBlock step for its GDS, and the script of its picture |
 | rtl/ | tvfc_cal.sv, the calibration logic |
+| model/ | The real-number model of the analog part, its wake-up testbench with tvfc_cal, and its parameters at the sign-off's corners for the logic's testbench |
+| flow/ | The OpenROAD flow of tvfc_cal on the kit's cells, its timing and power scripts, and the netlist writer that turns it into kit cells for ngspice |
 | benches/ | ngspice benches and the board network |
-| tvfc/ | Python: thermistor curve, transfer and inversion, waveform measurements, trim search, command benches |
+| tvfc/ | Python: thermistor curve, transfer and inversion, waveform measurements, the model's parameter fits and search, command benches |
 | tests/ | pytest tests, the logic's Icarus benches (tests/rtl), planted faults (tests/faults) |
 | signoff/ | The sign-off configuration, the locked limits and the list of open items |
 | doc/ | Design review, design notes |
