@@ -29,6 +29,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Small buffers for the tree
+# At 32 MHz the tree has slack to spare, and the big buffers that it takes by
+# default draw a third of the logic's power.
+export CTS_BUF_LIST = sg13g2_buf_2
+
 # Repair timing once the tree is built, against the propagated clock
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TVFC_FLOW)/post_cts.tcl

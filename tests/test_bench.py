@@ -235,33 +235,50 @@ def test_c1_probes_follow_the_netlist(tmp_path):
 
 
 # Logic power from OpenSTA's report
-# tests/cases/power/tvfc_cal_typ.log is flow/power.tcl's report on the synthesised tvfc_cal at the
-# typical Liberty with a data activity of 0.1, as OpenSTA wrote it.
+# tests/cases/power/tvfc_cal_typ.log is flow/power.tcl's report on the routed tvfc_cal at the typical
+# Liberty with a data activity of 0.1, as OpenSTA wrote it.
 POWER_CASE = pathlib.Path(__file__).resolve().parent / "cases/power/tvfc_cal_typ.log"
+POWER_TOTAL_LINE = "Total                1.903813099e-04 4.362290565e-05 1.198544481e-07 2.341240615e-04"
 
 
-def test_logic_power_takes_the_gated_clock_power_out():
+def gated_totals(report):
+    lines = report.split("gated cells")[1].splitlines()[4:]
+    return [float(line.split()[3]) for line in lines if len(line.split()) == 5]
+
+
+def test_logic_power_takes_the_gated_cells_out():
     report = POWER_CASE.read_text()
-    total = 2.011392935e-04
-    gated = [float(line.split()[0]) for line in report.split("gated flip-flops")[1].splitlines()
-             if line.strip().endswith("_")]
-    assert len(gated) == 45
+    assert POWER_TOTAL_LINE in report
+    gated = gated_totals(report)
+    assert len(gated) == 64
     share = 7 / 2460
-    assert bench.logic_power(report) == pytest.approx(total - sum(gated) * (1 - share), rel=1e-9)
-    # about 102 uA at 1.2 V, where the whole clock would draw 168 uA
-    assert bench.logic_power(report) / 1.2 == pytest.approx(101.55e-6, rel=1e-3)
+    expected = 2.341240615e-04 - sum(gated) * (1 - share)
+    assert bench.logic_power(report) == pytest.approx(expected, rel=1e-9)
+    # about 111 uA at 1.2 V, where the whole clock would draw 195 uA
+    assert bench.logic_power(report) / 1.2 == pytest.approx(111.0e-6, rel=2e-3)
 
 
-def test_logic_power_with_a_gated_flip_flop_missing_fails():
-    report = POWER_CASE.read_text()
-    lines = report.splitlines()
-    cut = next(index for index, line in enumerate(lines) if line.strip().endswith("_DFFE_PN0P_"))
+def test_logic_power_with_a_gated_cell_missing_fails():
+    lines = POWER_CASE.read_text().splitlines()
+    cut = max(index for index, line in enumerate(lines) if line.strip().endswith("_DFFE_PN0P_"))
     with pytest.raises(bench.SimulationError):
         bench.logic_power("\n".join(lines[:cut] + lines[cut + 1:]))
 
 
 def test_logic_power_reads_the_total_column():
     report = POWER_CASE.read_text()
-    swapped = report.replace("Total                1.768569782e-04 2.416224743e-05 1.200663888e-07 2.011392935e-04",
-                             "Total                2.011392935e-04 2.416224743e-05 1.200663888e-07 1.768569782e-04")
+    swapped = report.replace(POWER_TOTAL_LINE,
+                             "Total                2.341240615e-04 4.362290565e-05 1.198544481e-07 1.903813099e-04")
     assert bench.logic_power(swapped) != pytest.approx(bench.logic_power(report), rel=1e-3)
+
+
+def test_logic_power_reads_each_cell_by_its_total():
+    report = POWER_CASE.read_text()
+    head, _, tail = report.partition("gated cells")
+    # swap the internal and total columns of the gated cells
+    rows = []
+    for line in tail.splitlines():
+        words = line.split()
+        rows.append(" ".join([words[3], words[1], words[2], words[0], words[4]]) if len(words) == 5 else line)
+    swapped = head + "gated cells" + "\n".join(rows)
+    assert bench.logic_power(swapped) != pytest.approx(bench.logic_power(report), rel=1e-6)

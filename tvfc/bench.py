@@ -342,32 +342,37 @@ LOGIC_ACTIVITY = 0.1
 GATED_EDGES = 7
 CALIBRATION_CYCLES = 2460
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
-POWER_INSTANCE = re.compile(r"^\s*([0-9.eE+-]+)\s+[0-9.eE+-]+\s+[0-9.eE+-]+\s+[0-9.eE+-]+\s+\S+$", re.M)
+POWER_INSTANCE = re.compile(r"^\s*[0-9.eE+-]+\s+[0-9.eE+-]+\s+[0-9.eE+-]+\s+([0-9.eE+-]+)\s+\S+$", re.M)
 
 
 def logic_power(report, gated_share=GATED_EDGES / CALIBRATION_CYCLES):
-    """Logic power in watts from OpenSTA's report: the total, less the clock power of the gated
-    flip-flops for the cycles in which their gates are shut."""
+    """Logic power in watts from OpenSTA's report: the total, less the power of the cells behind the
+    trial and hold gates for the cycles in which their gates are shut."""
     total = POWER_TOTAL.search(report)
-    head, _, gated = report.partition("gated flip-flops")
+    _, _, gated = report.partition("gated cells")
     if not total or not gated:
-        raise SimulationError("the power report has no total or no gated flip-flops")
-    internal = [float(value) for value in POWER_INSTANCE.findall(gated)]
+        raise SimulationError("the power report has no total or no gated cells")
+    powers = [float(value) for value in POWER_INSTANCE.findall(gated)]
     count = int(gated.split()[0])
-    if len(internal) != count:
-        raise SimulationError(f"the power report lists {len(internal)} of {count} gated flip-flops")
-    return float(total.group(4)) - sum(internal) * (1.0 - gated_share)
+    if count == 0 or len(powers) != count:
+        raise SimulationError(f"the power report lists {len(powers)} of {count} gated cells")
+    return float(total.group(4)) - sum(powers) * (1.0 - gated_share)
 
 
 def logic_clock_current(ctx):
-    """Core current of the synthesised logic while it calibrates, estimated by OpenSTA at the
-    typical Liberty corner (1.2 V, 25 C) from the synthesised netlist (make logic)."""
-    netlist = ROOT / "build/logic/tvfc_cal.v"
-    if not netlist.exists():
-        raise SimulationError(f"{netlist} is missing: run make logic")
+    """Core current of the logic while it calibrates: the flow places, routes and extracts it, and
+    OpenSTA estimates its power at the typical Liberty corner (1.2 V, 25 C)."""
+    work = pathlib.Path(ctx.folder) / "logic"
+    print("running flow/run_flow.sh for the routed logic", flush=True)
+    done = subprocess.run(["bash", str(ROOT / "flow/run_flow.sh")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(work)), cwd=ROOT)
+    (pathlib.Path(ctx.folder) / "logic_flow.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"the flow of the logic failed; see {ctx.folder}/logic_flow.log")
     flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     env = dict(os.environ, TIMING_LIB=f"{flow}/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
-               LOGIC_NETLIST=str(netlist), TVFC_SDC=str(ROOT / "flow/tvfc_cal.sdc"), ACTIVITY=f"{LOGIC_ACTIVITY}")
+               LOGIC_NETLIST=str(work / "timing/tvfc_cal.v"), LOGIC_SPEF=str(work / "timing/tvfc_cal.spef"),
+               TVFC_SDC=str(ROOT / "flow/tvfc_cal.sdc"), ACTIVITY=f"{LOGIC_ACTIVITY}")
     log = pathlib.Path(ctx.folder) / "logic_power.log"
     done = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", str(ROOT / "flow/power.tcl")],
                           capture_output=True, text=True, env=env, cwd=ctx.folder)
@@ -380,7 +385,8 @@ def logic_clock_current(ctx):
 def iq(ctx):
     """Active current with the thermistor at 40 C, and on Rref as during calibration, at the model's code.
 
-    The calibration state adds the logic's clock current, estimated by OpenSTA, to the simulated one.
+    The calibration state adds the logic's clock current, estimated by OpenSTA on the routed logic,
+    to the simulated one.
     """
     code = model_code(ctx).code
     totals = {}
