@@ -550,6 +550,18 @@ Logic released before its rail was up, cut before its reset
    1.08 V; core devices add about 10 nA of leakage and switch in nanoseconds. ref_count and cal_range
    now reset with the rest of the logic, because their flip-flops lose their state with the rail.
 
+Logic clock current over the active-current limit
+   With all 93 flip-flops on one gated clock, OpenSTA put the logic's current at 140 uA during a
+   calibration (synthesised netlist, typical Liberty, clock at 32 MHz, data at 0.1 toggles a cycle),
+   and the routed logic at 131 uA even after the next fix. With the analog part's 271 uA on Rref
+   that exceeds the 400 uA limit. The 45 flip-flops of the trial results and the held count now take
+   their clock through two more clock gates, which pass only the edges that change them, and the
+   clock tree is built of sg13g2_buf_2 in place of the flow's sg13g2_buf_8, whose tree drew a third
+   of the routed logic's power. The routed logic then draws 111 uA by the same estimate. A
+   transistor run of the synthesised netlist before these changes read 106 uA over the start-up
+   wait alone, where only the timer counts, and took 16 CPU minutes for 0.9 us, so the iq bench
+   takes OpenSTA's estimate (flow/power.tcl) on a routed logic of its own.
+
 Clock-gate model in Icarus
    Icarus does not parse the kit's whole cell library (ifnone on edge-sensitive paths). The build takes
    sg13g2_lgcp_1 alone from it.
