@@ -19,16 +19,16 @@ rrst rst_src rst_n 1k
 vpd pd_src 0 {vdd_core}
 rpd pd_src pd 1k
 
-* clock into the switched-off logic for the second microsecond, 32 edges
-vclk clk_src 0 pulse(0 {vdd_core} 1u 1n 1n 14.625n 31.25n)
+* clock into the switched-off logic after 0.3 us, 16 edges
+vclk clk_src 0 pulse(0 {vdd_core} 0.3u 1n 1n 14.625n 31.25n)
 rclk clk_src clk 100
 
 .control
-tran 5n 2u
-meas tran i_vdd avg i(vvdd) from=1u to=2u
-meas tran i_core avg i(vvdd_core) from=1u to=2u
-meas tran i_core_still avg i(vvdd_core) from=0.5u to=1u
-meas tran v_logic max v(vdd_logic) from=0 to=2u
+tran 5n 0.8u
+meas tran i_vdd avg i(vvdd) from=0.3u to=0.8u
+meas tran i_core avg i(vvdd_core) from=0.3u to=0.8u
+meas tran i_core_still avg i(vvdd_core) from=0.1u to=0.3u
+meas tran v_logic max v(vdd_logic) from=0 to=0.8u
 let i_pd_ua = -(i_vdd + i_core)*1e6
 let i_pd_vdd_na = -i_vdd*1e9
 let i_pd_core_na = -i_core*1e9

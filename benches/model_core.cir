@@ -31,6 +31,10 @@ vt0 trim0_h 0 {bit0*vdd}
 vramp ramp 0 dc {ramp_level} ac 1
 xcore vout vs vs ramp s1 s2 vm trim0_h trim1_h trim2_h trim3_h trim4_h ib_conv ib_mir en_h vdd 0 tvfc_core
 
+* Every operating point here ends in gmin stepping, because the off trim plates float, so the
+* direct Newton attempt is skipped.
+.options noopiter
+
 * a current into vs in power-down, for Rs alone
 iforce 0 vs {force}
 

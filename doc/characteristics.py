@@ -47,7 +47,7 @@ def limits_of(configurations):
     for path in configurations:
         for row in tomllib.loads(path.read_text()).get("spec", []):
             bounds = [f"≥ {row['min']:g}" if "min" in row else "", f"≤ {row['max']:g}" if "max" in row else ""]
-            limits[row["name"]] = " and ".join(bound for bound in bounds if bound)
+            limits[row["name"]] = (" and ".join(bound for bound in bounds if bound), "max" in row)
     return limits
 
 
@@ -81,13 +81,16 @@ def main(argv=None):
         found = values[name]
         numbers = [value for _, value in found]
         typical = [value for where, value in found if where == "tt"]
+        # the worst value at tt, where a row has several there
+        bound, upper = limits.get(name, ("", True))
+        typical = [max(typical) if upper else min(typical)] if typical else []
         where = sorted({place.split("#")[0].split(" ")[0] for place, _ in found})
-        samples = len(found) > len(where)
+        samples = any("sample" in place for place, _ in found)
         lines += [f"   * - {parameter}",
                   f"     - {min(numbers):.4g}",
                   f"     - {typical[0]:.4g}" if typical and not samples else "     - ",
                   f"     - {max(numbers):.4g}",
-                  f"     - {limits.get(name, '')}",
+                  f"     - {bound}",
                   f"     - {units[name]}",
                   f"     - {', '.join(where)}{', samples' if samples else ''}",
                   f"     - {source}"]
