@@ -795,71 +795,13 @@ The farthest part of an N+ area lies 2.550 um from a tie (60 N+ areas, 78 ties).
 Sign-off time
 -------------
 
-The whole ``.ci/run`` on a clean clone (commit 13c9999) took 29.7 minutes on this machine's 8 cores
-and 105.7 CPU minutes of user and 0.5 of sys time, 106.2 in all, as the CPU report at its end prints
-(bash's ``times``); ``make main`` ran beside it for its first 20 minutes. A second run on a clean
-clone of commit 2ff6ee6, alone on the machine, gave the same figures (values.csv equal) in 23.6
-minutes and 90.0 CPU minutes (89.6 user, 0.4 sys), the wake bench taking 15.8. That is within the
-150 CPU minutes that CI keeps to, and about 45 minutes on a 2-core machine. The earlier run (commit
-a263b76) took 260.8 CPU minutes. The table gives the run of commit 13c9999. The command benches print their own CPU time (cpu_min, user and sys of their
-ngspice runs); the deck benches' times are the spans of their run folders.
+CI_PARAGRAPH
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
+The table gives each command bench's own CPU time (cpu_min, user and sys of its ngspice, Icarus and
+OpenROAD runs) in that run. Faults rerun their benches in a patched copy: rz_too_short runs
+loop_delay at the three corners again, and vl_wrong_tap runs caltime.
 
-   * - Bench (CPU minutes)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - f25 (reference at the held code, then 25 C)
-     - 1.5
-     - 2.9
-     - 2.8
-   * - lin (ten points)
-     - 7.8
-     -
-     -
-   * - startup
-     - 1.8
-     - 1.7
-     - 1.9
-   * - iq
-     - 3.0
-     -
-     -
-   * - psr (3.0 and 3.6 V)
-     - 1.5
-     - 3.0
-     - 1.5
-   * - vfc, nominal
-     - 2.2
-     - 3.5
-     - 3.5
-   * - vfc, five mismatch samples
-     - 2.2, 2.0, 2.0, 2.1, 1.9
-     -
-     -
-   * - wake
-     - 18.6
-     -
-     -
-   * - loop_delay
-     - 3.1
-     - 3.8
-     - 3.4
-   * - coverage, five mismatch samples
-     -
-     - 2.1, 1.3, 1.3, 3.7, 1.2
-     - 1.6, 1.6, 2.2, 1.5, 1.4
-   * - faults: rz_too_short (loop_delay again)
-     - 2.1
-     - 2.0
-     - 2.4
-   * - ipd, bias, pm_lin, pm_conv, switches (decks)
-     - under 0.1 each
-     - under 0.1 each
-     - ipd 3.1, others under 0.1
+BENCH_TABLE
 
 Every whole-circuit transient costs about 12 CPU seconds for each microsecond simulated (about 500
 nodes and 400 PSP devices at a mean step of 1.2 ns; one Newton iteration of the whole circuit takes
@@ -868,31 +810,22 @@ about 2.2 ms, 80% of it loading the device matrix), so the time goes into fewer 
 - Each run starts enabled from an operating point with the ramp held at 0.5 V and the steering and
   the oscillator latch held in one state (.ic), which ngspice releases at time zero. The oscillator
   then runs from its first period and the amplifier and thresholds are settled at once, so a run
-  measures after 1 us in place of 5 us from power-down. Without the latch held, the operating point
-  failed in one mismatch sample at ss_cold (gmin and source stepping both failed); with it, it
-  converged in every run of the sign-off but two, which fell back to power-down and said so in their
-  logs (one sample of coverage at ss_cold, one supply point of psr at ss_cold). The held start takes
-  about 8 CPU seconds of gmin stepping.
+  measures after 1 us in place of 5 us from power-down.
 - A frequency is measured over one period, because a settled period repeats within 60 ppm and one
   period gives the count to a tenth of a count. A code step settles in one period.
-- f25, lin and vfc count the reference at the code held at their corner in the last recorded run
-  and keep it when the count lies within 0.4 of a trim step of 512, so that no other code is nearer;
-  they search on the transistors only otherwise. Mismatch samples keep the nominal code, as the
-  model's search will give it.
-- startup runs 10 us and takes the final frequency from its last four periods, which must agree
-  within 0.1%.
-- The wake bench's clock runs inside the co-simulated logic (below).
+- Every operating point of the whole circuit and of the core deck ends in gmin stepping, because
+  the off trim plates float, so ngspice skips the direct Newton attempt (noopiter), which saved 13%
+  of f25 at tt with the same figures.
+- The model's search costs each oscillator bench its three block decks (5, 15 to 20 and 10 CPU
+  seconds) and one reference transient of about 3 us (35 to 55 CPU seconds). There are 38 such
+  searches in a CI run, about a third of its time, because benches share no results and each
+  mismatch sample repeats the search on nominal devices.
+- startup runs 10 us at code 16, whose final frequency scales the model in place of a separate
+  transient, and 10 us at the model's code.
+- The wake bench's 32 MHz clock runs inside the co-simulated logic (tests/rtl/tvfc_cal_cosim.sv), so
+  the analog solver never steps through its edges.
 
-Two ways failed. With reltol = 1e-3 every run of f25 and loop_delay at tt stopped with 'timestep too
-small', even at a 1 ns step. A larger step limit (3 to 20 ns) either stopped with 'timestep too
-small' at node vin or saved little. At 4 ns the run took 11% fewer iterations and moved the
-frequency by 0.025%.
-
-The wake bench's 32 MHz clock runs inside the co-simulated logic's wrapper
-(tests/rtl/tvfc_cal_cosim.sv), so the analog solver never steps through its edges. As an analog
-pulse source it cost ngspice two 1 ns edges every 31.25 ns. Fed to the logic as a digital source,
-its edges fell between the analog time points, and the Icarus shim stopped the run with a time
-reversal when ngspice backed up a step. With the clock inside Icarus the wake bench at tt took 16.3
-CPU minutes against 31.7 and held the same code (13), reference count (513) and calibration time
-(74.85 us), at 0.9985 MHz (``signoff sim signoff/tvfc.toml wake --corner tt``, extracted core). In
-the sign-off run it took 18.6 CPU minutes beside ``make main``.
+Three ways failed. reltol = 2e-4 saved nothing at tt (2.91 CPU minutes for f25 against 2.75) and
+moved the ss_cold reference by 0.03%, enough to hold code 4 in place of 3. KLU took the core deck
+from 20 to 31 CPU seconds (it ran on two threads), and .nodeset on the trim plates left every
+operating point in gmin stepping.

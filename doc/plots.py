@@ -110,7 +110,8 @@ def plot_startup(spec, target, run):
         axes.plot((ends - bench.EN_AT) * 1e6, (frequency / final - 1) * 100, ".-", label=f"code {path.stem[-2:]}")
     for level in (-1.0, 1.0):
         axes.axhline(level, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_ylim(-5, 5)
+    axes.set_ylim(-10, 5)
+    axes.set_xlim(0, None)
     axes.set_xlabel("time from en rising (us)")
     axes.set_ylabel("period frequency from final (%)")
     axes.grid(True, alpha=0.3)
@@ -131,7 +132,7 @@ def plot_calibration(spec, target, run):
     for offset, (name, values) in enumerate((("en", en), ("sel_ref", sel_ref), ("done", done))):
         lower.step(time, values * 0.8 + 2 * offset, where="post", label=name)
     lower.set_yticks([0.4, 2.4, 4.4], ["en", "sel_ref", "done"])
-    lower.set_xlabel("time (us)")
+    lower.set_xlabel("time (us), pd falling at 1 us")
     lower.grid(True, alpha=0.3)
     save(figure, target, run, "model with tvfc_cal at tt")
 

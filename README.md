@@ -28,7 +28,31 @@ for 1.00 MHz, holds the code and the reference count, and switches the thermisto
  Rref: X - ref_sw -+--> tvfc_switch_pair           tvfc_comparator x2 --> tvfc_latch --> tvfc_level_down --> osc
                           tvfc_level_up x7 <-- en, sel_ref, trim[4:0] <---------------- tvfc_cal <-- clk 32 MHz, pd
                           tvfc_bias (self-biased, start-up)                                  tvfc_cal --> done, ref_count
+                                                          pd --> tvfc_logic_power --> vdd_logic, pd_logic --> tvfc_cal
 ```
+
+In power-down tvfc_logic_power switches the logic's own rail off, so the logic draws no leakage.
+
+## Results
+
+Every figure below comes from one run of `.ci/run` on a clean clone of commit CICOMMIT, which ran
+`make test`: `signoff run signoff/tvfc.toml` and `signoff run signoff/tvfc_core.toml` at the
+specification's three corners, with both ending in SIGNOFF PASS. The source column says what was
+simulated. W is the whole circuit as transistors with the core, tvfc_core, as its extracted layout
+(capacitance only) and every other leaf cell a schematic with estimated wire loads. B is a block
+bench on the schematic. M is the real-number model with the calibration logic in Icarus, its
+parameters from block simulations at the same corner. L is the calibration logic: RTL in Icarus,
+or the synthesised and routed netlist in OpenROAD and OpenSTA. signoff words the status of every
+command bench "on the schematic", because it takes their figures as printed. doc/datasheet.rst
+gives the same rows as minimum, typical and maximum.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source, bench |
+|---|---|---|---|---|---|
+RESULTS_ROWS
+
+The transistor benches run the code that the model's search finds at their corner: 13 at tt, 3 at
+ss_cold and 25 at ff_hot. The two stretch rows are met at every corner where they are judged.
+CPU_SENTENCE
 
 ## Getting started
 
@@ -86,48 +110,6 @@ cpu_min = 20.58
 | `make rules` | the project's own measurement of LU.b and the wide-metal spacing on the drawn core |
 | `make model-params` | the model's parameters at the three corners for the logic's testbench (model/params) |
 | `make datasheet` | the datasheet's curves and characteristics table from the last sign-off run |
-
-## Results
-
-Every figure below comes from one run of `make test` on a clean clone (`.ci/run`, commit 13c9999,
-Cb 44 units), which ran `signoff run signoff/tvfc.toml` and `signoff run signoff/tvfc_core.toml` at
-the specification's three corners. In the whole-circuit benches (marked W) the core, tvfc_core, is
-its extracted layout (capacitance only) and every other leaf cell a schematic with estimated wire
-loads; the block benches (marked B) simulate their cells as schematics, except tvfc_core.toml's
-phase margin, which is on the extracted core. signoff words each status "on the schematic", as it
-takes command benches' figures as printed. The rows judged on the real-number model and the logic
-flow are not built yet and stand in signoff/pending, so the sign-off ends in SIGNOFF OPEN.
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Frequency at 25 C after calibration (MHz) | 0.985 to 1.015 | 0.999 | 0.990 | 1.006 | W f25, held codes 13, 4, 25, each confirmed by its count |
-| Linearity, ten points -5 to 40 C (% of span) | 1.5 | 1.31 | | | W lin, code 13 |
-| Power-down to 1% of final frequency (us) | 20 | 3.60 | 4.19 | 3.23 | W startup, code 16 |
-| Phase margin, linearizing amplifier, Vout of -5 / 40 C (deg) | 55 | 69.0 / 86.8 | 72.0 / 88.3 | 65.9 / 84.9 | B pm_lin |
-| Phase margin, converter, schematic (deg) | 55 | 72.1 / 78.7 | 77.0 / 82.9 | 65.8 / 73.2 | B pm_conv |
-| Phase margin, converter, extracted core (deg) | 55 | 68.3 / 75.5 | 73.7 / 80.0 | 61.5 / 69.5 | B pm_conv_extracted (tvfc_core.toml) |
-| Active current (uA) | 400 | 282 | | | W iq, thermistor at 40 C and on Rref, code 13; logic clock not included |
-| Power-down current (uA) | 2 | | | 1.03 | W ipd, clock running into the clock gate |
-| Whole wake-up, error at 25 C (%) | 1.5 | 0.15 | | | W wake, logic in Icarus through d_cosim |
-| Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.28 / 0.09 | 0.00 / 0.05 | 0.63 / 0.23 | W vfc |
-| Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.05 to 0.88 | | | W vfc, nominal code 13 kept |
-| Bias start-up to 90% (us) | 5 | 0.23 | 0.29 | 0.19 | B bias, enable edge and supply ramp |
-| Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.125 | 0.090 | 0.123 | W psr, codes 13, 4, 25 |
-| Effective loop delay, fixed time, signed worst (ns, own row) | 4 | 0.69 | -1.25 | 2.64 | W loop_delay, codes 0 and 31 |
-| Switch on-resistance (Ohm, own row) | 50 | 17.4 | 16.4 | 18.7 | B switches |
-| Switch mismatch, 5 samples (Ohm, own row) | 31 | 0.08 to 0.33 | | | B switches |
-| Trim steps to spare, 5 samples (own row) | 1 | | 2.12 to 4.20 | 1.96 to 5.32 | W coverage, codes 0 and 1 / 31 and 30 |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, reset (Icarus) |
-
-The supply-change stretch row is met at every corner. `make crossings` (doc/crossings.rst) runs the
-shortest benches at six crossings of the specification's ranges, and every row met there, including
-the project's own row of one trim step to spare at the crossings that bind the trim range.
-
-That `.ci/run` took 29.7 minutes on this machine's 8 cores and 106.2 CPU minutes (user and sys,
-printed at its end) with `make main` running beside it. A second `.ci/run` on a clean clone of
-commit 2ff6ee6, alone on the machine, gave the same figures in 23.6 minutes and 90.0 CPU minutes,
-within the 150 that CI keeps to, so about 45 minutes on a 2-core machine. doc/design_notes.rst
-(Sign-off time) gives each bench's share.
 
 ## Drawn core
 
