@@ -164,8 +164,9 @@ resistors and capacitors at their worst case) and fast and hot (ff_hot, 3.6 V, 8
 Electrical characteristics
 --------------------------
 
-The table gives every row of the specification over the three corners, as the sign-off run named in
-its first line measured it. Min and max are over the corners (and the mismatch samples, where the
+The table gives every row of the specification over the three corners, as the CI run of commit
+e5d1053 (``.ci/run`` on a clean clone, both sign-off configurations ending in SIGNOFF PASS) measured
+it. doc/characteristics.py wrote it from that run's values.csv files. Min and max are over the corners (and the mismatch samples, where the
 Where column says so), and Typ is the tt value. "Transistors, extracted core" means a whole-circuit
 transistor simulation in which the voltage-to-current core (converter, Rs, mirror, C1 with Rz) is
 its extracted layout and the other leaf cells are schematics with estimated wire loads. "Model" is
@@ -279,6 +280,9 @@ ideal converter. A host that kept 10.78 kOhm with a 10.7 kOhm part would read up
 
 Curves
 ------
+
+The curves are drawn by doc/plots.py (``make datasheet``) from the outputs of the CI run of commit
+e5d1053, and each names that run.
 
 Frequency against thermistor temperature at tt, the calibrated code, transistor points with the
 extracted core and the model's line:

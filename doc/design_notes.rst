@@ -499,7 +499,8 @@ C1 is not the sum of its bits
    the drawn array at all 32 codes departed from the sum of its bits by up to -0.27 pF: two bits on
    together give less than their sum, by 118 fF at code 14 (bits 1, 2 and 3), because their plates
    share wiring in the layout. A term for each pair of bits, from ten more AC runs, fits all 32 codes
-   within 9 fF, and the row reads 0.005% at tt (``signoff sim signoff/tvfc.toml agree --corner tt``).
+   within 9 fF, and the row reads 0.005% at tt (``signoff sim signoff/tvfc.toml agree --corner tt``);
+   in the CI run of commit e5d1053 it read 0.007, 0.011 and 0.011% at tt, ss_cold and ff_hot.
 
 C1 read high at 1 MHz
    The first cut took C1 from the ramp's admittance at 1 MHz, where the series resistance of the
@@ -511,11 +512,12 @@ Block deck slowed by a reset at each code
    are now set with alter, at the same capacitance to the printed digit, in 16 s.
 
 Unscaled model fast by 1 to 2.4%
-   Before its scale, the model runs 1.41% fast at tt, 1.03% at ss_cold and 2.37% at ff_hot (caltime,
-   model_scale_pct). The block decks measure the currents and the comparators on held or linear
+   Before its scale, the model runs 1.41% fast at tt, 1.02% at ss_cold and 2.35% at ff_hot (caltime,
+   model_scale_pct, CI run of commit e5d1053). The block decks measure the currents and the comparators on held or linear
    ramps, and miss what happens at each turn in the whole circuit, such as the mirror's output
    recovering after the steering switches. The scale from one transient takes it out, and the scaled
-   model agrees with the transistors within 0.35% at -5, 25 and 40 C at every corner (agree).
+   model agrees with the transistors within 0.35% at -5, 25 and 40 C at every corner (agree, same
+   run).
 
 Reference transient too short for a slow circuit
    With the planted fault tests/faults/vl_wrong_tap.patch the circuit runs at 0.63 MHz, and the
@@ -536,7 +538,8 @@ Logic leakage over the power-down limit
    analog part's share. The logic now runs from its own rail, vdd_logic, through a header switch
    (tvfc_logic_power, a 50 um core PMOS) that pd turns off, with a small NMOS that holds the rail at
    vss meanwhile. In power-down the logic and its switch then draw 0.19 uA at ff_hot (an operating
-   point of the logic with the switch, kit models at ff, 85 C, 1.32 V).
+   point of the logic with the switch, kit models at ff, 85 C, 1.32 V), and the whole IP 0.23 uA in
+   the ipd bench with the clock running (CI run of commit e5d1053).
 
 Logic released before its rail was up, cut before its reset
    A switch driven by pd alone would let the logic leave reset while its rail was still rising, and
@@ -795,13 +798,81 @@ The farthest part of an N+ area lies 2.550 um from a tie (60 N+ areas, 78 ties).
 Sign-off time
 -------------
 
-CI_PARAGRAPH
+The whole ``.ci/run`` on a clean clone of commit e5d1053 took 40.7 minutes on this machine's 8
+cores and 182.8 CPU minutes (181.4 user, 1.4 sys), as the CPU report at its end prints. That is
+over the 150 CPU minutes that CI keeps to, and about 95 minutes on a 2-core machine. The first run
+with the model's search in every oscillator bench (``make test`` in the working tree, the same
+circuit before noopiter below) took 174 CPU minutes; the one before the model, 90. The model's
+search and the rows on the model account for the difference.
 
 The table gives each command bench's own CPU time (cpu_min, user and sys of its ngspice, Icarus and
 OpenROAD runs) in that run. Faults rerun their benches in a patched copy: rz_too_short runs
 loop_delay at the three corners again, and vl_wrong_tap runs caltime.
 
-BENCH_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench (CPU minutes)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f25
+     - 2.3
+     - 2.4
+     - 2.4
+   * - lin (ten points)
+     - 7.6
+     -
+     -
+   * - startup
+     - 5.1
+     - 3.8
+     - 4.0
+   * - iq (with the logic's flow)
+     - 7.1
+     -
+     -
+   * - psr
+     - 3.2
+     - 4.7
+     - 2.7
+   * - vfc, nominal
+     - 3.5
+     - 3.4
+     - 3.5
+   * - vfc, five mismatch samples
+     - 3.7, 3.6, 3.8, 3.7, 3.6
+     -
+     -
+   * - loop_delay
+     - 6.1
+     - 6.3
+     - 5.1
+   * - coverage, five mismatch samples
+     -
+     - 1.3, 1.3, 1.3, 1.2, 1.1
+     - 2.1, 2.2, 2.1, 2.2, 1.9
+   * - wake
+     - 24.5
+     -
+     -
+   * - caltime
+     - 1.1
+     - 1.6
+     - 1.3
+   * - terr
+     - 1.2
+     - 1.9
+     - 1.2
+   * - agree
+     - 4.4
+     - 5.3
+     - 4.5
+   * - flow (no corner)
+     - 3.5
+     -
+     -
 
 Every whole-circuit transient costs about 12 CPU seconds for each microsecond simulated (about 500
 nodes and 400 PSP devices at a mean step of 1.2 ns; one Newton iteration of the whole circuit takes

@@ -193,3 +193,10 @@ table gives the failing case, its severity, what the design does about it, and t
      - The benches take the model's code, from block simulations and one reference transient of
        their own, and print it with the model's scale; a mismatch sample keeps the nominal code.
      - f25, lin, vfc, startup, iq, psr, loop_delay and wake print the model's code
+   * - R4-5
+     - With the model's search in every oscillator bench, each mismatch sample repeating it on
+       nominal devices, and the rows on the model, CI takes 182.8 CPU minutes against 150.
+     - Erodes landing
+     - Operating points skip the direct Newton attempt that never converges (13% of a whole-circuit
+       run). The rest stays open in signoff/pending (ci_cpu).
+     - CI's CPU time, reported with each landing
