@@ -513,9 +513,9 @@ Block deck slowed by a reset at each code
 
 Unscaled model fast by 1 to 2.4%
    Before its scale, the model runs 1.41% fast at tt, 1.02% at ss_cold and 2.35% at ff_hot (caltime,
-   model_scale_pct, CI run of commit e5d1053). The block decks measure the currents and the comparators on held or linear
-   ramps, and miss what happens at each turn in the whole circuit, such as the mirror's output
-   recovering after the steering switches. The scale from one transient takes it out, and the scaled
+   model_scale_pct, CI run of commit e5d1053). The block decks measure the currents and the
+   comparators on held or linear ramps, and miss what happens at each turn in the whole circuit,
+   such as the mirror's output recovering after the steering switches. The scale from one transient takes it out, and the scaled
    model agrees with the transistors within 0.35% at -5, 25 and 40 C at every corner (agree, same
    run).
 

@@ -82,6 +82,7 @@ The transistor benches run the code that the model's search finds at their corne
 ss_cold and 26 at ff_hot. startup scales the model with its own run at code 16 in place of a
 reference transient, and at ff_hot that put it on code 25, the neighbour of a near tie (reference
 counts 508 and 515). The two stretch rows are met at every corner where they are judged.
+
 That `.ci/run` took 40.7 minutes on this machine's 8 cores and 182.8 CPU minutes (181.4 user, 1.4
 sys, printed at its end). That is over the 150 CPU minutes that CI keeps to, about 95 minutes on a
 2-core machine, and the miss stands in signoff/pending (ci_cpu). doc/design_notes.rst (Sign-off
@@ -89,8 +90,9 @@ time) gives each bench's share and what was tried.
 
 ## Getting started
 
-You need the machine's tools on PATH (ngspice, xschem, Icarus Verilog, Magic, KLayout, make, Python 3
-with pip) and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The project also needs the
+You need the machine's tools on PATH (ngspice, xschem, Icarus Verilog, Magic, KLayout, OpenROAD,
+Yosys, OpenSTA, make, Python 3 with pip), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and
+OpenROAD-flow-scripts with its ihp-sg13g2 platform under FLOW_HOME (default /opt/orfs/flow). The project also needs the
 sign-off command `signoff`, which judges every figure against the specification's limits. Only a run
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list
 in signoff/pending, and the design is not signed off.
