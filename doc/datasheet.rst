@@ -166,8 +166,9 @@ Electrical characteristics
 
 The table gives every row of the specification over the three corners, as the CI run of commit
 e5d1053 (``.ci/run`` on a clean clone, both sign-off configurations ending in SIGNOFF PASS) measured
-it. doc/characteristics.py wrote it from that run's values.csv files. Min and max are over the corners (and the mismatch samples, where the
-Where column says so), and Typ is the tt value. "Transistors, extracted core" means a whole-circuit
+it. doc/characteristics.py wrote it from that run's values.csv files. Min and max are over the
+corners (and the mismatch samples, where the Where column says so), and Typ is the worst value at
+tt. "Transistors, extracted core" means a whole-circuit
 transistor simulation in which the voltage-to-current core (converter, Rs, mirror, C1 with Rz) is
 its extracted layout and the other leaf cells are schematics with estimated wire loads. "Model" is
 the real-number SystemVerilog model with the calibration logic, whose parameters come from block
@@ -235,6 +236,49 @@ with T in kelvin, R25 = 10 kOhm and the Steinhart-Hart coefficients of the therm
 (Vishay, "NTC Thermistors, Radial Leaded Standard Precision", NTCLE100E3 series, section "Formulas",
 for the NTCLE100E3103 material): A1 = 3.354016e-3, B1 = 2.569850e-4, C1 = 2.620131e-6 and
 D1 = 6.383091e-8. ``tvfc.network.invert`` does the same in Python.
+
+The temperature error row splits into these terms, each the largest over -5 to 40 C, in the same
+CI run (terr, model). The count term is the held integer count against the model's exact reference
+frequency at the held code, the ratio term the analog part's own error with ideal switches, the
+switch term what the switches' resistance adds, and the trim-step term the error of a host that
+took 1.00 MHz for the reference instead of the held count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term (C)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Note
+   * - Whole error, with the held count
+     - 0.106
+     - 0.215
+     - 0.113
+     - worst at -5 C
+   * - Count quantisation
+     - 0.116
+     - 0.036
+     - 0.001
+     - counts 512, 517 and 515
+   * - Ratio error, ideal switches
+     - 0.069
+     - 0.218
+     - 0.090
+     -
+   * - Switches
+     - 0.023
+     - 0.022
+     - 0.024
+     -
+   * - Trim step, host taking 1.00 MHz
+     - 0.106
+     - 0.849
+     - 0.702
+     - avoided by the held count
+
+The terms do not add, because each is its own worst over the range and they partly cancel.
 
 Using ref_count in place of a nominal 1.00 MHz removes the trim step from the error. The count is an
 integer, so it carries up to half a count of quantisation, 0.1% of the reference frequency at 512.
