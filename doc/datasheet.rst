@@ -13,7 +13,8 @@ Operation
 
 A board network of Rf, Rcal and the thermistor Rt around the on-chip linearizing amplifier makes
 Vout = Vin (1 + Rf / (Rt + Rcal)). Rcal places the inflection of Vout(T) at 17.5 C, so Vout is linear
-in temperature to within 1.4% of span from -5 to 40 C. The converter forces Vout across an on-chip
+in temperature to within 1.4% of span from -5 to 40 C (an ideal converter, worked out with
+``tvfc.network``). The converter forces Vout across an on-chip
 50 kOhm resistor Rs, and a cascode mirror charges and discharges the trim capacitor C1 with an eighth
 of that current. Two comparators and an SR latch turn the ramp around at VH and VL, both divided from
 Vin, so that Vin cancels:
@@ -112,7 +113,8 @@ vdd_core, and takes its pd from the switch's pd_logic output, while the host's p
 In power-down the switch turns the logic's rail off, so the logic draws no leakage, and its outputs
 (en, sel_ref, trim, done, ref_count and cal_range) sit at vss with the rail. When pd falls the rail
 is up within 4 ns and the logic leaves reset about 25 ns later. When pd rises the logic is reset at
-once, so en falls, and the rail is cut about 25 ns later. The host must therefore read ref_count
+once, so en falls, and the rail is cut about 25 ns later. These times are from transients of the
+switch cell's schematic alone at the three corners, with 10 pF and 24 kOhm on its rail. The host must therefore read ref_count
 after done and before it raises pd.
 
 Operating conditions
@@ -212,6 +214,11 @@ clock through gates of their own, which pass only the edges that change them.
      - about 99 us
      - circuit slower than the range
 
+The whole calibration is 76.7, 79.1 and 75.8 us at tt, ss_cold and ff_hot (caltime, model, CI run of
+commit e5d1053), and the sixth trial 99.2 us in the logic's testbench at ff_hot's parameters with
+the circuit made 38% slower (tests/rtl, model). A whole wake-up of the transistors with the logic
+co-simulated took 74.8 us at tt (wake, extracted core, same run).
+
 The model's calibration at tt, with the trim code, sel_ref and done:
 
 .. image:: tvfc_calibration.png
@@ -283,7 +290,7 @@ The terms do not add, because each is its own worst over the range and they part
 Using ref_count in place of a nominal 1.00 MHz removes the trim step from the error. The count is an
 integer, so it carries up to half a count of quantisation, 0.1% of the reference frequency at 512.
 That share of the temperature error is largest at 40 C, where a half count gives 0.10 C, and 0.06 C
-at -5 C. A host that takes 1.00 MHz for the reference instead adds up to half a trim step, 0.8%.
+at -5 C (worked out with ``tvfc.network`` for an ideal converter). A host that takes 1.00 MHz for the reference instead adds up to half a trim step, 0.8%.
 
 Board parts
 -----------

@@ -495,8 +495,8 @@ frequency. The scaled model's search gives the code that every oscillator bench 
 
 C1 is not the sum of its bits
    The model's frequency at the reference agreed with the transient at the code that scaled it but
-   read 0.48% low at the next code (model_reference, tt, code 14 against 13). The AC capacitance of
-   the drawn array at all 32 codes departed from the sum of its bits by up to -0.27 pF: two bits on
+   read 0.48% low at the next code (model_reference, tt, code 14 against 13; agree on the extracted
+   core). The AC capacitance of the extracted array at all 32 codes (hand AC runs at tt) departed from the sum of its bits by up to -0.27 pF: two bits on
    together give less than their sum, by 118 fF at code 14 (bits 1, 2 and 3), because their plates
    share wiring in the layout. A term for each pair of bits, from ten more AC runs, fits all 32 codes
    within 9 fF, and the row reads 0.005% at tt (``signoff sim signoff/tvfc.toml agree --corner tt``);
@@ -509,7 +509,8 @@ C1 read high at 1 MHz
 
 Block deck slowed by a reset at each code
    Setting each AC's code with alterparam and reset took the core deck to 30 CPU seconds. The bits
-   are now set with alter, at the same capacitance to the printed digit, in 16 s.
+   are now set with alter, at the same capacitance to the printed digit, in 16 s (hand runs of the
+   deck at tt on the extracted core).
 
 Unscaled model fast by 1 to 2.4%
    Before its scale, the model runs 1.41% fast at tt, 1.02% at ss_cold and 2.35% at ff_hot (caltime,
@@ -522,7 +523,8 @@ Unscaled model fast by 1 to 2.4%
 Reference transient too short for a slow circuit
    With the planted fault tests/faults/vl_wrong_tap.patch the circuit runs at 0.63 MHz, and the
    transient at the reference, sized for 1 MHz, saw one rising edge and stopped the bench. The run is
-   now sized on the model's own frequency at that code, and the fault reads 130 us on cal_time at tt.
+   now sized on the model's own frequency at that code, and the fault reads 130 us on cal_time at tt
+   (caltime on a patched copy, model with the extracted core's transient).
 
 Calibration logic
 -----------------
@@ -533,8 +535,9 @@ done one cycle early
 
 Logic leakage over the power-down limit
    With the synthesised logic as transistors (690 kit cells, 93 of them flip-flops), the ipd bench
-   read 6.07 uA at ff_hot against the 2 uA limit, nearly all of it on vdd_core. One sg13g2_dfrbpq_1
-   leaks 21 nA at ff_hot and a two-input gate about 1.4 nA, so no smaller logic would fit beside the
+   read 6.07 uA at ff_hot against the 2 uA limit, nearly all of it on vdd_core (signoff sim ipd, the
+   kit cells' schematics with the rest of the IP). One sg13g2_dfrbpq_1 leaks 21 nA at ff_hot and a
+   two-input gate about 1.4 nA (hand operating points of one cell), so no smaller logic would fit beside the
    analog part's share. The logic now runs from its own rail, vdd_logic, through a header switch
    (tvfc_logic_power, a 50 um core PMOS) that pd turns off, with a small NMOS that holds the rail at
    vss meanwhile. In power-down the logic and its switch then draw 0.19 uA at ff_hot (an operating
@@ -548,22 +551,26 @@ Logic released before its rail was up, cut before its reset
    late, drives the logic's pd input, and the header's gate, which falls with pd and rises late.
    On the way up the rail is within 5% 2 to 4 ns after pd falls, and pd_logic falls 22 to 26 ns
    after it; on the way down pd_logic rises within 1 ns and the header opens 24 to 26 ns later, at
-   every corner (the cell alone with 10 pF and 24 kOhm on its rail). The first cut with thick-oxide
+   every corner (hand transients of the cell's schematic alone, with 10 pF and 24 kOhm on its rail). The first cut with thick-oxide
    gates took 93 ns to raise the rail at ss_cold, because their threshold leaves little drive at
    1.08 V; core devices add about 10 nA of leakage and switch in nanoseconds. ref_count and cal_range
    now reset with the rest of the logic, because their flip-flops lose their state with the rail.
 
 Logic clock current over the active-current limit
    With all 93 flip-flops on one gated clock, OpenSTA put the logic's current at 140 uA during a
-   calibration (synthesised netlist, typical Liberty, clock at 32 MHz, data at 0.1 toggles a cycle),
-   and the routed logic at 131 uA even after the next fix. With the analog part's 271 uA on Rref
+   calibration (hand run of flow/power.tcl on the synthesised netlist, typical Liberty, clock at
+   32 MHz, data at 0.1 toggles a cycle), and the routed logic at 131 uA even after the next fix
+   (hand run on a routed design of flow/run_flow.sh). With the analog part's 271 uA on Rref
    that exceeds the 400 uA limit. The 45 flip-flops of the trial results and the held count now take
    their clock through two more clock gates, which pass only the edges that change them, and the
    clock tree is built of sg13g2_buf_2 in place of the flow's sg13g2_buf_8, whose tree drew a third
-   of the routed logic's power. The routed logic then draws 111 uA by the same estimate. A
-   transistor run of the synthesised netlist before these changes read 106 uA over the start-up
-   wait alone, where only the timer counts, and took 16 CPU minutes for 0.9 us, so the iq bench
-   takes OpenSTA's estimate (flow/power.tcl) on a routed logic of its own.
+   of the routed logic's power. The routed logic then draws 111 uA by the same estimate (iq, CI run
+   of commit e5d1053). A transistor run of the synthesised netlist before these changes read 106 uA
+   over the start-up wait alone, where only the timer counts, and took 16 CPU minutes for 0.9 us
+   (a deck of the kit cells' schematics, not kept), so the iq bench takes OpenSTA's estimate on a
+   routed logic of its own. OpenSTA gives every pin behind a clock gate the full clock's activity,
+   even with set_sense -stop_propagation at the gate, so flow/power.tcl lists the cells behind the
+   trial and hold gates and tvfc/bench.py scales their power by the edges that the gates pass.
 
 Clock-gate model in Icarus
    Icarus does not parse the kit's whole cell library (ifnone on edge-sensitive paths). The build takes
@@ -885,8 +892,7 @@ about 2.2 ms, 80% of it loading the device matrix), so the time goes into fewer 
 - A frequency is measured over one period, because a settled period repeats within 60 ppm and one
   period gives the count to a tenth of a count. A code step settles in one period.
 - Every operating point of the whole circuit and of the core deck ends in gmin stepping, because
-  the off trim plates float, so ngspice skips the direct Newton attempt (noopiter), which saved 13%
-  of f25 at tt with the same figures.
+  the off trim plates float, so ngspice skips the direct Newton attempt (noopiter).
 - The model's search costs each oscillator bench its three block decks (5, 15 to 20 and 10 CPU
   seconds) and one reference transient of about 3 us (35 to 55 CPU seconds). There are 38 such
   searches in a CI run, about a third of its time, because benches share no results and each
@@ -896,7 +902,9 @@ about 2.2 ms, 80% of it loading the device matrix), so the time goes into fewer 
 - The wake bench's 32 MHz clock runs inside the co-simulated logic (tests/rtl/tvfc_cal_cosim.sv), so
   the analog solver never steps through its edges.
 
-Three ways failed. reltol = 2e-4 saved nothing at tt (2.91 CPU minutes for f25 against 2.75) and
-moved the ss_cold reference by 0.03%, enough to hold code 4 in place of 3. KLU took the core deck
-from 20 to 31 CPU seconds (it ran on two threads), and .nodeset on the trim plates left every
-operating point in gmin stepping.
+Three ways failed. reltol = 2e-4 saved nothing at tt (2.91 CPU minutes for f25 against 2.75,
+signoff sim f25 on a copy at the three corners) and moved the ss_cold reference by 0.03%, enough
+to hold code 4 in place of 3. KLU took the core deck from 20 to 31 CPU seconds (it ran on two
+threads), and .nodeset on the trim plates left every operating point in gmin stepping (hand runs
+of the core deck at ss_cold). noopiter saved 13% of f25 at tt (2.39 against 2.75 CPU minutes,
+signoff sim f25) with the same figures.

@@ -46,6 +46,14 @@ def model_points(folder):
     return bench.TERR_POINTS, frequency
 
 
+def label(axes, xlabel, ylabel, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    if legend:
+        axes.legend()
+
+
 def save(figure, target, run, what):
     figure.suptitle(f"{what}; {run}", fontsize=7, y=0.02, va="bottom")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
@@ -61,10 +69,7 @@ def plot_transfer(spec, target, run):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(model_celsius, model_frequency / 1e6, "-", label="model")
     axes.plot(celsius, frequency / 1e6, "o", label="transistors, extracted core")
-    axes.set_xlabel("thermistor temperature (C)")
-    axes.set_ylabel("output frequency (MHz)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
+    label(axes, "thermistor temperature (C)", "output frequency (MHz)")
     save(figure, target, run, "tt, calibrated code")
 
 
@@ -76,9 +81,7 @@ def plot_linearity(spec, target, run):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(celsius, error, "o-")
     axes.axhline(0.0, color="black", linewidth=0.5)
-    axes.set_xlabel("thermistor temperature (C)")
-    axes.set_ylabel("linearity error (% of span)")
-    axes.grid(True, alpha=0.3)
+    label(axes, "thermistor temperature (C)", "linearity error (% of span)", legend=False)
     save(figure, target, run, f"transistors with the extracted core at tt, largest {measure.linearity_error(celsius, frequency):.3f}%")
 
 
@@ -92,10 +95,7 @@ def plot_temperature_error(spec, target, run):
         reference = network.reference_frequency(figure_of(folder, "ref_count"))
         axes.plot(celsius, bench.readback_errors(found, celsius, reference), label=corner)
     axes.axhline(0.0, color="black", linewidth=0.5)
-    axes.set_xlabel("thermistor temperature (C)")
-    axes.set_ylabel("temperature error (C)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
+    label(axes, "thermistor temperature (C)", "temperature error (C)")
     save(figure, target, run, "model, calibrated at each corner, read back with the held count")
 
 
@@ -112,10 +112,7 @@ def plot_startup(spec, target, run):
         axes.axhline(level, color="grey", linestyle="--", linewidth=0.8)
     axes.set_ylim(-10, 5)
     axes.set_xlim(0, None)
-    axes.set_xlabel("time from en rising (us)")
-    axes.set_ylabel("period frequency from final (%)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
+    label(axes, "time from en rising (us)", "period frequency from final (%)")
     save(figure, target, run, "transistors with the extracted core at tt, reference selected")
 
 

@@ -3,6 +3,7 @@
 import importlib.util
 import os
 import pathlib
+import re
 
 import pytest
 
@@ -133,3 +134,29 @@ def test_command_fails_on_a_missing_kit(tmp_path):
     output = tmp_path / "counter.spice"
     assert netlist_spice.main([str(CASE), str(output), "--kit", str(tmp_path / "nokit.spice")]) == 1
     assert not output.exists()
+
+
+def rtl_pins():
+    """tvfc_cal's ports in the RTL's order, buses as the netlist writer spells their bits."""
+    text = (ROOT / "rtl/tvfc_cal.sv").read_text()
+    header = text[text.index(") (") + 3:text.index(");")]
+    pins = []
+    for line in header.splitlines():
+        found = re.search(r"(?:input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", line)
+        if found:
+            width, name = found.groups()
+            pins += [f"{name}_{bit}" for bit in range(int(width), -1, -1)] if width else [name]
+    return pins
+
+
+def test_power_down_deck_wires_the_logic_in_its_port_order():
+    # the deck connects tvfc_cal by position, so its nets must follow the RTL's ports one for one
+    deck = (ROOT / "benches/ipd.sp").read_text()
+    found = re.search(r"^xlogic (.*?)\s+tvfc_cal$", deck.replace("\n+", " "), re.M)
+    nets = found.group(1).split()
+    pins = rtl_pins() + ["vdd", "vss"]
+    assert len(nets) == len(pins) == 26
+    expected = {"trim_4": "trim4", "trim_0": "trim0", "ref_count_10": "count10", "ref_count_0": "count0",
+                "pd": "pd_logic", "vdd": "vdd_logic", "vss": "0"}
+    for pin, net in zip(pins, nets):
+        assert net == expected.get(pin, pin.replace("trim_", "trim").replace("ref_count_", "count")), pin

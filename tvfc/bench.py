@@ -110,9 +110,6 @@ def logic_sources(phases, stop, held=False):
         lines.append(f"rt{bit} t{bit}_src trim{bit} 1k")
     if held:
         lines.append(HOLDS)
-    # go straight to gmin stepping: Newton alone never finds the operating point, where the off trim
-    # plates float, and its failed attempt costs about 3 CPU seconds a run
-    lines.append(".options noopiter")
     return "\n".join(lines)
 
 
