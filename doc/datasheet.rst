@@ -168,7 +168,7 @@ Electrical characteristics
 
 The table gives every row of the specification over the three corners, as the CI run of commit
 e5d1053 (``.ci/run`` on a clean clone, both sign-off configurations ending in SIGNOFF PASS) measured
-it. doc/characteristics.py wrote it from that run's values.csv files. Min and max are over the
+it; the run of commit 243e2db gave the same values. doc/characteristics.py wrote it from that run's values.csv files. Min and max are over the
 corners (and the mismatch samples, where the Where column says so), and Typ is the worst value at
 tt. "Transistors, extracted core" means a whole-circuit
 transistor simulation in which the voltage-to-current core (converter, Rs, mirror, C1 with Rz) is

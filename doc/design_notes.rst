@@ -807,7 +807,9 @@ Sign-off time
 
 The whole ``.ci/run`` on a clean clone of commit e5d1053 took 40.7 minutes on this machine's 8
 cores and 182.8 CPU minutes (181.4 user, 1.4 sys), as the CPU report at its end prints. That is
-over the 150 CPU minutes that CI keeps to, and about 95 minutes on a 2-core machine. The first run
+over the 150 CPU minutes that CI keeps to. A second run on a clean clone of commit 243e2db, on a
+quieter machine, gave the same values.csv in 36.1 minutes and 165.5 CPU minutes (164.3 user, 1.2
+sys), about 85 minutes on a 2-core machine. The first run
 with the model's search in every oscillator bench (``make test`` in the working tree, the same
 circuit before noopiter below) took 174 CPU minutes; the one before the model, 90. The model's
 search and the rows on the model account for the difference.

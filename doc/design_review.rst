@@ -195,7 +195,8 @@ table gives the failing case, its severity, what the design does about it, and t
      - f25, lin, vfc, startup, iq, psr, loop_delay and wake print the model's code
    * - R4-5
      - With the model's search in every oscillator bench, each mismatch sample repeating it on
-       nominal devices, and the rows on the model, CI takes 182.8 CPU minutes against 150.
+       nominal devices, and the rows on the model, CI takes 165.5 CPU minutes against 150 (clean clone of
+       243e2db).
      - Erodes landing
      - Operating points skip the direct Newton attempt that never converges (13% of a whole-circuit
        run). The rest stays open in signoff/pending (ci_cpu).

@@ -84,8 +84,10 @@ reference transient, and at ff_hot that put it on code 25, the neighbour of a ne
 counts 508 and 515). The two stretch rows are met at every corner where they are judged.
 
 That `.ci/run` took 40.7 minutes on this machine's 8 cores and 182.8 CPU minutes (181.4 user, 1.4
-sys, printed at its end). That is over the 150 CPU minutes that CI keeps to, about 95 minutes on a
-2-core machine, and the miss stands in signoff/pending (ci_cpu). doc/design_notes.rst (Sign-off
+sys, printed at its end). A second `.ci/run` on a clean clone of commit 243e2db, which moved a
+solver option into the deck template and added a test, gave the same values.csv in 36.1 minutes
+and 165.5 CPU minutes (164.3 user, 1.2 sys). That is over the 150 CPU minutes that CI keeps to,
+about 85 minutes on a 2-core machine, and the miss stands in signoff/pending (ci_cpu). doc/design_notes.rst (Sign-off
 time) gives each bench's share and what was tried.
 
 ## Getting started
