@@ -73,7 +73,9 @@ end
 
 * C1 at codes of one and two bits from the ramp's admittance at 100 kHz, where the series
 * resistance is negligible, and the series resistance at 1 MHz, where it is not
-* The bits are set with alter, because a reset for each code costs more than the AC itself.
+* The bits are set with alter, because a reset for each code costs more than the AC itself, and one
+* AC gives both frequencies (100 kHz steps, the first and the tenth point), because each AC costs
+* an operating point.
 alter vs1 dc=$vsupply
 alter vs2 dc=0
 alter vout dc=$vref
@@ -92,13 +94,13 @@ foreach trial $codes
   alter vt3 dc = $vsupply*bit
   let word = floor(word/2)
   alter vt4 dc = $vsupply*word
-  ac lin 1 100k 100k
-  let value = imag(-i(vramp))
+  ac lin 10 100k 1meg
+  let admittance = -i(vramp)
+  let value = imag(admittance[0])
   echo "y_100k_$$trial = $$&value"
   foreach other $rz_codes
     if $$trial = $$other
-      ac lin 1 1meg 1meg
-      let value = real(-i(vramp))
+      let value = real(admittance[9])
       echo "g_1meg_$$trial = $$&value"
     end
   end

@@ -83,16 +83,18 @@ def test_held_start_enables_from_time_zero_and_holds_the_ramp():
 class FakeRuns:
     """A context whose held operating point fails, recording each run's start and length."""
 
-    def __init__(self, fail_held):
+    def __init__(self, fail_held, ended=None):
         self.scale = None
         self.fail_held = fail_held
+        self.ended = ended
         self.starts = []
 
-    def transient(self, name, tth, phases, stop, vdd=None, vectors=(), held=False):
-        self.starts.append((held, stop))
+    def transient(self, name, tth, phases, stop, vdd=None, vectors=(), held=False, end_after=None):
+        self.starts.append((held, stop, end_after))
         if held and self.fail_held:
             raise bench.OperatingPointError("no operating point")
-        return {"held": held}
+        end = stop if self.ended is None else self.ended
+        return {"held": held, "time": np.array([0.0, end])}
 
 
 @pytest.mark.parametrize("fail_held", [False, True])
@@ -100,10 +102,52 @@ def test_run_falls_back_to_power_down_when_the_held_point_fails(fail_held):
     runs = FakeRuns(fail_held)
     columns, windows = bench.Context.phased(runs, "probe", 25, [(True, 13)], bench.PERIODS)
     settle = bench.SETTLE if fail_held else bench.HELD_SETTLE
-    assert columns == {"held": not fail_held}
+    assert columns["held"] == (not fail_held)
     assert windows[0][0] == pytest.approx(settle)
-    assert [held for held, _ in runs.starts] == ([True, False] if fail_held else [True])
+    assert [held for held, _, _ in runs.starts] == ([True, False] if fail_held else [True])
     assert runs.starts[-1][1] == pytest.approx(windows[0][1])
+
+
+def test_run_ends_after_the_last_windows_periods_and_its_window_with_it():
+    # two steps: the end comes after the second step's settling and one period at the margin's
+    # frequency, inside its length, and the last window closes where the run ended
+    runs = FakeRuns(False, ended=5.0e-6)
+    runs.scale = 1.0
+    steps = [(True, 13), (True, 14)]
+    _, windows = bench.Context.phased(runs, "probe", 25, steps, 1)
+    (_, stop, end_after), = runs.starts
+    period = 1 / (0.93 * bench.expected_frequency(True, 25, 14))
+    assert end_after == pytest.approx(windows[1][0] + period)
+    assert windows[0][1] < end_after < stop
+    assert windows[1] == (pytest.approx(windows[1][0]), 5.0e-6)
+    _, _ = bench.Context.phased(runs, "probe", 25, steps, 1, extra=0.25)
+    assert runs.starts[-1][2] == pytest.approx(end_after + 0.25 * period)
+
+
+def test_spare_period_shortens_every_step_but_the_last():
+    # a turn's window needs about a third of a spare period; the last step keeps its whole spare
+    # period as the limit of the run
+    runs = FakeRuns(False)
+    runs.scale = 1.0
+    steps = [(False, 0), (False, 31)]
+    _, whole = bench.Context.phased(runs, "probe", 40, steps, 1)
+    _, short = bench.Context.phased(runs, "probe", 40, steps, 1, spare=0.35)
+    first = 1 / (0.93 * bench.expected_frequency(False, 40, 0))
+    assert whole[0][1] - whole[0][0] == pytest.approx(2 * first)
+    assert short[0][1] - short[0][0] == pytest.approx(1.35 * first)
+    last = [stop for _, stop, _ in runs.starts]
+    assert last[0] - last[1] == pytest.approx(0.65 * first)
+
+
+def test_end_lines_pause_at_osc_low_after_the_time_then_at_its_rise(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_CORE", "1.32")
+    first, then = bench.end_lines(2.0e-6, 3.0e-6)
+    assert first == "stop when time > 2e-06 when v(osc) < 0.66"
+    assert then.splitlines() == ["let reached = time[length(time) - 1]", "if reached < 2.999999e-06",
+                                 "  delete all", "  stop when v(osc) > 0.66", "  resume", "end"]
+    assert bench.end_lines(None, 3.0e-6) == ("", "")
+    with pytest.raises(ValueError):
+        bench.end_lines(3.5e-6, 3.0e-6)
 
 
 class FakeReference:

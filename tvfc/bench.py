@@ -79,13 +79,38 @@ def expected_frequency(sel, tth, code, scale=1.0):
     return scale * 1e6 * ratio * (base + CENTRE_CODE) / (base + code)
 
 
-def phase_length(settle, periods, frequency, margin=LENGTH_MARGIN):
-    """Time that a phase needs: its settling, then the periods and one more at a margin below frequency."""
-    return settle + (periods + 1) / (frequency * margin)
+def phase_length(settle, periods, frequency, margin=LENGTH_MARGIN, spare=1.0):
+    """Time that a phase needs: its settling, then the periods and a spare one at a margin below
+    frequency. A whole period between two rising edges needs the spare period; a whole turn of
+    each kind, about a third of one."""
+    return settle + (periods + spare) / (frequency * margin)
 
 
 # ramp inside the window and charging, so that the operating point exists with the oscillator enabled
 HOLDS = ".ic v(xtop.ramp)=0.5 v(xtop.s1)={vsupply} v(xtop.s2)=0 v(xtop.osc_h)={vsupply}"
+
+
+def end_lines(after, stop):
+    """ngspice control lines that end a run at the first rising edge of osc after a time.
+
+    The run pauses at the first point after that time with osc low, then at the next point with osc
+    high, which is the rising edge; wrdata then writes the run up to it. A run that reaches its stop
+    time (its last point) before the first pause is not resumed. Two empty lines where no end is
+    asked for.
+    """
+    if after is None:
+        return "", ""
+    if not 0 < after < stop:
+        raise ValueError(f"the end of a run, after {after:g} s, must fall inside the run of {stop:g} s")
+    level = f"{half_level():.6g}"
+    first = f"stop when time > {after:.6g} when v(osc) < {level}"
+    then = "\n".join(["let reached = time[length(time) - 1]",
+                      f"if reached < {stop - 1e-12:.9g}",
+                      "  delete all",
+                      f"  stop when v(osc) > {level}",
+                      "  resume",
+                      "end"])
+    return first, then
 
 
 def logic_sources(phases, stop, held=False):
@@ -129,19 +154,22 @@ class Context:
         # measured over expected frequency, learnt from the first run
         self.scale = None
 
-    def transient(self, name, tth, phases, stop, vdd=None, vectors=("v(osc)",), held=False):
+    def transient(self, name, tth, phases, stop, vdd=None, vectors=("v(osc)",), held=False, end_after=None):
         """Run the whole circuit through its phases; return the saved vectors by name.
 
-        A run that ngspice stops on its time step is run again with a smaller step limit. A held start
-        whose operating point fails raises OperatingPointError, and a start from power-down is rerun
-        from zero (uic).
+        end_after: end the run at the first rising edge of osc after this time, and at stop at the
+        latest. A run that ngspice stops on its time step is run again with a smaller step limit. A
+        held start whose operating point fails raises OperatingPointError, and a start from
+        power-down is rerun from zero (uic).
         """
         self.runs += 1
         steps = ", ".join(f"{phase.start * 1e6:.1f} us: {'reference' if phase.sel else 'thermistor'} code {phase.code}"
                           for phase in phases)
         begin = "held operating point" if held else "power-down"
-        print(f"running {name}: thermistor {tth} C from the {begin}, {steps}, to {stop * 1e6:.1f} us", flush=True)
+        until = f"to the first rising edge of osc after {end_after * 1e6:.2f} us, at most " if end_after else "to "
+        print(f"running {name}: thermistor {tth} C from the {begin}, {steps}, {until}{stop * 1e6:.1f} us", flush=True)
         board = board_text()
+        first, then = end_lines(end_after, stop)
         out = self.folder / f"{name}.txt"
         limits = iter(RETRY_LIMITS)
         limit, start = "", ""
@@ -149,7 +177,8 @@ class Context:
             deck = string.Template((ROOT / "benches/osc_tran.cir").read_text()).substitute(
                 title=name, header=self.header, netlist=self.netlist, board=board, tth=tth,
                 vsupply=self.vdd if vdd is None else vdd, sources=logic_sources(phases, stop, held),
-                tstop=f"{stop:.6g}", limit=(limit or ("0 2n" if start else "")) + start, out=out, vectors=" ".join(vectors))
+                tstop=f"{stop:.6g}", limit=(limit or ("0 2n" if start else "")) + start, out=out, vectors=" ".join(vectors),
+                end_first=first, end_then=then)
             path = self.folder / f"{name}.sp"
             path.write_text(deck)
             log = self.folder / f"{name}.log"
@@ -175,10 +204,13 @@ class Context:
             raise SimulationError(f"ngspice failed in {name} after {attempt + 1} attempts; see {log}")
         return measure.read_wrdata(out, vectors)
 
-    def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",)):
+    def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",), extra=0.0, spare=1.0):
         """Run (sel, code) steps one after another; return the vectors and each step's window.
 
         The run starts enabled from the held operating point, or from power-down where that fails.
+        It ends at the first rising edge of osc after the last step's settling and its periods (and
+        extra periods) at the margin's frequency, which leaves the periods whole in the last window;
+        the length of the last step stays the limit. spare: as in phase_length.
         """
         margin = LENGTH_MARGIN if self.scale is None else 0.93
         scale = self.scale or 1.0
@@ -192,12 +224,15 @@ class Context:
                     settle = SELECT_SETTLE
                 else:
                     settle = CODE_SETTLE_PERIODS / (expected * margin)
-                length = phase_length(settle, periods, expected, margin)
+                length = phase_length(settle, periods, expected, margin, spare if index < len(steps) - 1 else 1.0)
                 phases.append(Phase(start, sel, code))
                 windows.append((start + settle, start + length))
+                end_after = start + settle + (periods + extra) / (expected * margin)
                 start += length
             try:
-                return self.transient(name, tth, phases, start, vdd, vectors, held), windows
+                columns = self.transient(name, tth, phases, start, vdd, vectors, held, end_after=end_after)
+                windows[-1] = (windows[-1][0], float(columns["time"][-1]))
+                return columns, windows
             except OperatingPointError as error:
                 print(f"{error}; rerun from power-down", flush=True)
 
@@ -497,8 +532,11 @@ def loop_delay(ctx):
     vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
     seen = {}
     for tth in (-5.0, 40.0):
+        # A window needs one whole turn of each kind with its fitted lines (25 mV, about 0.07 of a
+        # period, on each side), so a code's window is 1.45 periods long; the last one runs a quarter
+        # period more before the edge that ends the run, whose own turn has no line after it.
         columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, code) for code in codes], 1,
-                                      vectors=vectors)
+                                      vectors=vectors, extra=0.25, spare=0.35)
         for code, window in zip(codes, windows):
             charge = charge_voltage(columns[top], columns[base], code, units)
             td_top, td_bottom, slope_up, slope_down = overshoot_delays(
