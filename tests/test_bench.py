@@ -120,23 +120,11 @@ def test_run_ends_after_the_last_windows_periods_and_its_window_with_it():
     assert end_after == pytest.approx(windows[1][0] + period)
     assert windows[0][1] < end_after < stop
     assert windows[1] == (pytest.approx(windows[1][0]), 5.0e-6)
-    _, _ = bench.Context.phased(runs, "probe", 25, steps, 1, extra=0.25)
-    assert runs.starts[-1][2] == pytest.approx(end_after + 0.25 * period)
-
-
-def test_spare_period_shortens_every_step_but_the_last():
-    # a turn's window needs about a third of a spare period; the last step keeps its whole spare
-    # period as the limit of the run
-    runs = FakeRuns(False)
-    runs.scale = 1.0
-    steps = [(False, 0), (False, 31)]
-    _, whole = bench.Context.phased(runs, "probe", 40, steps, 1)
-    _, short = bench.Context.phased(runs, "probe", 40, steps, 1, spare=0.35)
-    first = 1 / (0.93 * bench.expected_frequency(False, 40, 0))
-    assert whole[0][1] - whole[0][0] == pytest.approx(2 * first)
-    assert short[0][1] - short[0][0] == pytest.approx(1.35 * first)
-    last = [stop for _, stop, _ in runs.starts]
-    assert last[0] - last[1] == pytest.approx(0.65 * first)
+    runs.ended = None
+    _, windows = bench.Context.phased(runs, "probe", 25, steps, 1, end=False)
+    (_, stop, end_after) = runs.starts[-1]
+    assert end_after is None
+    assert windows[1][1] == pytest.approx(stop)
 
 
 def test_end_lines_pause_at_osc_low_after_the_time_then_at_its_rise(monkeypatch):

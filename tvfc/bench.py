@@ -79,11 +79,9 @@ def expected_frequency(sel, tth, code, scale=1.0):
     return scale * 1e6 * ratio * (base + CENTRE_CODE) / (base + code)
 
 
-def phase_length(settle, periods, frequency, margin=LENGTH_MARGIN, spare=1.0):
-    """Time that a phase needs: its settling, then the periods and a spare one at a margin below
-    frequency. A whole period between two rising edges needs the spare period; a whole turn of
-    each kind, about a third of one."""
-    return settle + (periods + spare) / (frequency * margin)
+def phase_length(settle, periods, frequency, margin=LENGTH_MARGIN):
+    """Time that a phase needs: its settling, then the periods and one more at a margin below frequency."""
+    return settle + (periods + 1) / (frequency * margin)
 
 
 # ramp inside the window and charging, so that the operating point exists with the oscillator enabled
@@ -204,13 +202,13 @@ class Context:
             raise SimulationError(f"ngspice failed in {name} after {attempt + 1} attempts; see {log}")
         return measure.read_wrdata(out, vectors)
 
-    def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",), extra=0.0, spare=1.0):
+    def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",), end=True):
         """Run (sel, code) steps one after another; return the vectors and each step's window.
 
         The run starts enabled from the held operating point, or from power-down where that fails.
-        It ends at the first rising edge of osc after the last step's settling and its periods (and
-        extra periods) at the margin's frequency, which leaves the periods whole in the last window;
-        the length of the last step stays the limit. spare: as in phase_length.
+        With end, it ends at the first rising edge of osc after the last step's settling and its
+        periods at the margin's frequency, which leaves the periods whole in the last window; the
+        length of the last step stays the limit. Without, it runs the whole length of its last step.
         """
         margin = LENGTH_MARGIN if self.scale is None else 0.93
         scale = self.scale or 1.0
@@ -224,10 +222,10 @@ class Context:
                     settle = SELECT_SETTLE
                 else:
                     settle = CODE_SETTLE_PERIODS / (expected * margin)
-                length = phase_length(settle, periods, expected, margin, spare if index < len(steps) - 1 else 1.0)
+                length = phase_length(settle, periods, expected, margin)
                 phases.append(Phase(start, sel, code))
                 windows.append((start + settle, start + length))
-                end_after = start + settle + (periods + extra) / (expected * margin)
+                end_after = start + settle + periods / (expected * margin) if end else None
                 start += length
             try:
                 columns = self.transient(name, tth, phases, start, vdd, vectors, held, end_after=end_after)
@@ -532,11 +530,12 @@ def loop_delay(ctx):
     vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
     seen = {}
     for tth in (-5.0, 40.0):
-        # A window needs one whole turn of each kind with its fitted lines (25 mV, about 0.07 of a
-        # period, on each side), so a code's window is 1.45 periods long; the last one runs a quarter
-        # period more before the edge that ends the run, whose own turn has no line after it.
+        # Each code runs its whole length: the turns that the measure takes, the last whole ones of
+        # each window, then lie a period or two after the code's change, as settled as a frequency's
+        # period. Ending at the first edge after one period measured turns a period earlier, and moved
+        # the fixed delay by up to 1.2 ns (design notes, Sign-off time).
         columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, code) for code in codes], 1,
-                                      vectors=vectors, extra=0.25, spare=0.35)
+                                      vectors=vectors, end=False)
         for code, window in zip(codes, windows):
             charge = charge_voltage(columns[top], columns[base], code, units)
             td_top, td_bottom, slope_up, slope_down = overshoot_delays(
