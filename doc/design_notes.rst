@@ -488,8 +488,8 @@ with tvfc_cal takes about 40 ms in Icarus.
 
 Its parameters come from three block decks at the bench's own corner, through the corner's header
 and the extracted core: benches/model_front.cir (bias, amplifier, switches and thresholds, about
-5 CPU seconds), benches/model_core.cir (converter, mirror and C1, 16 s) and benches/model_decision.cir
-(comparators and latch on two ramp slopes, 12 s). One transistor transient of the oscillator at the
+3 CPU seconds), benches/model_core.cir (converter, mirror and C1, 10 s) and benches/model_decision.cir
+(comparators and latch on two ramp slopes, 8 to 10 s), in the CI run of commit a7f364f. One transistor transient of the oscillator at the
 reference, at the code that the model holds before it is scaled, then gives the scale of the model's
 frequency. The scaled model's search gives the code that every oscillator bench runs.
 
@@ -500,7 +500,8 @@ C1 is not the sum of its bits
    together give less than their sum, by 118 fF at code 14 (bits 1, 2 and 3), because their plates
    share wiring in the layout. A term for each pair of bits, from ten more AC runs, fits all 32 codes
    within 9 fF, and the row reads 0.005% at tt (``signoff sim signoff/tvfc.toml agree --corner tt``);
-   in the CI run of commit e5d1053 it read 0.007, 0.011 and 0.011% at tt, ss_cold and ff_hot.
+   in the CI run of commit e5d1053 it read 0.007, 0.011 and 0.011% at tt, ss_cold and ff_hot, and in
+   that of a7f364f 0.001, 0.009 and 0.011%.
 
 C1 read high at 1 MHz
    The first cut took C1 from the ramp's admittance at 1 MHz, where the series resistance of the
@@ -510,15 +511,15 @@ C1 read high at 1 MHz
 Block deck slowed by a reset at each code
    Setting each AC's code with alterparam and reset took the core deck to 30 CPU seconds. The bits
    are now set with alter, at the same capacitance to the printed digit, in 16 s (hand runs of the
-   deck at tt on the extracted core).
+   deck at tt on the extracted core), and in 10 s with both frequencies from one AC (Sign-off time).
 
 Unscaled model fast by 1 to 2.4%
    Before its scale, the model runs 1.41% fast at tt, 1.02% at ss_cold and 2.35% at ff_hot (caltime,
-   model_scale_pct, CI run of commit e5d1053). The block decks measure the currents and the
+   model_scale_pct, CI runs of commits e5d1053 and a7f364f). The block decks measure the currents and the
    comparators on held or linear ramps, and miss what happens at each turn in the whole circuit,
    such as the mirror's output recovering after the steering switches. The scale from one transient takes it out, and the scaled
-   model agrees with the transistors within 0.35% at -5, 25 and 40 C at every corner (agree, same
-   run).
+   model agrees with the transistors within 0.36% at -5, 25 and 40 C at every corner (agree, same
+   runs).
 
 Reference transient too short for a slow circuit
    With the planted fault tests/faults/vl_wrong_tap.patch the circuit runs at 0.63 MHz, and the
@@ -805,18 +806,43 @@ The farthest part of an N+ area lies 2.550 um from a tie (60 N+ areas, 78 ties).
 Sign-off time
 -------------
 
-The whole ``.ci/run`` on a clean clone of commit e5d1053 took 40.7 minutes on this machine's 8
-cores and 182.8 CPU minutes (181.4 user, 1.4 sys), as the CPU report at its end prints. That is
-over the 150 CPU minutes that CI keeps to. A second run on a clean clone of commit 243e2db, on a
-quieter machine, gave the same values.csv in 36.1 minutes and 165.5 CPU minutes (164.3 user, 1.2
-sys), about 85 minutes on a 2-core machine. The first run
-with the model's search in every oscillator bench (``make test`` in the working tree, the same
-circuit before noopiter below) took 174 CPU minutes; the one before the model, 90. The model's
-search and the rows on the model account for the difference.
+CI's CPU time comes from the CPU report at the end of ``.ci/run`` on a clean clone, with shared/
+beside it, an empty HOME and this machine's 8 cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 46
+
+   * - Commit
+     - CPU minutes (user, sys)
+     - Minutes on 8 cores
+     - What it ran
+   * - e5d1053
+     - 182.8 (181.4, 1.4)
+     - 40.7
+     - the model's search in every oscillator bench, every run to its full length
+   * - 243e2db
+     - 165.5 (164.3, 1.2)
+     - 36.1
+     - the same with noopiter; the same values.csv
+   * - 7a7dc16
+     - 124.2 (123.2, 1.0)
+     - 30.2
+     - runs that end at the first edge after their periods, loop_delay's too
+   * - a7f364f
+     - 151.1 (149.9, 1.2)
+     - 37.0
+     - the same with loop_delay at its full length again
+
+The same benches cost 15 to 30% more CPU time in one run than in another on this shared machine:
+f25 at tt took 1.54 CPU minutes in the run of 7a7dc16 and 1.83 in that of a7f364f with the same
+decks, and the wake bench 18.3 and 22.4. About 5 of the 27 minutes between those two runs are
+loop_delay's, below; the rest is the machine. On a 2-core machine the run of a7f364f would take
+about 76 minutes.
 
 The table gives each command bench's own CPU time (cpu_min, user and sys of its ngspice, Icarus and
-OpenROAD runs) in that run. Faults rerun their benches in a patched copy: rz_too_short runs
-loop_delay at the three corners again, and vl_wrong_tap runs caltime.
+OpenROAD runs) in the run of a7f364f. Faults rerun their benches in a patched copy: rz_too_short
+runs loop_delay at the three corners again (14.3 CPU minutes), and vl_wrong_tap runs caltime (3.2).
 
 .. list-table::
    :header-rows: 1
@@ -827,86 +853,125 @@ loop_delay at the three corners again, and vl_wrong_tap runs caltime.
      - ss_cold
      - ff_hot
    * - f25
-     - 2.3
-     - 2.4
-     - 2.4
+     - 1.8
+     - 1.9
+     - 1.9
    * - lin (ten points)
-     - 7.6
+     - 5.6
      -
      -
    * - startup
-     - 5.1
-     - 3.8
-     - 4.0
+     - 4.6
+     - 3.5
+     - 3.6
    * - iq (with the logic's flow)
-     - 7.1
+     - 5.8
      -
      -
    * - psr
-     - 3.2
-     - 4.7
-     - 2.7
+     - 2.0
+     - 3.8
+     - 1.9
    * - vfc, nominal
-     - 3.5
-     - 3.4
-     - 3.5
+     - 2.3
+     - 2.6
+     - 2.5
    * - vfc, five mismatch samples
-     - 3.7, 3.6, 3.8, 3.7, 3.6
+     - 2.6, 2.6, 2.8, 2.8, 2.6
      -
      -
    * - loop_delay
-     - 6.1
-     - 6.3
-     - 5.1
+     - 4.7
+     - 5.5
+     - 4.6
    * - coverage, five mismatch samples
      -
-     - 1.3, 1.3, 1.3, 1.2, 1.1
-     - 2.1, 2.2, 2.1, 2.2, 1.9
+     - 1.3, 1.2, 1.1, 1.2, 0.9
+     - 1.7, 1.5, 1.5, 1.5, 1.5
    * - wake
-     - 24.5
+     - 22.4
      -
      -
    * - caltime
-     - 1.1
-     - 1.6
-     - 1.3
+     - 0.9
+     - 1.5
+     - 1.0
    * - terr
-     - 1.2
-     - 1.9
-     - 1.2
+     - 0.8
+     - 1.6
+     - 1.0
    * - agree
-     - 4.4
-     - 5.3
-     - 4.5
-   * - flow (no corner)
+     - 4.6
+     - 3.9
      - 3.5
+   * - flow (no corner)
+     - 3.0
      -
      -
 
-Every whole-circuit transient costs about 12 CPU seconds for each microsecond simulated (about 500
-nodes and 400 PSP devices at a mean step of 1.2 ns; one Newton iteration of the whole circuit takes
-about 2.2 ms, 80% of it loading the device matrix), so the time goes into fewer microseconds:
+Every whole-circuit transient costs about 11 CPU seconds for each microsecond simulated (about 450
+PSP devices; one Newton iteration of the whole circuit takes about 2.2 ms, 80% of it loading the
+device matrix, where a PSP device takes about 3.5 us a load and an rppd resistor 0.6 us, hand
+transients of 100 of each), so the time goes into fewer microseconds:
 
 - Each run starts enabled from an operating point with the ramp held at 0.5 V and the steering and
   the oscillator latch held in one state (.ic), which ngspice releases at time zero. The oscillator
   then runs from its first period and the amplifier and thresholds are settled at once, so a run
-  measures after 1 us in place of 5 us from power-down.
+  measures after 1 us in place of 5 us from power-down. The period that starts at release is still
+  315 to 330 ppm short, and the one from 1 us within 30 ppm of the settled one (hand runs of 9 us at
+  tt: the reference, and the thermistor at -5 and 40 C).
 - A frequency is measured over one period, because a settled period repeats within 60 ppm and one
   period gives the count to a tenth of a count. A code step settles in one period.
+- A run that measures whole periods ends at the first rising edge of osc after its last window's
+  periods (benches/osc_tran.cir): a stop pauses ngspice at the first point after that time with osc
+  low, a second at the next point with osc high, and wrdata writes the run up to there. Before, each
+  run went on to a length sized for two periods at 7% below the expected frequency. The period
+  measured is the same one, the last whole one in its window; the pause moves its closing edge by
+  16 ppm of the period (hand runs of the reference at tt with and without it). Between the runs of
+  243e2db and 7a7dc16 the frequency at 25 C moved by 20 ppm and the transfer ratio errors by up to
+  0.02% (values.csv), and loop_delay more, below. The reference
+  at tt now ends at 2.19 us in place of 3.15 us, and f25 at tt took 1.54 CPU minutes against 2.28.
+- The model's search costs each oscillator bench its three block decks (about 3, 10 and 8 to 10
+  CPU seconds) and one reference transient of about 2.2 us (about 22 CPU seconds). The core deck takes
+  both AC frequencies of a code from one analysis (ten points from 100 kHz to 1 MHz; a two-point
+  sweep gave one point), because each AC costs an operating point in gmin stepping; that saved 3 s
+  a search with the same figures. There are 38 searches in a CI run, because benches share no
+  results and each mismatch sample repeats the search on nominal devices.
 - Every operating point of the whole circuit and of the core deck ends in gmin stepping, because
   the off trim plates float, so ngspice skips the direct Newton attempt (noopiter).
-- The model's search costs each oscillator bench its three block decks (5, 15 to 20 and 10 CPU
-  seconds) and one reference transient of about 3 us (35 to 55 CPU seconds). There are 38 such
-  searches in a CI run, about a third of its time, because benches share no results and each
-  mismatch sample repeats the search on nominal devices.
 - startup runs 10 us at code 16, whose final frequency scales the model in place of a separate
   transient, and 10 us at the model's code.
 - The wake bench's 32 MHz clock runs inside the co-simulated logic (tests/rtl/tvfc_cal_cosim.sv), so
-  the analog solver never steps through its edges.
+  the analog solver never steps through its edges. The wake's 90 us still cost about a quarter
+  more a microsecond than a held run: with any XSPICE instance in the deck (the wake's bridges and
+  logic, an adc_bridge alone on osc or on a node of its own, or a gain block on nodes of its own)
+  ngspice takes about 270 steps through each turn of the ramp in place of 128, steps of 8 to 10 ps
+  where the others take 17 to 22 ps (hand runs of the wake deck over 6 us at tt, with and without
+  each instance: 55 and 40 CPU seconds). No option was found that changes it.
 
-Three ways failed. reltol = 2e-4 saved nothing at tt (2.91 CPU minutes for f25 against 2.75,
+Ending loop_delay at the first edge moved its figure
+   With the same end in loop_delay, and its code windows cut to 1.35 periods, loop_delay took 3.7 to
+   4.1 CPU minutes a corner in place of 5.1 to 6.3, but the fixed delay at ff_hot read 3.38 ns in
+   place of 2.90 (CI run of 7a7dc16): code 26's lower turn went from 2.90 to 1.21 ns and code 31's
+   from 2.62 to 3.38 ns. The measure takes the last whole turn of each window, which then came a
+   period earlier after each code change, where the turn's delay is not yet settled at the
+   nanosecond. loop_delay now runs each code its whole length again and reads 2.90 ns at ff_hot, as
+   before.
+
+Five ways failed. reltol = 2e-4 saved nothing at tt (2.91 CPU minutes for f25 against 2.75,
 signoff sim f25 on a copy at the three corners) and moved the ss_cold reference by 0.03%, enough
 to hold code 4 in place of 3. KLU took the core deck from 20 to 31 CPU seconds (it ran on two
 threads), and .nodeset on the trim plates left every operating point in gmin stepping (hand runs
 of the core deck at ss_cold). noopiter saved 13% of f25 at tt (2.39 against 2.75 CPU minutes,
-signoff sim f25) with the same figures.
+signoff sim f25) with the same figures. A step limit of 3 or 4 ns saved 8 and 16% of a reference
+run at tt but moved its period by -200 and +230 ppm, and 5 ns or more, or trtol = 14, stopped
+ngspice on its time step within 1.2 us (hand runs); at 3 ns vfc moved by up to 0.03% and
+ff_hot's code from 26 to 25 (signoff sim vfc on a copy). Nodesets from a bench's first operating
+point cut the next operating point from 1548 Newton iterations to 38 where the next run keeps the
+reference selected, but Newton failed from it with the thermistor selected, which then costs the
+failed attempt as well (signoff sim f25 on a copy), so few runs would gain. In the last three CI
+runs 11 or 12 runs stopped on their time step about 4.5 ns before an edge of osc, at the
+comparators' decision, and were run again at 1.7 ns (reference_04 at ss_cold at 1.673 us each
+time, in seven benches). itl4 = 20 left that stop in place (signoff sim f25 on a copy); hand runs
+with itl4 = 50 or any one of abstol, gmin, vntol, chgtol and pivtol changed ran through, but each
+changes every run's steps, so it would move the stops elsewhere rather than end them.

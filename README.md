@@ -35,7 +35,7 @@ In power-down tvfc_logic_power switches the logic's own rail off, so the logic d
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e5d1053, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a7f364f, which ran
 `make test`: `signoff run signoff/tvfc.toml` and `signoff run signoff/tvfc_core.toml` at the
 specification's three corners, with both ending in SIGNOFF PASS. The source column says what was
 simulated. W is the whole circuit as transistors with the core, tvfc_core, as its extracted layout
@@ -57,19 +57,19 @@ gives the same rows as minimum, typical and maximum.
 | Phase margin, converter, extracted core, -5 / 40 C (deg) | 55 min | 68.3 / 75.5 | 73.7 / 80.0 | 61.5 / 69.5 | B pm_conv_extracted (tvfc_core.toml) |
 | Active current, worse of 40 C and calibration (uA) | 400 | 382.5 |  |  | W iq, with the logic's clock current by OpenSTA (L) |
 | Power-down current, clock running (uA) | 2 |  |  | 0.23 | W ipd, the synthesised logic as transistors behind its switch |
-| Temperature error, -5 to 40 C (C) | 1.5 | 0.106 | 0.215 | 0.113 | M terr, read back with the held count |
-| Temperature error, typical (C, stretch) | 0.75 | 0.106 |  |  | M terr |
-| Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.133 | 0.090 | 0.136 | W psr |
+| Temperature error, -5 to 40 C (C) | 1.5 | 0.107 | 0.216 | 0.112 | M terr, read back with the held count |
+| Temperature error, typical (C, stretch) | 0.75 | 0.107 |  |  | M terr |
+| Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.124 | 0.086 | 0.136 | W psr |
 | Whole wake-up, error at 25 C (%) | 1.5 | 0.15 |  |  | W wake, logic in Icarus through d_cosim |
-| Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.27 / 0.09 | 0.02 / 0.02 | 0.60 / 0.24 | W vfc |
-| Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.02 to 0.88 |  |  | W vfc, nominal code kept |
+| Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.27 / 0.10 | 0.01 / 0.04 | 0.60 / 0.24 | W vfc |
+| Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.03 to 0.88 |  |  | W vfc, nominal code kept |
 | Bias start-up to 90%, enable edge / supply ramp (us) | 5 | 0.23 / 0.00 | 0.29 / 0.00 | 0.19 / 0.00 | B bias |
-| Model against transistors at -5, 25, 40 C (%) | 1 | 0.35 | 0.33 | 0.33 | M and W agree |
-| Model against transistors at the reference (%, own row) | 0.25 | 0.007 | 0.011 | 0.011 | M and W agree, next code |
+| Model against transistors at -5, 25, 40 C (%) | 1 | 0.35 | 0.34 | 0.33 | M and W agree |
+| Model against transistors at the reference (%, own row) | 0.25 | 0.001 | 0.009 | 0.011 | M and W agree, next code |
 | Effective loop delay, signed worst (ns, own row) | 4 | 0.83 | 1.31 | 2.90 | W loop_delay, codes 0, 31 and the model's |
 | Switch on-resistance (Ohm, own row) | 50 | 17.4 | 16.4 | 18.7 | B switches |
 | Switch mismatch, 5 samples (Ohm, own row) | 31 | 0.08 to 0.33 |  |  | B switches |
-| Trim steps to spare, 5 samples (own row) | 1 min |  | 2.14 to 4.21 | 1.95 to 5.32 | W coverage |
+| Trim steps to spare, 5 samples (own row) | 1 min |  | 2.14 to 4.21 | 1.94 to 5.31 | W coverage |
 | Logic testbench failures, at three corners' parameters | 0 | 0 |  |  | L logic, RTL around the model |
 | Unknown outputs after reset | 0 | 0 |  |  | L reset |
 | Setup slack, slow corner (ns) | 0 min | 3.063 |  |  | L flow |
@@ -83,12 +83,12 @@ ss_cold and 26 at ff_hot. startup scales the model with its own run at code 16 i
 reference transient, and at ff_hot that put it on code 25, the neighbour of a near tie (reference
 counts 508 and 515). The two stretch rows are met at every corner where they are judged.
 
-That `.ci/run` took 40.7 minutes on this machine's 8 cores and 182.8 CPU minutes (181.4 user, 1.4
-sys, printed at its end). A second `.ci/run` on a clean clone of commit 243e2db, which moved a
-solver option into the deck template and added a test, gave the same values.csv in 36.1 minutes
-and 165.5 CPU minutes (164.3 user, 1.2 sys). That is over the 150 CPU minutes that CI keeps to,
-about 85 minutes on a 2-core machine, and the miss stands in signoff/pending (ci_cpu). doc/design_notes.rst (Sign-off
-time) gives each bench's share and what was tried.
+That `.ci/run` took 37.0 minutes on this machine's 8 cores and 151.1 CPU minutes (149.9 user, 1.2
+sys, printed at its end), over the 150 CPU minutes that CI keeps to; about 76 minutes on a 2-core
+machine. The run of commit 7a7dc16 just before it, whose decks differ only in loop_delay's (about 5
+CPU minutes), took 30.2 minutes and 124.2 CPU minutes: the load of this shared machine moves the
+figure by 15 to 30%, and the miss stands in signoff/pending (ci_cpu). doc/design_notes.rst
+(Sign-off time) gives each bench's share and what was tried.
 
 ## Getting started
 
