@@ -837,12 +837,16 @@ beside it, an empty HOME and this machine's 8 cores:
      - 149.0 (147.8, 1.2)
      - 35.9
      - the documents of a7f364f's run on the same decks; the same values.csv
+   * - 1050da5
+     - 153.0 (151.8, 1.2)
+     - 38.3
+     - the same decks; the same values.csv
 
 The same benches cost 15 to 30% more CPU time in one run than in another on this shared machine:
 f25 at tt took 1.54 CPU minutes in the run of 7a7dc16 and 1.83 in that of a7f364f with the same
 decks, and the wake bench 18.3 and 22.4. About 5 of the 27 minutes between those two runs are
-loop_delay's, below; the rest is the machine. The decks that land take 149 to 151 CPU minutes, at
-the budget with nothing to spare, about 76 minutes on a 2-core machine.
+loop_delay's, below; the rest is the machine. The decks that land take 149 to 153 CPU minutes, at
+the budget with nothing to spare, about 75 to 77 minutes on a 2-core machine.
 
 The table gives each command bench's own CPU time (cpu_min, user and sys of its ngspice, Icarus and
 OpenROAD runs) in the run of a7f364f. Faults rerun their benches in a patched copy: rz_too_short

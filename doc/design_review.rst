@@ -200,7 +200,7 @@ table gives the failing case, its severity, what the design does about it, and t
      - Erodes landing
      - Operating points skip the direct Newton attempt that never converges (13% of a whole-circuit
        run), and runs that measure whole periods end at the first rising edge of osc after them
-       (about 25%). CI took 124.2 CPU minutes on a clean clone of 7a7dc16, and 151.1 and 149.0 on a
-       busier machine for a7f364f and eb323c8, with loop_delay at its full length again. ci_cpu
-       stays open in signoff/pending while a run can pass 150.
+       (about 25%). CI took 124.2 CPU minutes on a clean clone of 7a7dc16, and 149.0 to 153.0 on a
+       busier machine for a7f364f and the commits after it, with loop_delay at its full length
+       again. ci_cpu stays open in signoff/pending while a run can pass 150.
      - CI's CPU time, reported with each landing

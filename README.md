@@ -84,9 +84,10 @@ reference transient, and at ff_hot that put it on code 25, the neighbour of a ne
 counts 508 and 515). The two stretch rows are met at every corner where they are judged.
 
 That `.ci/run` took 37.0 minutes on this machine's 8 cores and 151.1 CPU minutes (149.9 user, 1.2
-sys, printed at its end), and the next one, on a clean clone of commit eb323c8 with the same decks,
-35.9 minutes and 149.0 CPU minutes (147.8 user, 1.2 sys) with the same values.csv: at the 150 CPU
-minutes that CI keeps to, with nothing to spare, and about 76 minutes on a 2-core machine. The run of
+sys, printed at its end). Two more on clean clones of commits eb323c8 and 1050da5, with the same
+decks and the same values.csv, took 35.9 and 38.3 minutes and 149.0 and 153.0 CPU minutes (147.8 and
+151.8 user, 1.2 sys): at the 150 CPU minutes that CI keeps to, with nothing to spare, and about 75 to
+77 minutes on a 2-core machine. The run of
 commit 7a7dc16 before them, whose decks differ only in loop_delay's (about 5 CPU minutes), took 30.2
 minutes and 124.2 CPU minutes, so the load of this shared machine moves the figure by 15 to 30%. The
 item stays open in signoff/pending (ci_cpu). doc/design_notes.rst (Sign-off time) gives each bench's
