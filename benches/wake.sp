@@ -41,8 +41,12 @@ rt0 trim0_o trim0 1k
 .save v(osc) v(pd) v(half) v(done) v(vdd_core) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 
+* ngspice cuts trtol to 1 for any XSPICE instance, which doubles the steps through each turn
+* of the ramp. The bridges and the co-simulated logic have no truncation error of their own, so
+* xtrtol keeps the value of the other transistor benches, with their first fallback step limit.
 .control
-tran 2n 90u
+set xtrtol=7
+tran 2n 90u 0 1.7n
 meas tran t_pd_fall when v(pd)=v(half) fall=1
 meas tran t_done when v(done)=v(half) rise=1
 let t_from = t_done + 2u

@@ -19,6 +19,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # A stop on the time step comes at a comparator trip and moves with the step sequence, so a slightly
 # smaller limit usually passes at about the same cost; 1 ns is the last resort.
 RETRY_LIMITS = ("0 1.7n", "0 1n")
+# step limits of the wake's run and of its rerun
+WAKE_LIMITS = ("1.7n", "1n")
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.I)
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
@@ -593,11 +595,12 @@ def wake(ctx):
     body = body.replace(".include $ROOT/benches/top_board.inc", board_text()).replace("$ROOT", str(ROOT))
     log = ctx.folder / "wake.log"
     print("running wake: calibration against Rref, then the thermistor at 25 C", flush=True)
-    for limit in ("", " 0 1n"):
+    run_line = "tran 2n 90u 0 1.7n\n"
+    if run_line not in body:
+        raise SimulationError(f"benches/wake.sp has no '{run_line.strip()}' line to limit")
+    for attempt, limit in enumerate(WAKE_LIMITS):
         path = ctx.folder / "wake.sp"
-        deck = body.replace("tran 2n 90u\n", f"tran 2n 90u{limit}\n")
-        if limit and deck == body:
-            raise SimulationError("benches/wake.sp has no 'tran 2n 90u' line to limit")
+        deck = body.replace(run_line, f"tran 2n 90u 0 {limit}\n")
         path.write_text(f"* wake-up and calibration\n.include {ctx.header}\n.include {ctx.netlist}\n{deck}\n.end\n")
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=ctx.folder)
@@ -605,10 +608,10 @@ def wake(ctx):
         found = ERRORS.search(text)
         if done.returncode == 0 and not found:
             break
-        if limit or "Timestep too small" not in text:
+        if attempt == len(WAKE_LIMITS) - 1 or "Timestep too small" not in text:
             raise SimulationError(f"ngspice failed in wake: {found.group(0) if found else done.returncode}; see {log}")
-        (ctx.folder / "wake.attempt1.log").write_text(text)
-        print("wake: ngspice stopped on its time step; rerun with a 1 ns step limit", flush=True)
+        (ctx.folder / f"wake.attempt{attempt + 1}.log").write_text(text)
+        print(f"wake: ngspice stopped on its time step; rerun with a step limit of {WAKE_LIMITS[attempt + 1]}", flush=True)
     figures = {}
     for name in ("freq_mhz", "cal_time_us", "code", "ref_count"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
