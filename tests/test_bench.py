@@ -208,6 +208,23 @@ def test_overshoot_delays_of_known_ramp(over_top, over_bottom):
     assert slope_down == pytest.approx(0.30e6, rel=1e-3)
 
 
+def test_overshoot_delays_take_the_threshold_before_its_kick():
+    # each turn kicks vh up and vl down by 0.5 mV for 150 ns, which moves the thresholds' window means
+    # by a few tens of uV, or 0.2 ns at these slopes; the approach before each turn is undisturbed
+    time, ramp = triangle(0.25e6, 0.25e6, 0.617, 0.422, 1e-9, 2e-9, 6)
+    window = (time[-1] * 0.3, time[-1])
+    slope = np.diff(ramp)
+    apexes = time[1:-1][np.diff(np.sign(slope)) != 0]
+    kicked = np.zeros_like(time)
+    for apex in apexes:
+        kicked[(time > apex) & (time < apex + 150e-9)] = 0.5e-3
+    vh, vl = 0.617 + kicked, 0.422 - kicked
+    td_top, td_bottom, _, _ = bench.overshoot_delays(time, ramp, vh, vl, window)
+    print(f"top {td_top * 1e9:.3f} ns, bottom {td_bottom * 1e9:.3f} ns")
+    assert td_top == pytest.approx(1e-9, abs=0.02e-9)
+    assert td_bottom == pytest.approx(2e-9, abs=0.02e-9)
+
+
 def test_fixed_delay_and_offset_from_two_known_ramps():
     # each turn overshoots by 1.5 ns fixed plus 0.6 mV (top) or 1.0 mV (bottom) over its slope
     fits = []

@@ -204,13 +204,16 @@ class Context:
             raise SimulationError(f"ngspice failed in {name} after {attempt + 1} attempts; see {log}")
         return measure.read_wrdata(out, vectors)
 
-    def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",), end=True):
+    def phased(self, name, tth, steps, periods, vdd=None, vectors=("v(osc)",), end=True,
+               settle_periods=CODE_SETTLE_PERIODS, span=None):
         """Run (sel, code) steps one after another; return the vectors and each step's window.
 
         The run starts enabled from the held operating point, or from power-down where that fails.
         With end, it ends at the first rising edge of osc after the last step's settling and its
         periods at the margin's frequency, which leaves the periods whole in the last window; the
         length of the last step stays the limit. Without, it runs the whole length of its last step.
+        settle_periods: wait after a change of code, in periods. span: each window's length after
+        its settling, in periods, in place of one more than the periods measured.
         """
         margin = LENGTH_MARGIN if self.scale is None else 0.93
         scale = self.scale or 1.0
@@ -223,8 +226,11 @@ class Context:
                 elif sel != steps[index - 1][0]:
                     settle = SELECT_SETTLE
                 else:
-                    settle = CODE_SETTLE_PERIODS / (expected * margin)
-                length = phase_length(settle, periods, expected, margin)
+                    settle = settle_periods / (expected * margin)
+                if span is None:
+                    length = phase_length(settle, periods, expected, margin)
+                else:
+                    length = settle + span / (expected * margin)
                 phases.append(Phase(start, sel, code))
                 windows.append((start + settle, start + length))
                 end_after = start + settle + periods / (expected * margin) if end else None
@@ -471,9 +477,13 @@ def turn_delay(time, ramp, threshold, near, far, upper):
     """Delay of the last whole turn at a threshold: from where the ramp's line crosses it to where the lines meet.
 
     Lines are fitted to the ramp between near and far volts inside the threshold on both sides of the
-    turn, so the steering spikes and the settling right at the turn do not enter.
+    turn, so the steering spikes and the settling right at the turn do not enter. The crossing takes
+    the threshold's mean over the approach alone, the value that the comparator sees as the ramp
+    reaches it, because the comparator's kickback and the divider's recovery move it after the turn.
     """
-    inside = (threshold - ramp) if upper else (ramp - threshold)
+    threshold = np.asarray(threshold, dtype=float)
+    level = float(np.mean(threshold))
+    inside = (level - ramp) if upper else (ramp - level)
     cap = (inside < near).astype(int)
     starts = np.nonzero(np.diff(cap) == 1)[0] + 1
     ends = np.nonzero(np.diff(cap) == -1)[0] + 1
@@ -498,7 +508,7 @@ def turn_delay(time, ramp, threshold, near, far, upper):
     slope_in, offset_in = np.polyfit(time[before], ramp[before], 1)
     slope_out, offset_out = np.polyfit(time[after], ramp[after], 1)
     apex = (offset_out - offset_in) / (slope_in - slope_out)
-    crossing = (threshold - offset_in) / slope_in
+    crossing = (float(np.mean(threshold[before])) - offset_in) / slope_in
     return apex - crossing, abs(slope_in)
 
 
@@ -509,10 +519,14 @@ def overshoot_delays(time, ramp, vh, vl, window, near=0.005, far=0.025):
     time, ramp = time[inside], ramp[inside]
     if time.size < 16:
         raise ValueError("too few points in the window to measure the loop delay")
-    vh, vl = float(np.mean(vh[inside])), float(np.mean(vl[inside]))
-    td_top, slope_up = turn_delay(time, ramp, vh, near, far, upper=True)
-    td_bottom, slope_down = turn_delay(time, ramp, vl, near, far, upper=False)
+    td_top, slope_up = turn_delay(time, ramp, np.asarray(vh)[inside], near, far, upper=True)
+    td_bottom, slope_down = turn_delay(time, ramp, np.asarray(vl)[inside], near, far, upper=False)
     return td_top, td_bottom, slope_up, slope_down
+
+
+# settling after a change of code, and the span that holds a whole turn at each threshold, in periods
+TURN_SETTLE_PERIODS = 0.5
+TURN_SPAN_PERIODS = 1.4
 
 
 def loop_delay(ctx):
@@ -532,12 +546,11 @@ def loop_delay(ctx):
     vectors = ("v(osc)", top, base, "v(xtop.vh)", "v(xtop.vl)")
     seen = {}
     for tth in (-5.0, 40.0):
-        # Each code runs its whole length: the turns that the measure takes, the last whole ones of
-        # each window, then lie a period or two after the code's change, as settled as a frequency's
-        # period. Ending at the first edge after one period measured turns a period earlier, and moved
-        # the fixed delay by up to 1.2 ns (design notes, Sign-off time).
+        # Each window holds one whole turn of each kind after half a period of settling, within
+        # 0.06 ns of the turns a period later (design notes, Sign-off time).
         columns, windows = ctx.phased(f"loop_delay_{int(tth):+03d}c", tth, [(False, code) for code in codes], 1,
-                                      vectors=vectors, end=False)
+                                      vectors=vectors, end=False, settle_periods=TURN_SETTLE_PERIODS,
+                                      span=TURN_SPAN_PERIODS)
         for code, window in zip(codes, windows):
             charge = charge_voltage(columns[top], columns[base], code, units)
             td_top, td_bottom, slope_up, slope_down = overshoot_delays(
