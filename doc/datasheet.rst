@@ -167,7 +167,7 @@ Electrical characteristics
 --------------------------
 
 The table gives every row of the specification over the three corners, as the CI run of commit
-a7f364f (``.ci/run`` on a clean clone, both sign-off configurations ending in SIGNOFF PASS) measured
+82d181a (``.ci/run`` on a clean clone, both sign-off configurations ending in SIGNOFF PASS) measured
 it. doc/characteristics.py wrote it from that run's values.csv files. Min and max are over the
 corners (and the mismatch samples, where the Where column says so), and Typ is the worst value at
 tt. "Transistors, extracted core" means a whole-circuit
@@ -215,9 +215,9 @@ clock through gates of their own, which pass only the edges that change them.
      - circuit slower than the range
 
 The whole calibration is 76.7, 79.1 and 75.8 us at tt, ss_cold and ff_hot (caltime, model, CI run of
-commit a7f364f), and the sixth trial 99.2 us in the logic's testbench at ff_hot's parameters with
+commit 82d181a), and the sixth trial 99.2 us in the logic's testbench at ff_hot's parameters with
 the circuit made 38% slower (tests/rtl, model). A whole wake-up of the transistors with the logic
-co-simulated took 74.8 us at tt (wake, extracted core, same run).
+co-simulated took 75.8 us at tt (wake, extracted core, same run).
 
 The model's calibration at tt, with the trim code, sel_ref and done:
 
@@ -333,7 +333,7 @@ Curves
 ------
 
 The curves are drawn by doc/plots.py (``make datasheet``) from the outputs of the CI run of commit
-a7f364f, and each names that run.
+82d181a, and each names that run.
 
 Frequency against thermistor temperature at tt, the calibrated code, transistor points with the
 extracted core and the model's line:

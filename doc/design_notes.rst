@@ -147,9 +147,9 @@ Threshold offset read as delay
    slope, and judges t_fixed; it prints V_off beside it. The fit was tested on ramps of known delay
    and offset (tests/test_bench.py, test_fixed_delay_and_offset_from_two_known_ramps).
 
-   The table gives the sign-off run on a clean clone (``.ci/run``, commit 13c9999, Cb 44 units), on
-   the whole circuit with the extracted core, each run started from the held operating point and
-   measured over one period a code.
+   The table gives the sign-off run on a clean clone (``.ci/run``, commit 82d181a), on the whole
+   circuit with the extracted core, each run started from the held operating point and each turn
+   read against the threshold over its own approach (Threshold read over the whole window, below).
 
    .. list-table::
       :header-rows: 1
@@ -160,31 +160,48 @@ Threshold offset read as delay
         - ss_cold
         - ff_hot
       * - Fixed time, upper turn, code 0 / 31 (ns)
-        - 0.46 / 0.49
-        - -1.19 / -1.00
-        - 2.01 / 2.44
+        - -0.10 / 0.04
+        - -1.60 / -1.61
+        - 1.73 / 1.92
       * - Fixed time, lower turn, code 0 / 31 (ns)
-        - 0.59 / 0.69
-        - -1.15 / -1.25
-        - 2.25 / 2.64
+        - 0.22 / 0.10
+        - -1.37 / -1.41
+        - 2.11 / 2.05
       * - Offset, upper turn, code 0 / 31 (mV)
-        - 0.58 / 0.35
-        - 0.58 / 0.34
-        - 0.83 / 0.40
+        - 0.60 / 0.33
+        - 0.55 / 0.33
+        - 0.71 / 0.35
       * - Offset, lower turn, code 0 / 31 (mV)
-        - 0.98 / 0.76
-        - 0.93 / 0.70
-        - 1.63 / 1.28
+        - 0.69 / 0.52
+        - 0.67 / 0.48
+        - 0.62 / 0.43
       * - Delay as seen at the slowest ramp, lower turn, code 31, -5 C (ns)
-        - 4.83
-        - 3.30
-        - 8.56
+        - 2.90
+        - 1.73
+        - 4.02
 
-   The largest fixed time is 2.64 ns at ff_hot, 1.36 ns inside the row. Against the earlier run
-   (commit a263b76: 0.48, -1.24 and 3.06 ns at the three corners, started from power-down with two
-   periods a code) single turns differ by up to 0.45 ns, the scatter of one turn's fixed time from
-   run to run, about a tenth of the 4 ns row. The transfer rows (vfc,
-   lin) measure the whole circuit and see both parts as they are.
+   The largest fixed time is 2.19 ns at ff_hot, at the held code 26, 1.81 ns inside the row. The
+   transfer rows (vfc, lin) measure the whole circuit and see both parts as they are.
+
+Threshold read over the whole window
+   The measure took each threshold's mean over its code's window, but vl drops by 0.4 to 1.1 mV and
+   vh rises by 0.05 to 0.14 mV for a short time after each turn (the comparators' kickback into the
+   divider), and both drift back after each change of code. The mean then depended on where the
+   window began and ended: one lower turn at tt read 4.70 ns in a window ending at 9.1 us and 5.00
+   ns in one ending at 8.5 us, and single turns differed by up to 0.45 ns between the sign-off runs
+   of commits a263b76 and 13c9999. Each turn now takes the threshold's mean over its own approach,
+   from 25 to 5 mV before the crossing, which is the level that the comparator sees as the ramp
+   reaches it, and a test kicks both thresholds after every turn of a known ramp. Turn by turn, the
+   fixed times then agree within 0.06 ns between the first turn half a period after a code change
+   and the turns one and two periods later, at tt and at ff_hot (the saved vectors of the former
+   bench's longer windows from ``signoff sim signoff/tvfc.toml loop_delay``, measured turn by turn).
+   Each code's window therefore holds one turn of each kind after half a period of settling, about 2
+   periods in all in place of 3.2, and the row's runs are a third shorter. The figure moved from
+   0.83, 1.31 and 2.90 ns to 0.50, 1.61 and 2.19 ns at tt, ss_cold and ff_hot (the former bench in
+   the CI run of commit 50e3c68, the new one in ``signoff sim`` at each corner, and the same in the
+   CI run of 82d181a). The planted fault rz_too_short still reads 5.98 ns at tt (``signoff sim`` on
+   a patched copy). ``make crossings`` was not run again, so doc/crossings.rst keeps the former
+   measure's figures.
 
 Trim range
 ----------
@@ -640,8 +657,8 @@ The nets top and base carry the labels xtrim_top and xtrim_base, their names in 
 because benches probe them and a layout that LVS refuses keeps only labelled names.
 
 The figures below are on the extracted core (capacitance only). The phase margins come from
-``signoff run signoff/tvfc_core.toml`` and the loop delay from ``signoff sim signoff/tvfc.toml
-loop_delay --corner CORNER``. The schematic column comes from ``signoff sim signoff/tvfc.toml
+``signoff run signoff/tvfc_core.toml``, and the loop delay and the ramp slope from the sign-off run on
+a clean clone of commit 82d181a (``.ci/run``). The schematic column comes from ``signoff sim signoff/tvfc.toml
 pm_conv --corner tt``, whose bench holds the converter and mirror as schematics without wire loads,
 and from the loop_delay bench run with ``--schematic`` at tt, with the estimated wire loads.
 
@@ -664,15 +681,15 @@ and from the loop_delay bench run with ``--schematic`` at tt, with the estimated
      - 80.0
      - 69.5
      - 78.7
-   * - Effective loop delay, fixed time, worst of both turns and codes 0 and 31 (ns)
-     - 0.77
-     - -0.99
-     - 3.35
+   * - Effective loop delay, fixed time, worst of both turns at codes 0 and 31 and the held code (ns)
+     - 0.50
+     - -1.61
+     - 2.19
      - not run
-   * - Ramp slope at -5 C, code 0 (V/us)
-     - 0.297
-     - 0.251
-     - 0.361
+   * - Ramp slope at -5 C, code 0, rising (V/us)
+     - 0.291
+     - 0.246
+     - 0.353
      - not run
 
 The loop delay is given with its sign, where a negative delay means that Rz advances the turn by
@@ -841,16 +858,28 @@ beside it, an empty HOME and this machine's 8 cores:
      - 153.0 (151.8, 1.2)
      - 38.3
      - the same decks; the same values.csv
+   * - 50e3c68
+     - 151.6 (150.3, 1.3)
+     - 31.9
+     - the wake at trtol 7 with a 1.7 ns step limit; values.csv as before but for wake
+   * - 82d181a
+     - 143.7 (142.4, 1.3)
+     - 28.1
+     - loop_delay with each turn read against its own approach and short windows
 
 The same benches cost 15 to 30% more CPU time in one run than in another on this shared machine:
 f25 at tt took 1.54 CPU minutes in the run of 7a7dc16 and 1.83 in that of a7f364f with the same
-decks, and the wake bench 18.3 and 22.4. About 5 of the 27 minutes between those two runs are
-loop_delay's, below; the rest is the machine. The decks that land take 149 to 153 CPU minutes, at
-the budget with nothing to spare, about 75 to 77 minutes on a 2-core machine.
+decks, and the wake bench 18.3 and 22.4. On one day the reference transient at tt took 26 to 31 CPU
+seconds alone and 30 to 34 seconds with seven copies beside it (hand runs of one deck), and the
+wake took 14.5 CPU minutes alone (``signoff sim``) and 15.6 to 17.1 in the CI runs of 50e3c68 and
+82d181a. The run of 82d181a keeps 4% of the 150 CPU minutes to spare, which is a weak point: a
+busier machine can still pass 150, and a 2-core machine takes about 72 minutes. The largest item
+left is the model's transistor transient at the reference, which 35 of the 38 searches run to
+scale the model (about 16 CPU minutes); a model that needs no scale would remove it.
 
 The table gives each command bench's own CPU time (cpu_min, user and sys of its ngspice, Icarus and
-OpenROAD runs) in the run of a7f364f. Faults rerun their benches in a patched copy: rz_too_short
-runs loop_delay at the three corners again (14.3 CPU minutes), and vl_wrong_tap runs caltime (3.2).
+OpenROAD runs) in the run of 82d181a. Faults rerun their benches in a patched copy: rz_too_short
+runs loop_delay at the three corners again (10.5 CPU minutes), and vl_wrong_tap runs caltime (3.0).
 
 .. list-table::
    :header-rows: 1
@@ -861,59 +890,59 @@ runs loop_delay at the three corners again (14.3 CPU minutes), and vl_wrong_tap 
      - ss_cold
      - ff_hot
    * - f25
-     - 1.8
-     - 1.9
-     - 1.9
+     - 2.2
+     - 2.2
+     - 2.2
    * - lin (ten points)
-     - 5.6
+     - 6.4
      -
      -
    * - startup
-     - 4.6
-     - 3.5
-     - 3.6
+     - 5.1
+     - 4.0
+     - 4.1
    * - iq (with the logic's flow)
-     - 5.8
+     - 6.1
      -
      -
    * - psr
-     - 2.0
-     - 3.8
+     - 1.9
+     - 3.7
      - 1.9
    * - vfc, nominal
-     - 2.3
+     - 2.4
      - 2.6
-     - 2.5
+     - 2.6
    * - vfc, five mismatch samples
-     - 2.6, 2.6, 2.8, 2.8, 2.6
+     - 2.5, 2.4, 2.9, 2.8, 2.6
      -
      -
    * - loop_delay
-     - 4.7
-     - 5.5
-     - 4.6
+     - 3.9
+     - 4.4
+     - 4.3
    * - coverage, five mismatch samples
      -
-     - 1.3, 1.2, 1.1, 1.2, 0.9
-     - 1.7, 1.5, 1.5, 1.5, 1.5
+     - 1.5, 1.3, 1.2, 1.1, 0.9
+     - 1.7, 1.4, 1.3, 1.4, 1.4
    * - wake
-     - 22.4
+     - 15.6
      -
      -
    * - caltime
-     - 0.9
-     - 1.5
      - 1.0
-   * - terr
-     - 0.8
      - 1.6
      - 1.0
+   * - terr
+     - 1.0
+     - 1.5
+     - 0.9
    * - agree
-     - 4.6
-     - 3.9
-     - 3.5
+     - 5.0
+     - 4.5
+     - 3.8
    * - flow (no corner)
-     - 3.0
+     - 3.3
      -
      -
 
@@ -923,7 +952,9 @@ device matrix, where a PSP device takes about 3.5 us a load and an rppd resistor
 transients of 100 of each), so the time goes into fewer microseconds:
 
 - Each run starts enabled from an operating point with the ramp held at 0.5 V and the steering and
-  the oscillator latch held in one state (.ic), which ngspice releases at time zero. The oscillator
+  the latch's output held in the charging state (.ic), which ngspice releases at time zero. The
+  latch itself settles in the other state (hand operating point of the reference at tt), which it
+  drives at release. The oscillator
   then runs from its first period and the amplifier and thresholds are settled at once, so a run
   measures after 1 us in place of 5 us from power-down. The period that starts at release is still
   315 to 330 ppm short, and the one from 1 us within 30 ppm of the settled one (hand runs of 9 us at
@@ -950,23 +981,26 @@ transients of 100 of each), so the time goes into fewer microseconds:
 - startup runs 10 us at code 16, whose final frequency scales the model in place of a separate
   transient, and 10 us at the model's code.
 - The wake bench's 32 MHz clock runs inside the co-simulated logic (tests/rtl/tvfc_cal_cosim.sv), so
-  the analog solver never steps through its edges. The wake's 90 us still cost about a quarter
-  more a microsecond than a held run: with any XSPICE instance in the deck (the wake's bridges and
-  logic, an adc_bridge alone on osc or on a node of its own, or a gain block on nodes of its own)
-  ngspice takes about 270 steps through each turn of the ramp in place of 128, steps of 8 to 10 ps
-  where the others take 17 to 22 ps (hand runs of the wake deck over 6 us at tt, with and without
-  each instance: 55 and 40 CPU seconds). No option was found that changes it.
+  the analog solver never steps through its edges. With any XSPICE instance in a deck, ngspice cuts
+  trtol from 7 to 1, as its log says, and so took about
+  270 steps through each turn of the ramp in place of 128 (hand runs of the wake deck over 6 us at
+  tt, with and without each instance). The bridges and the co-simulated logic have no truncation
+  error of their own, so the wake deck sets xtrtol = 7, the value of every other transistor bench.
+  At the 2 ns step limit that stopped on the time step at 68 us, so the wake starts at 1.7 ns, the
+  first fallback of the other benches, and falls back to 1 ns. It took 14.5 CPU minutes against
+  21.1 (``signoff sim`` wake at tt), with the same code 13, a reference count of 512 against 513,
+  75.8 us against 74.8 us of calibration and a frequency error of 0.105% against 0.150%. xtrtol of
+  2, 3 and 4 at 2 ns had each passed 15 CPU minutes without ending and were stopped.
 
 Ending loop_delay at the first edge moved its figure
    With the same end in loop_delay, and its code windows cut to 1.35 periods, loop_delay took 3.7 to
    4.1 CPU minutes a corner in place of 5.1 to 6.3, but the fixed delay at ff_hot read 3.38 ns in
    place of 2.90 (CI run of 7a7dc16): code 26's lower turn went from 2.90 to 1.21 ns and code 31's
-   from 2.62 to 3.38 ns. The measure takes the last whole turn of each window, which then came a
-   period earlier after each code change, where the turn's delay is not yet settled at the
-   nanosecond. loop_delay now runs each code its whole length again and reads 2.90 ns at ff_hot, as
-   before.
+   from 2.62 to 3.38 ns. The windows then ended a period earlier, and the thresholds' means over
+   them moved, not the turns (Threshold read over the whole window, in Loop delay). With each turn
+   read against its own approach, the windows are now short.
 
-Five ways failed. reltol = 2e-4 saved nothing at tt (2.91 CPU minutes for f25 against 2.75,
+Several ways failed. reltol = 2e-4 saved nothing at tt (2.91 CPU minutes for f25 against 2.75,
 signoff sim f25 on a copy at the three corners) and moved the ss_cold reference by 0.03%, enough
 to hold code 4 in place of 3. KLU took the core deck from 20 to 31 CPU seconds (it ran on two
 threads), and .nodeset on the trim plates left every operating point in gmin stepping (hand runs
@@ -977,9 +1011,18 @@ ngspice on its time step within 1.2 us (hand runs); at 3 ns vfc moved by up to 0
 ff_hot's code from 26 to 25 (signoff sim vfc on a copy). Nodesets from a bench's first operating
 point cut the next operating point from 1548 Newton iterations to 38 where the next run keeps the
 reference selected, but Newton failed from it with the thermistor selected, which then costs the
-failed attempt as well (signoff sim f25 on a copy), so few runs would gain. In the last three CI
-runs 11 or 12 runs stopped on their time step about 4.5 ns before an edge of osc, at the
+failed attempt as well (signoff sim f25 on a copy), so few runs would gain. In each CI run 11 to
+13 runs stopped on their time step about 4.5 ns before an edge of osc, at the
 comparators' decision, and were run again at 1.7 ns (reference_04 at ss_cold at 1.673 us each
-time, in seven benches). itl4 = 20 left that stop in place (signoff sim f25 on a copy); hand runs
-with itl4 = 50 or any one of abstol, gmin, vntol, chgtol and pivtol changed ran through, but each
-changes every run's steps, so it would move the stops elsewhere rather than end them.
+time, in seven benches). itl4 = 20 left that stop in place (signoff sim f25 on a copy), and so did
+itl4 = 50, with the same figures to the last digit (signoff sim f25 at ss_cold and loop_delay at tt
+on a copy). ngspice writes that stop to standard error, so a hand run that keeps only its output
+seems to run through. A step limit of 1.7 ns from the start cost a reference run at tt 13% more (hand runs),
+more than the reruns cost. In the held operating point the oscillator latch holds the state
+opposite to the held steering, and a larger gmin factor (100 or 1000) saves up to 2 CPU seconds an
+operating point but lands the latch the other way round (hand runs of the reference at tt), so
+every held run would start from another state; the direct Newton attempt did not converge with
+itl1 of 400 or 1000 either, with or without the latch's nodes held as well. In the core deck a
+larger gmin factor was slower. The logic's flow with the platform's own routing tracks in place of
+flow/make_tracks.tcl took 9.5 CPU minutes against 2.8, with 336 violations after the first detailed
+routing pass against 254 (run_flow.sh by hand).

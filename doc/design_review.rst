@@ -200,7 +200,9 @@ table gives the failing case, its severity, what the design does about it, and t
      - Erodes landing
      - Operating points skip the direct Newton attempt that never converges (13% of a whole-circuit
        run), and runs that measure whole periods end at the first rising edge of osc after them
-       (about 25%). CI took 124.2 CPU minutes on a clean clone of 7a7dc16, and 149.0 to 153.0 on a
-       busier machine for a7f364f and the commits after it, with loop_delay at its full length
-       again. ci_cpu stays open in signoff/pending while a run can pass 150.
+       (about 25%). The wake keeps trtol at 7 where ngspice would cut it to 1 for its XSPICE
+       instances (a third of its 21 CPU minutes), and loop_delay reads each turn against its own
+       approach, which lets its windows shrink by a third. CI took 143.7 CPU minutes and 28.1 minutes
+       on a clean clone of 82d181a, with 4% to spare; the model's reference transients (about 16
+       CPU minutes) are the largest item left.
      - CI's CPU time, reported with each landing

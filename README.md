@@ -35,7 +35,7 @@ In power-down tvfc_logic_power switches the logic's own rail off, so the logic d
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a7f364f, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 82d181a, which ran
 `make test`: `signoff run signoff/tvfc.toml` and `signoff run signoff/tvfc_core.toml` at the
 specification's three corners, with both ending in SIGNOFF PASS. The source column says what was
 simulated. W is the whole circuit as transistors with the core, tvfc_core, as its extracted layout
@@ -60,13 +60,13 @@ gives the same rows as minimum, typical and maximum.
 | Temperature error, -5 to 40 C (C) | 1.5 | 0.107 | 0.216 | 0.112 | M terr, read back with the held count |
 | Temperature error, typical (C, stretch) | 0.75 | 0.107 |  |  | M terr |
 | Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.124 | 0.086 | 0.136 | W psr |
-| Whole wake-up, error at 25 C (%) | 1.5 | 0.15 |  |  | W wake, logic in Icarus through d_cosim |
+| Whole wake-up, error at 25 C (%) | 1.5 | 0.11 |  |  | W wake, logic in Icarus through d_cosim |
 | Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.27 / 0.10 | 0.01 / 0.04 | 0.60 / 0.24 | W vfc |
 | Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.03 to 0.88 |  |  | W vfc, nominal code kept |
 | Bias start-up to 90%, enable edge / supply ramp (us) | 5 | 0.23 / 0.00 | 0.29 / 0.00 | 0.19 / 0.00 | B bias |
 | Model against transistors at -5, 25, 40 C (%) | 1 | 0.35 | 0.34 | 0.33 | M and W agree |
 | Model against transistors at the reference (%, own row) | 0.25 | 0.001 | 0.009 | 0.011 | M and W agree, next code |
-| Effective loop delay, signed worst (ns, own row) | 4 | 0.83 | 1.31 | 2.90 | W loop_delay, codes 0, 31 and the model's |
+| Effective loop delay, signed worst (ns, own row) | 4 | 0.50 | -1.61 | 2.19 | W loop_delay, codes 0, 31 and the model's |
 | Switch on-resistance (Ohm, own row) | 50 | 17.4 | 16.4 | 18.7 | B switches |
 | Switch mismatch, 5 samples (Ohm, own row) | 31 | 0.08 to 0.33 |  |  | B switches |
 | Trim steps to spare, 5 samples (own row) | 1 min |  | 2.14 to 4.21 | 1.94 to 5.31 | W coverage |
@@ -83,15 +83,12 @@ ss_cold and 26 at ff_hot. startup scales the model with its own run at code 16 i
 reference transient, and at ff_hot that put it on code 25, the neighbour of a near tie (reference
 counts 508 and 515). The two stretch rows are met at every corner where they are judged.
 
-That `.ci/run` took 37.0 minutes on this machine's 8 cores and 151.1 CPU minutes (149.9 user, 1.2
-sys, printed at its end). Two more on clean clones of commits eb323c8 and 1050da5, with the same
-decks and the same values.csv, took 35.9 and 38.3 minutes and 149.0 and 153.0 CPU minutes (147.8 and
-151.8 user, 1.2 sys): at the 150 CPU minutes that CI keeps to, with nothing to spare, and about 75 to
-77 minutes on a 2-core machine. The run of
-commit 7a7dc16 before them, whose decks differ only in loop_delay's (about 5 CPU minutes), took 30.2
-minutes and 124.2 CPU minutes, so the load of this shared machine moves the figure by 15 to 30%. The
-item stays open in signoff/pending (ci_cpu). doc/design_notes.rst (Sign-off time) gives each bench's
-share and what was tried.
+That `.ci/run` took 28.1 minutes on this machine's 8 cores and 143.7 CPU minutes (142.4 user, 1.3
+sys, printed at its end), against the 150 CPU minutes that CI keeps to and the 30 minutes that it
+aims at. That is 4% to spare, a weak point, because the same decks cost 15 to 30% more in one run
+than in another on this shared machine, and a 2-core machine takes about 72 minutes.
+doc/design_notes.rst (Sign-off time) gives each bench's share, what was tried, and the largest item
+left.
 
 ## Getting started
 
@@ -109,36 +106,41 @@ Two commands do all the set-up on a fresh machine:
 
 `make main` prints the calibration's held code and reference count, the calibration time, and the
 frequency and the temperature read back from it at three thermistor temperatures, as figures. A run
-on the schematic leaf cells with the extracted core, Cb 44 units (`signoff sim signoff/tvfc.toml main
---corner tt`, the command that `make main` runs, at commit 13c9999; 20.6 CPU minutes), printed:
+on the schematic leaf cells with the extracted core (`signoff sim signoff/tvfc.toml main --corner
+tt`, the command that `make main` runs, at commit 82d181a; 16.2 CPU minutes), printed:
 
 ```
-main tt: code=13, ref_count=513, cal_time_us=74.85, f_m5c_mhz=0.59085, t_m5c_c=-4.814, f_25c_mhz=0.9985, t_25c_c=25.032, f_40c_mhz=1.1934, t_40c_c=40.003, cpu_min=20.58
+main tt: code=13, ref_count=512, cal_time_us=75.78, f_m5c_mhz=0.59083, t_m5c_c=-4.92, f_25c_mhz=0.99895, t_25c_c=24.926, f_40c_mhz=1.1932, t_40c_c=39.788, cpu_min=16.19
 ```
 
 The bench's own log, build/signoff/tvfc.sim.main/spec/main/tt/command.log, gives the same as a table:
 
 ```
 running wake: calibration against Rref, then the thermistor at 25 C
-calibrated in 74.8 us: code 13, reference count 513, reference 0.9981 MHz
+calibrated in 75.8 us: code 13, reference count 512, reference 1.0000 MHz
 code = 13
-ref_count = 513
-cal_time_us = 74.85
-running thermistor_-05c: thermistor -5.0 C from the held operating point, 0.0 us: thermistor code 13, to 5.4 us
-running thermistor_+40c: thermistor 40.0 C from the held operating point, 0.0 us: thermistor code 13, to 2.8 us
+ref_count = 512
+cal_time_us = 75.78
+running thermistor_-05c: thermistor -5.0 C from the held operating point, 0.0 us: thermistor code 13, to the first rising edge of osc after 3.22 us, at most 5.4 us
+running thermistor_+40c: thermistor 40.0 C from the held operating point, 0.0 us: thermistor code 13, to the first rising edge of osc after 1.90 us, at most 2.8 us
 thermistor C   frequency MHz   read back C
-        -5.0         0.59085        -4.814
-f_m5c_mhz = 0.59085
-t_m5c_c = -4.814
-        25.0         0.99850        25.032
-f_25c_mhz = 0.99850
-t_25c_c = 25.032
-        40.0         1.19341        40.003
-f_40c_mhz = 1.19341
-t_40c_c = 40.003
+        -5.0         0.59083        -4.920
+f_m5c_mhz = 0.59083
+t_m5c_c = -4.920
+        25.0         0.99895        24.926
+f_25c_mhz = 0.99895
+t_25c_c = 24.926
+        40.0         1.19324        39.788
+f_40c_mhz = 1.19324
+t_40c_c = 39.788
 ngspice runs: 3
-cpu_min = 20.58
+cpu_min = 16.19
 ```
+
+The read-back temperatures carry the count's quantisation and the transfer's own ratio error. The
+logic held 512 where the transistors' reference at code 13 is 512.5 counts (f25 in the CI run of
+82d181a), and 40 C reads as 39.79 C. The temperature error row gives each term over the whole range
+on the model (terr).
 
 `make test` prints signoff/pending before the sign-off. Other targets, run outside CI:
 
@@ -184,9 +186,11 @@ additions:
 - The solver runs with method=gear, reltol=1e-4, gmin=1e-11 and rshunt=1e12. rshunt lets the
   power-down operating point converge where stack mid-points are left to leakage. Together they add
   at most a few nA to any current. Whole-circuit transients step at 2 ns at most; a run that ngspice
-  stops on its time step runs again at 1.7 ns and then 1 ns, and says so in its log.
+  stops on its time step runs again at 1.7 ns and then 1 ns, and says so in its log. The wake and
+  main benches keep trtol at 7 with xtrtol, where ngspice would cut it to 1 for their XSPICE
+  instances, and step at 1.7 ns at most.
 - Whole-circuit command benches start enabled from an operating point in which ngspice holds the
-  ramp at 0.5 V, the steering and the oscillator latch in one state (.ic), released at time zero, so
+  ramp at 0.5 V and the steering and the latch's output in the charging state (.ic), released at time zero, so
   the oscillator runs from its first period; the amplifier and thresholds are settled from the
   start, and a run measures after 1 us. Where that operating point does not converge, the run starts
   from power-down with 5 us of settling and says so in its log. A frequency is measured over one
