@@ -1011,8 +1011,8 @@ ngspice on its time step within 1.2 us (hand runs); at 3 ns vfc moved by up to 0
 ff_hot's code from 26 to 25 (signoff sim vfc on a copy). Nodesets from a bench's first operating
 point cut the next operating point from 1548 Newton iterations to 38 where the next run keeps the
 reference selected, but Newton failed from it with the thermistor selected, which then costs the
-failed attempt as well (signoff sim f25 on a copy), so few runs would gain. In each CI run 11 to
-13 runs stopped on their time step about 4.5 ns before an edge of osc, at the
+failed attempt as well (signoff sim f25 on a copy), so few runs would gain. In each CI run 11 or
+12 runs stopped on their time step about 4.5 ns before an edge of osc, at the
 comparators' decision, and were run again at 1.7 ns (reference_04 at ss_cold at 1.673 us each
 time, in seven benches). itl4 = 20 left that stop in place (signoff sim f25 on a copy), and so did
 itl4 = 50, with the same figures to the last digit (signoff sim f25 at ss_cold and loop_delay at tt
