@@ -34,7 +34,50 @@ The bias cell draws about 30 uA at the typical corner for its five 5 uA outputs,
 20 uA. Its output current is 31% above typical at ff_hot and 21% below at ss_cold.
 
 The comparators draw 33 uA each at tt and 43 uA at ff_hot (cmp_delay), against the plan's 40 uA.
-The active current row is judged at tt, where it keeps its room (iq).
+The active current row is judged at tt (iq), where it keeps only 4% of its limit (Thin margins).
+
+Thin margins
+------------
+
+Five rows keep less than a fifth of their limit to spare in the sign-off run on a clean clone of
+commit 82d181a (``.ci/run``). None is widened yet, for the reasons below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 48
+
+   * - Row
+     - Worst
+     - To spare
+     - Reason
+   * - Active current (iq, tt; whole circuit with the extracted core, logic by OpenSTA)
+     - 382.5 of 400 uA
+     - 4%
+     - 271 uA of analog current on Rref and 111 uA of logic clock current estimated at 0.1 toggles a
+       cycle. Widening it means clocking the logic's timers from a divided clock and a
+       linearizing amplifier whose 70 uA output source gives way to one that sources on demand,
+       which are changes of the logic and of tvfc_opamp_lin not made here.
+   * - Transfer ratio over mismatch (vfc, tt sample 3; whole circuit with the extracted core)
+     - 0.879 of 1.0%
+     - 12%
+     - Its cause is not traced yet (Transfer error larger than before, in Whole circuit). The
+       discharge copy of the mirror matches worst and is the first place to widen it.
+   * - Linearity (lin, tt; whole circuit with the extracted core)
+     - 1.307 of 1.5%
+     - 13%
+     - The board network itself gives 1.338% over the same ten points (lin's ideal_err_pct), with Rcal
+       set by the specification's inflection at 17.5 C. The circuit can only follow it.
+   * - Converter phase margin, extracted core (pm_conv, ff_hot, Vout of -5 C)
+     - 61.5 of 55 deg
+     - 12%
+     - The core's wiring takes 4.3 degrees at ff_hot (65.8 on the schematic). The Miller
+       compensation has not been retuned for the extracted core.
+   * - Converter and amplifier phase margin on the schematic (pm_conv and pm_lin, ff_hot)
+     - 65.8 and 65.9 of 55 deg
+     - 19.6 and 19.8%
+     - Just short of a fifth at ff_hot only. Not widened, for the same reason.
+
+CI's CPU time also keeps only 4% of its 150 minutes (Sign-off time).
 
 Whole circuit
 -------------
@@ -94,7 +137,7 @@ Transfer error larger than before, cause not yet traced
    own code, it grew with the held code (code 12: 0.13%, 13: 0.28 and 0.52%, 14: 0.36 and 0.40%, 15:
    0.89%); at the nominal code the largest error goes with the lowest reference count (497: 0.88%)
    and the smallest with the highest (518: 0.12%), though not strictly in between. The fixed loop delay at tt (0.2 to 0.5 ns) accounts for under 0.1%, so the
-   rest is not explained yet; ff_hot's 3 ns accounts for about half of its figure. This stays to
+   rest is not explained yet; ff_hot's 2 to 3 ns accounts for about half of its figure. This stays to
    be traced with the model's terms, which part the loop delay, Ix's offset and the switches.
 
 Loop delay
@@ -197,11 +240,11 @@ Threshold read over the whole window
    bench's longer windows from ``signoff sim signoff/tvfc.toml loop_delay``, measured turn by turn).
    Each code's window therefore holds one turn of each kind after half a period of settling, about 2
    periods in all in place of 3.2, and the row's runs are a third shorter. The figure moved from
-   0.83, 1.31 and 2.90 ns to 0.50, 1.61 and 2.19 ns at tt, ss_cold and ff_hot (the former bench in
-   the CI run of commit 50e3c68, the new one in ``signoff sim`` at each corner, and the same in the
-   CI run of 82d181a). The planted fault rz_too_short still reads 5.98 ns at tt (``signoff sim`` on
-   a patched copy). ``make crossings`` was not run again, so doc/crossings.rst keeps the former
-   measure's figures.
+   0.83, 1.31 and 2.90 ns to 0.50, 1.61 and 2.19 ns at tt, ss_cold and ff_hot (whole circuit with
+   the extracted core; the former bench in the CI run of commit 50e3c68, the new one in ``signoff
+   sim`` at each corner, and the same in the CI run of 82d181a). The planted fault rz_too_short
+   still reads 5.98 ns at tt (``signoff sim`` on a patched copy). ``make crossings`` was not run
+   again, so doc/crossings.rst keeps the former measure's figures.
 
 Trim range
 ----------
@@ -982,13 +1025,13 @@ transients of 100 of each), so the time goes into fewer microseconds:
   transient, and 10 us at the model's code.
 - The wake bench's 32 MHz clock runs inside the co-simulated logic (tests/rtl/tvfc_cal_cosim.sv), so
   the analog solver never steps through its edges. With any XSPICE instance in a deck, ngspice cuts
-  trtol from 7 to 1, as its log says, and so took about
-  270 steps through each turn of the ramp in place of 128 (hand runs of the wake deck over 6 us at
-  tt, with and without each instance). The bridges and the co-simulated logic have no truncation
-  error of their own, so the wake deck sets xtrtol = 7, the value of every other transistor bench.
-  At the 2 ns step limit that stopped on the time step at 68 us, so the wake starts at 1.7 ns, the
-  first fallback of the other benches, and falls back to 1 ns. It took 14.5 CPU minutes against
-  21.1 (``signoff sim`` wake at tt), with the same code 13, a reference count of 512 against 513,
+  trtol from 7 to 1, as its log says, and so took about 270 steps through each turn of the ramp in
+  place of 128 (hand runs of the wake deck over 6 us at tt, with and without each instance). The
+  bridges and the co-simulated logic have no truncation error of their own, so the wake deck sets
+  xtrtol = 7, the value of every other transistor bench. At the 2 ns step limit that stopped on the
+  time step at 68 us, so the wake starts at 1.7 ns, the first fallback of the other benches, and
+  falls back to 1 ns. It took 14.5 CPU minutes against 21.1 (``signoff sim`` wake at tt, whole
+  circuit with the extracted core), with the same code 13, a reference count of 512 against 513,
   75.8 us against 74.8 us of calibration and a frequency error of 0.105% against 0.150%. xtrtol of
   2, 3 and 4 at 2 ns had each passed 15 CPU minutes without ending and were stopped.
 

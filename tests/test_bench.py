@@ -331,3 +331,9 @@ def test_logic_power_reads_each_cell_by_its_total():
         rows.append(" ".join([words[3], words[1], words[2], words[0], words[4]]) if len(words) == 5 else line)
     swapped = head + "gated cells" + "\n".join(rows)
     assert bench.logic_power(swapped) != pytest.approx(bench.logic_power(report), rel=1e-6)
+
+
+def test_wake_deck_starts_at_the_first_fallback_limit_at_trtol_7():
+    deck = (bench.ROOT / "benches/wake.sp").read_text()
+    assert f"tran 2n 90u {bench.RETRY_LIMITS[0]}\n" in deck
+    assert "set xtrtol=7\n" in deck

@@ -19,8 +19,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # A stop on the time step comes at a comparator trip and moves with the step sequence, so a slightly
 # smaller limit usually passes at about the same cost; 1 ns is the last resort.
 RETRY_LIMITS = ("0 1.7n", "0 1n")
-# step limits of the wake's run and of its rerun
-WAKE_LIMITS = ("1.7n", "1n")
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.I)
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
@@ -608,12 +606,13 @@ def wake(ctx):
     body = body.replace(".include $ROOT/benches/top_board.inc", board_text()).replace("$ROOT", str(ROOT))
     log = ctx.folder / "wake.log"
     print("running wake: calibration against Rref, then the thermistor at 25 C", flush=True)
-    run_line = "tran 2n 90u 0 1.7n\n"
+    # The wake starts at the first of the step limits that the other runs fall back to.
+    run_line = f"tran 2n 90u {RETRY_LIMITS[0]}\n"
     if run_line not in body:
         raise SimulationError(f"benches/wake.sp has no '{run_line.strip()}' line to limit")
-    for attempt, limit in enumerate(WAKE_LIMITS):
+    for attempt, limit in enumerate(RETRY_LIMITS):
         path = ctx.folder / "wake.sp"
-        deck = body.replace(run_line, f"tran 2n 90u 0 {limit}\n")
+        deck = body.replace(run_line, f"tran 2n 90u {limit}\n")
         path.write_text(f"* wake-up and calibration\n.include {ctx.header}\n.include {ctx.netlist}\n{deck}\n.end\n")
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=ctx.folder)
@@ -621,10 +620,11 @@ def wake(ctx):
         found = ERRORS.search(text)
         if done.returncode == 0 and not found:
             break
-        if attempt == len(WAKE_LIMITS) - 1 or "Timestep too small" not in text:
+        if attempt == len(RETRY_LIMITS) - 1 or "Timestep too small" not in text:
             raise SimulationError(f"ngspice failed in wake: {found.group(0) if found else done.returncode}; see {log}")
         (ctx.folder / f"wake.attempt{attempt + 1}.log").write_text(text)
-        print(f"wake: ngspice stopped on its time step; rerun with a step limit of {WAKE_LIMITS[attempt + 1]}", flush=True)
+        print(f"wake: ngspice stopped on its time step; rerun with a step limit of {RETRY_LIMITS[attempt + 1].split()[-1]}",
+              flush=True)
     figures = {}
     for name in ("freq_mhz", "cal_time_us", "code", "ref_count"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
