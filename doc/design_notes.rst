@@ -39,7 +39,7 @@ The active current row is judged at tt (iq), where it keeps only 4% of its limit
 Thin margins
 ------------
 
-Five rows keep less than a fifth of their limit to spare in the sign-off run on a clean clone of
+Six rows keep less than a fifth of their limit to spare in the sign-off run on a clean clone of
 commit 82d181a (``.ci/run``). None is widened yet, for the reasons below.
 
 .. list-table::
@@ -77,7 +77,7 @@ commit 82d181a (``.ci/run``). None is widened yet, for the reasons below.
      - 19.6 and 19.8%
      - Just short of a fifth at ff_hot only. Not widened, for the same reason.
 
-CI's CPU time also keeps only 4% of its 150 minutes (Sign-off time).
+CI's CPU time also keeps only 4 to 10% of its 150 minutes (Sign-off time).
 
 Whole circuit
 -------------
@@ -909,14 +909,18 @@ beside it, an empty HOME and this machine's 8 cores:
      - 143.7 (142.4, 1.3)
      - 28.1
      - loop_delay with each turn read against its own approach and short windows
+   * - a4e522e
+     - 134.6 (133.4, 1.2)
+     - 26.9
+     - the same decks and the same values.csv
 
 The same benches cost 15 to 30% more CPU time in one run than in another on this shared machine:
 f25 at tt took 1.54 CPU minutes in the run of 7a7dc16 and 1.83 in that of a7f364f with the same
 decks, and the wake bench 18.3 and 22.4. On one day the reference transient at tt took 26 to 31 CPU
 seconds alone and 30 to 34 seconds with seven copies beside it (hand runs of one deck), and the
 wake took 14.5 CPU minutes alone (``signoff sim``) and 15.6 to 17.1 in the CI runs of 50e3c68 and
-82d181a. The run of 82d181a keeps 4% of the 150 CPU minutes to spare, which is a weak point: a
-busier machine can still pass 150, and a 2-core machine takes about 72 minutes. The largest item
+82d181a. The runs of 82d181a and a4e522e keep 4 and 10% of the 150 CPU minutes to spare, which is
+a weak point: a busier machine can still pass 150, and a 2-core machine takes about 70 minutes. The largest item
 left is the model's transistor transient at the reference, which 35 of the 38 searches run to
 scale the model (about 16 CPU minutes); a model that needs no scale would remove it.
 

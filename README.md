@@ -85,8 +85,10 @@ counts 508 and 515). The two stretch rows are met at every corner where they are
 
 That `.ci/run` took 28.1 minutes on this machine's 8 cores and 143.7 CPU minutes (142.4 user, 1.3
 sys, printed at its end), against the 150 CPU minutes that CI keeps to and the 30 minutes that it
-aims at. That is 4% to spare, a weak point, because the same decks cost 15 to 30% more in one run
-than in another on this shared machine, and a 2-core machine takes about 72 minutes.
+aims at. A run on a clean clone of a4e522e, with the same decks and the same values.csv, took 26.9
+minutes and 134.6 CPU minutes (133.4 user, 1.2 sys). That is 4 to 10% to spare, a weak point,
+because the same decks cost 15 to 30% more in one run than in another on this shared machine, and
+a 2-core machine takes about 70 minutes.
 doc/design_notes.rst (Sign-off time) gives each bench's share, what was tried, and the largest item
 left.
 
