@@ -72,9 +72,12 @@ test: setup netlists rtl layout logic
 	  signoff run $$config || exit 1; \
 	done
 
-# each block's shortest bench at the crossings of the specification's ranges (outside CI)
-CROSSING_BENCHES := bias pm_lin pm_conv switches cmp_delay mirror_dc startup loop_delay coverage
+# each block's shortest bench at the crossings of the specification's ranges, and the phase margins
+# at the rest of the crossings (outside CI)
+CROSSING_BENCHES := bias pm_lin pm_conv pm_dummy switches cmp_delay mirror_dc startup loop_delay coverage
 CROSSING_CORNERS := ss_cold ff_hot_low ss_hot ff_cold ss_fast_passives ff_slow_passives
+PM_BENCHES := pm_lin pm_conv pm_dummy
+PM_CORNERS := ff_cold_low ss_cold_high ss_hot_high tt_cold_low tt_cold_high tt_hot_low tt_hot_high
 crossings: setup netlists rtl
 	@mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
@@ -82,7 +85,12 @@ crossings: setup netlists rtl
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  tail -n 3 build/crossings/$$corner.log; \
 	done
-	$(PYTHON) -m tvfc.report crossings build/crossings doc/crossings.rst $(CROSSING_CORNERS)
+	for corner in $(PM_CORNERS); do \
+	  signoff sim signoff/crossings/tvfc_crossings.toml $(PM_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  tail -n 3 build/crossings/$$corner.log; \
+	done
+	$(PYTHON) -m tvfc.report crossings build/crossings doc/crossings.rst $(CROSSING_CORNERS) $(PM_CORNERS)
 
 # thirty mismatch samples of the comparators' offset and of the trim coverage (outside CI)
 coverage: setup netlists rtl
