@@ -493,7 +493,7 @@ for {set k 1} {$k <= 10} {incr k} {
 }
 lappend base {rppd 2 38.42 1 {vss vss}}
 lappend base {rppd 1 20 1 {conv_cz vs}}
-lappend base {rppd 1 14 1 {mir_cz mir_dummy}}
+lappend base {rppd 1 36 1 {mir_cz mir_dummy}}
 set y [row base 0 0 vss $base]
 
 # place the C1 array
@@ -534,7 +534,7 @@ foreach net {g_chg g_dis ib_mir ndiode mir_dummy chg dis bx} {
     lappend logic [list $n 1 0.45 1 [list mir_en_b $net vss]]
 }
 set d [list $n 2 2 1 {vss vss vss}]
-lappend logic $d [list $n 2 2 1 {bdio bdio vss}] [list $n 2 2 1 {bdio bx vss}] $d [list $n 2 1 16 {bx mir_dummy vss}]
+lappend logic $d [list $n 2 2 1 {bdio bdio vss}] [list $n 2 2 1 {bdio bx vss}] $d [list $n 2 0.5 8 {bx mir_dummy vss}]
 set y [row mirror_logic $column $y vss $logic]
 
 # Place the mirror's PMOS drivers, bias and dummy buffer, its input pair between dummies. The vdd

@@ -57,10 +57,12 @@ weak inversion} 1090 -255 0 0 0.2 0.2 {}
 T {first-stage
 load} 730 305 0 0 0.2 0.2 {}
 T {0.22 pF} 1215 -125 0 0 0.2 0.2 {}
-T {3.6 kOhm} 1110 0 0 0 0.2 0.2 {}
-T {weak inversion
-for a small gate
-swing} 1330 305 0 0 0.2 0.2 {}
+T {9.3 kOhm, above
+1/gm of M34 at
+its least current} 1110 0 0 0 0.2 0.2 {}
+T {weak inversion,
+short for a small
+gate capacitance} 1330 305 0 0 0.2 0.2 {}
 T {12 uA, above
 the largest Ix} 1420 -470 0 0 0.2 0.2 {}
 N -1100 -500 -680 -500 {lab=vdd}
@@ -375,9 +377,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -300 0 0 {name=M30 l=0.5u w=20u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M31 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 1 {name=M32 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 260 0 0 {name=M33 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=M34 l=1u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=M34 l=0.5u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1200 -90 0 1 {name=C1 w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1200 10 0 0 {name=R1 w=1u l=14u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 1200 10 0 0 {name=R1 w=1u l=36u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 620 0 0 {name=M35 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 770 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 770 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
