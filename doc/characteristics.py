@@ -16,6 +16,7 @@ ROWS = {
     "pm_lin": ("Phase margin, linearizing amplifier", "schematic"),
     "pm_conv": ("Phase margin, converter", "schematic"),
     "pm_conv_extracted": ("Phase margin, converter", "extracted core"),
+    "pm_dummy": ("Phase margin, mirror's dummy-node buffer", "schematic"),
     "i_active": ("Active current, vdd and vdd_core", "transistors, extracted core"),
     "i_powerdown": ("Power-down current, clock running", "transistors, extracted core"),
     "temp_error": ("Temperature error, -5 to 40 C", "model"),

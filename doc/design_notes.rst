@@ -75,7 +75,8 @@ commit 82d181a (``.ci/run``). None is widened yet, for the reasons below.
    * - Converter and amplifier phase margin on the schematic (pm_conv and pm_lin, ff_hot)
      - 65.8 and 65.9 of 55 deg
      - 19.6 and 19.8%
-     - Just short of a fifth at ff_hot only. Not widened, for the same reason.
+     - Just short of a fifth at ff_hot, and pm_lin reads 65.1 to 65.4 at ff_cold, ff_cold_low and
+       ss_fast_passives (``make crossings``, commit 2e8e016). Not widened, for the same reason.
 
 CI's CPU time also keeps only 4 to 10% of its 150 minutes (Sign-off time).
 
@@ -243,8 +244,8 @@ Threshold read over the whole window
    0.83, 1.31 and 2.90 ns to 0.50, 1.61 and 2.19 ns at tt, ss_cold and ff_hot (whole circuit with
    the extracted core; the former bench in the CI run of commit 50e3c68, the new one in ``signoff
    sim`` at each corner, and the same in the CI run of 82d181a). The planted fault rz_too_short
-   still reads 5.98 ns at tt (``signoff sim`` on a patched copy). ``make crossings`` was not run
-   again, so doc/crossings.rst keeps the former measure's figures.
+   still reads 5.98 ns at tt (``signoff sim`` on a patched copy). ``make crossings`` (commit
+   2e8e016, with the mended dummy buffer) reads 0.49 to 2.01 ns in magnitude at the six crossings.
 
 Trim range
 ----------
@@ -321,11 +322,27 @@ Dummy node slow to settle
    The dummy node swung about 200 mV at every turn and took most of a half period to come back
    (403 ns at tt and 418 ns at ss_cold, thermistor at 40 C), because the buffer's 2 uA tail slewed a
    1.1 pF Miller capacitor while the node's current stepped by 2 Ix. The buffer now has a 6 uA tail
-   into a 20/0.5 um input pair in weak inversion, a 0.22 pF Miller capacitor with 3.6 kOhm, a 12 uA
-   source and a weak-inversion sink of sixteen 2/1 um units, and no capacitor on the dummy node. Its
-   input is now the ramp (see the next note). The node follows the ramp about 4.5 mV behind and comes
-   back within 1 mV of that 37 ns after a turn at tt and 49 ns at ss_cold (mirror_turn on the
-   schematic core, thermistor at 40 C, held codes 13 and 4), against a 393 ns half period.
+   into a 20/0.5 um input pair in weak inversion, a 0.22 pF Miller capacitor, a 12 uA source and a
+   weak-inversion sink, and no capacitor on the dummy node; its nulling resistor and sink are in the
+   next note. Its input is now the ramp (see Steering spikes). The node follows the ramp about 4.5 mV
+   behind and comes back within 1 mV of that 19.7 ns after a turn at tt, 23.6 ns at ss_cold and
+   15.3 ns at ff_hot (mirror_turn on the schematic core, thermistor at 40 C, held codes 13, 4 and 25,
+   commit 2e8e016), against a 393 ns half period.
+
+Dummy buffer phase margin of 43 to 48 degrees while charging
+   While the mirror charges C1, the discharge sink is steered to the dummy node and the buffer
+   sources Ix, so its sink M34 carries its 12 uA source less Ix, 4 to 6 uA with the thermistor at
+   40 C. M34's 1/gm then rose to 6.7 to 9.6 kOhm, above the 3.6 kOhm nulling resistor, which left the
+   Miller zero in the right half plane near the 30 to 45 MHz crossover, and the gate of sixteen 2/1 um
+   units held the output pole low. No row measured this loop, and mirror_turn's settling passed with
+   it. pm_dummy (Middlebrook's double injection at M31's gate, tvfc/loop.py) read 48.4, 46.7 and 47.9
+   degrees at tt, ss_cold and ff_hot and 43.1 at ff, 3.0 V, -20 C, charging with the thermistor at
+   40 C; 62.7 to 72.2 discharging. A 10.3 kOhm resistor alone gave 60.1 degrees at that crossing, a
+   0.44 pF capacitor 57.5 with the crossover halved, an 18 uA source 59.6 for 6 uA more supply current,
+   and the smaller sink alone 55.4. The resistor is now 9.3 kOhm (rppd, 1/36 um; 8.5 kOhm at ff_hot
+   and 10.2 kOhm at ss_cold), above M34's 1/gm at its least current (6.2 to 8.6 kOhm over the same
+   corners), and M34 is eight 2/0.5 um units, the same width over length at a quarter of the gate area. pm_dummy reads 74.5, 73.8 and 73.5 degrees at tt, ss_cold and ff_hot and
+   at least 71.1 at the ten crossings, with at least 22 dB of gain margin (signoff sim, commit 2e8e016).
 
 Steering spikes on the ramp node
    s1 and s2 switched the steering gates rail to rail in about 0.1 ns. Because Rz ties the ramp node
@@ -357,8 +374,8 @@ Ramp bottom close to the discharge floor
    name the mirror's inner nodes (dis, dummy) or the trim capacitor's top plate. It therefore runs on
    the schematic core, which the deck's first lines say. The rest of the dip is inherent: the
    comparator input sits Ix Rz below C1 while discharging, and the switch drops a few mV. In the same
-   runs the spike is 0.39, 0.88 and 0.70 mV, the dummy node settles in 36.6, 48.6 and 31.0 ns against
-   a 393 ns half period, and each comparator gives one pulse a period.
+   runs the spike is 0.40, 0.84 and 0.97 mV, the dummy node settles in 19.7, 23.6 and 15.3 ns against
+   a 393 ns half period, and each comparator gives one pulse a period (commit 2e8e016).
 
 Devices that must match in the layout
    The charge and feed sources (M11, M13) match the converter's reference units, and their cascodes

@@ -206,3 +206,8 @@ table gives the failing case, its severity, what the design does about it, and t
        and 26.9 minutes) on clean clones of 82d181a and a4e522e, with 4 to 10% to spare; the
        model's reference transients (about 16 CPU minutes) are the largest item left.
      - CI's CPU time, reported with each landing
+   * - R6-1
+     - The dummy buffer had 43 to 48 degrees of phase margin while sourcing Ix; no row measured it.
+     - Blocks phase margin
+     - Nulling resistor 9.3 kOhm, above its sink's 1/gm; sink of eight 2/0.5 um units.
+     - pm_dummy row; make crossings

@@ -58,8 +58,7 @@ T {first-stage
 load} 730 305 0 0 0.2 0.2 {}
 T {0.22 pF} 1215 -125 0 0 0.2 0.2 {}
 T {9.3 kOhm, above
-1/gm of M34 at
-its least current} 1110 0 0 0 0.2 0.2 {}
+M34's 1/gm} 1070 0 0 0 0.2 0.2 {}
 T {weak inversion,
 short for a small
 gate capacitance} 1330 305 0 0 0.2 0.2 {}

@@ -55,6 +55,7 @@ gives the same rows as minimum, typical and maximum.
 | Phase margin, linearizing amplifier, Vout of -5 / 40 C (deg) | 55 min | 69.0 / 86.8 | 72.0 / 88.3 | 65.9 / 84.9 | B pm_lin |
 | Phase margin, converter, schematic, -5 / 40 C (deg) | 55 min | 72.1 / 78.7 | 77.0 / 82.9 | 65.8 / 73.2 | B pm_conv |
 | Phase margin, converter, extracted core, -5 / 40 C (deg) | 55 min | 68.3 / 75.5 | 73.7 / 80.0 | 61.5 / 69.5 | B pm_conv_extracted (tvfc_core.toml) |
+| Phase margin, mirror's dummy-node buffer, least of charging and discharging at -5 and 40 C (deg, own row) | 55 min | 74.5 | 73.8 | 73.5 | B pm_dummy |
 | Active current, worse of 40 C and calibration (uA) | 400 | 382.5 |  |  | W iq, with the logic's clock current by OpenSTA (L) |
 | Power-down current, clock running (uA) | 2 |  |  | 0.23 | W ipd, the synthesised logic as transistors behind its switch |
 | Temperature error, -5 to 40 C (C) | 1.5 | 0.107 | 0.216 | 0.112 | M terr, read back with the held count |
@@ -148,7 +149,7 @@ on the model (terr).
 
 | Target | What it does |
 |---|---|
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges; writes doc/crossings.rst |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the three phase margins at the rest of the twelve crossings of 3.0 and 3.6 V with -20 and 85 C; writes doc/crossings.rst |
 | `make coverage` | 30 mismatch samples of the comparators' offset and of the trim coverage (recorded in doc/design_notes.rst) |
 | `make layout`, `make plot` | draw tvfc_core in Magic; picture of it in doc/tvfc_core_layout.png |
 | `make rules` | the project's own measurement of LU.b and the wide-metal spacing on the drawn core |
