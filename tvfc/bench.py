@@ -84,8 +84,12 @@ def phase_length(settle, periods, frequency, margin=LENGTH_MARGIN):
     return settle + (periods + 1) / (frequency * margin)
 
 
-# ramp inside the window and charging, so that the operating point exists with the oscillator enabled
-HOLDS = ".ic v(xtop.ramp)=0.5 v(xtop.s1)={vsupply} v(xtop.s2)=0 v(xtop.osc_h)={vsupply}"
+# Ramp inside the window, so that the operating point exists with the oscillator enabled, and
+# discharging, with the latch's own nodes held too so that the operating point cannot pick the other
+# state. From 60 mV above VL the first rising edge of osc comes about 0.16 us after release, and a
+# run near 1 MHz that settles one period and measures whole periods ends on the edge just after them.
+HOLDS = (".ic v(xtop.ramp)=0.5 v(xtop.s1)=0 v(xtop.s2)={vsupply} v(xtop.osc_h)=0"
+         " v(xtop.xlatch.q)=0 v(xtop.xlatch.qb)={vsupply}")
 
 
 def end_lines(after, stop):
