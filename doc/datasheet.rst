@@ -167,7 +167,7 @@ Electrical characteristics
 --------------------------
 
 The table gives every row of the specification over the three corners, as the CI run of commit
-82d181a (``.ci/run`` on a clean clone, both sign-off configurations ending in SIGNOFF PASS) measured
+e176f5e (``.ci/run`` on a clean clone, both sign-off configurations ending in SIGNOFF PASS) measured
 it. doc/characteristics.py wrote it from that run's values.csv files. Min and max are over the
 corners (and the mismatch samples, where the Where column says so), and Typ is the worst value at
 tt. "Transistors, extracted core" means a whole-circuit
@@ -215,7 +215,7 @@ clock through gates of their own, which pass only the edges that change them.
      - circuit slower than the range
 
 The whole calibration is 76.7, 79.1 and 75.8 us at tt, ss_cold and ff_hot (caltime, model, CI run of
-commit 82d181a), and the sixth trial 99.2 us in the logic's testbench at ff_hot's parameters with
+commit e176f5e), and the sixth trial 99.2 us in the logic's testbench at ff_hot's parameters with
 the circuit made 38% slower (tests/rtl, model). A whole wake-up of the transistors with the logic
 co-simulated took 75.8 us at tt (wake, extracted core, same run).
 
@@ -260,15 +260,15 @@ took 1.00 MHz for the reference instead of the held count.
      - ff_hot
      - Note
    * - Whole error, with the held count
-     - 0.107
-     - 0.216
-     - 0.112
+     - 0.104
+     - 0.215
+     - 0.178
      - worst at -5 C
    * - Count quantisation
+     - 0.111
+     - 0.034
      - 0.117
-     - 0.037
-     - 0.002
-     - counts 512, 517 and 515
+     - counts 512, 517 and 509
    * - Ratio error, ideal switches
      - 0.069
      - 0.218
@@ -277,12 +277,12 @@ took 1.00 MHz for the reference instead of the held count.
    * - Switches
      - 0.023
      - 0.022
-     - 0.024
+     - 0.028
      -
    * - Trim step, host taking 1.00 MHz
-     - 0.107
-     - 0.851
-     - 0.704
+     - 0.104
+     - 0.848
+     - 0.620
      - avoided by the held count
 
 The terms do not add, because each is its own worst over the range and they partly cancel.
@@ -333,7 +333,7 @@ Curves
 ------
 
 The curves are drawn by doc/plots.py (``make datasheet``) from the outputs of the CI run of commit
-82d181a, and each names that run.
+e176f5e, and each names that run.
 
 Frequency against thermistor temperature at tt, the calibrated code, transistor points with the
 extracted core and the model's line:

@@ -40,7 +40,8 @@ Thin margins
 ------------
 
 Six rows keep less than a fifth of their limit to spare in the sign-off run on a clean clone of
-commit 82d181a (``.ci/run``). None is widened yet, for the reasons below.
+commit e176f5e (``.ci/run``), or did in the run of 82d181a. None is widened yet, for the reasons
+below.
 
 .. list-table::
    :header-rows: 1
@@ -57,13 +58,15 @@ commit 82d181a (``.ci/run``). None is widened yet, for the reasons below.
        cycle. Widening it means clocking the logic's timers from a divided clock and a
        linearizing amplifier whose 70 uA output source gives way to one that sources on demand,
        which are changes of the logic and of tvfc_opamp_lin not made here.
-   * - Transfer ratio over mismatch (vfc, tt sample 3; whole circuit with the extracted core)
-     - 0.879 of 1.0%
-     - 12%
-     - Its cause is not traced yet (Transfer error larger than before, in Whole circuit). The
-       discharge copy of the mirror matches worst and is the first place to widen it.
+   * - Transfer ratio over mismatch (vfc, five samples at tt; whole circuit with the extracted core)
+     - 0.879 of 1.0% (82d181a); 0.559 (e176f5e)
+     - 12%; 44%
+     - The two runs draw different mismatch: the mended dummy buffer changed the mirror's devices,
+       and with them the draws. Five samples do not bound the spread, so the margin stays thin. Its
+       cause is not traced yet (Transfer error larger than before, in Whole circuit). The discharge
+       copy of the mirror matches worst and is the first place to widen it.
    * - Linearity (lin, tt; whole circuit with the extracted core)
-     - 1.307 of 1.5%
+     - 1.308 of 1.5%
      - 13%
      - The board network itself gives 1.338% over the same ten points (lin's ideal_err_pct), with Rcal
        set by the specification's inflection at 17.5 C. The circuit can only follow it.
@@ -78,7 +81,7 @@ commit 82d181a (``.ci/run``). None is widened yet, for the reasons below.
      - Just short of a fifth at ff_hot, and pm_lin reads 65.1 to 65.4 at ff_cold, ff_cold_low and
        ss_fast_passives (``make crossings``, commit 2e8e016). Not widened, for the same reason.
 
-CI's CPU time also keeps only 4 to 10% of its 150 minutes (Sign-off time).
+CI's CPU time passed its 150 minutes in the run of e176f5e (164.5; Sign-off time, and signoff/pending).
 
 Whole circuit
 -------------
@@ -191,7 +194,7 @@ Threshold offset read as delay
    slope, and judges t_fixed; it prints V_off beside it. The fit was tested on ramps of known delay
    and offset (tests/test_bench.py, test_fixed_delay_and_offset_from_two_known_ramps).
 
-   The table gives the sign-off run on a clean clone (``.ci/run``, commit 82d181a), on the whole
+   The table gives the sign-off run on a clean clone (``.ci/run``, commit e176f5e), on the whole
    circuit with the extracted core, each run started from the held operating point and each turn
    read against the threshold over its own approach (Threshold read over the whole window, below).
 
@@ -204,27 +207,27 @@ Threshold offset read as delay
         - ss_cold
         - ff_hot
       * - Fixed time, upper turn, code 0 / 31 (ns)
-        - -0.10 / 0.04
-        - -1.60 / -1.61
-        - 1.73 / 1.92
+        - -0.07 / 0.04
+        - -1.61 / -1.59
+        - 1.75 / 2.00
       * - Fixed time, lower turn, code 0 / 31 (ns)
-        - 0.22 / 0.10
-        - -1.37 / -1.41
-        - 2.11 / 2.05
+        - 0.40 / 0.19
+        - -1.20 / -1.42
+        - 2.23 / 2.10
       * - Offset, upper turn, code 0 / 31 (mV)
-        - 0.60 / 0.33
-        - 0.55 / 0.33
-        - 0.71 / 0.35
+        - 0.61 / 0.34
+        - 0.56 / 0.34
+        - 0.71 / 0.34
       * - Offset, lower turn, code 0 / 31 (mV)
-        - 0.69 / 0.52
-        - 0.67 / 0.48
-        - 0.62 / 0.43
+        - 0.63 / 0.48
+        - 0.61 / 0.47
+        - 0.56 / 0.41
       * - Delay as seen at the slowest ramp, lower turn, code 31, -5 C (ns)
-        - 2.90
-        - 1.73
-        - 4.02
+        - 2.82
+        - 1.64
+        - 3.98
 
-   The largest fixed time is 2.19 ns at ff_hot, at the held code 26, 1.81 ns inside the row. The
+   The largest fixed time is 2.25 ns at ff_hot, at the held code 25, 1.75 ns inside the row. The
    transfer rows (vfc, lin) measure the whole circuit and see both parts as they are.
 
 Threshold read over the whole window
@@ -282,8 +285,10 @@ sign-off run on a clean clone (``.ci/run``, commit 13c9999, f25), and the room a
      - 1.21
 
 The sign-off's corners hold codes 13, 4 and 25 at tt, ss_cold and ff_hot (0.999, 0.990 and
-1.006 MHz at 25 C). Over its five mismatch samples the trim_coverage row reads 2.12 to 4.20 steps at
-ss_cold and 1.96 to 5.32 at ff_hot. The crossings keep 1.07 to 1.26 steps at the binding ends, about
+1.007 MHz at 25 C, CI run of e176f5e). Over its five mismatch samples the trim_coverage row reads
+2.30 to 3.70 steps at ss_cold and 2.33 to 5.01 at ff_hot in that run, whose draws differ from the
+earlier runs' since the mirror's devices changed (2.12 to 4.20 and 1.96 to 5.32 before). The
+crossings keep 1.06 to 1.25 steps at the binding ends (``make crossings``, commit 2e8e016), about
 three sigma of the window's mismatch (1.16 mV, 0.3 of a step); the range has no more room to give,
 as the two ends' spares add to about 2.3 steps. The crossings' row, trim_coverage_crossings, is held
 at nominal devices by ``make crossings``.
@@ -718,7 +723,7 @@ because benches probe them and a layout that LVS refuses keeps only labelled nam
 
 The figures below are on the extracted core (capacitance only). The phase margins come from
 ``signoff run signoff/tvfc_core.toml``, and the loop delay and the ramp slope from the sign-off run on
-a clean clone of commit 82d181a (``.ci/run``). The schematic column comes from ``signoff sim signoff/tvfc.toml
+a clean clone of commit e176f5e (``.ci/run``). The schematic column comes from ``signoff sim signoff/tvfc.toml
 pm_conv --corner tt``, whose bench holds the converter and mirror as schematics without wire loads,
 and from the loop_delay bench run with ``--schematic`` at tt, with the estimated wire loads.
 
@@ -742,9 +747,9 @@ and from the loop_delay bench run with ``--schematic`` at tt, with the estimated
      - 69.5
      - 78.7
    * - Effective loop delay, fixed time, worst of both turns at codes 0 and 31 and the held code (ns)
-     - 0.50
+     - 0.57
      - -1.61
-     - 2.19
+     - 2.25
      - not run
    * - Ramp slope at -5 C, code 0, rising (V/us)
      - 0.291
@@ -757,7 +762,8 @@ more than the loop delays it; the table in Loop delay gives each turn and code. 
 core every turn at tt came 0.6 to 1.3 ns later on the extracted core than on the schematic, and Rz
 is tuned on the extracted core.
 
-The core measures 304.4 by 413.9 um (125,990 um2). Its wiring adds 2.70 pF in all. The wiring
+The core measures 304.4 by 413.9 um (125,990 um2). Its wiring adds 2.67 pF in all (the extracted
+core of the CI run of e176f5e). The wiring
 capacitance of C1's nodes is given below (extracted by ``signoff run signoff/tvfc_core.toml``).
 
 ==================  ==========  =========================================
@@ -930,20 +936,43 @@ beside it, an empty HOME and this machine's 8 cores:
      - 134.6 (133.4, 1.2)
      - 26.9
      - the same decks and the same values.csv
+   * - 17ddca7
+     - 183.4 (182.3, 1.1)
+     - 36.1
+     - the mended dummy buffer; most held runs one period longer (see below)
+   * - e176f5e
+     - 164.5 (163.5, 1.0)
+     - 33.6
+     - held runs started discharging, as the former circuit's operating point had them
 
 The same benches cost 15 to 30% more CPU time in one run than in another on this shared machine:
 f25 at tt took 1.54 CPU minutes in the run of 7a7dc16 and 1.83 in that of a7f364f with the same
 decks, and the wake bench 18.3 and 22.4. On one day the reference transient at tt took 26 to 31 CPU
 seconds alone and 30 to 34 seconds with seven copies beside it (hand runs of one deck), and the
 wake took 14.5 CPU minutes alone (``signoff sim``) and 15.6 to 17.1 in the CI runs of 50e3c68 and
-82d181a. The runs of 82d181a and a4e522e keep 4 and 10% of the 150 CPU minutes to spare, which is
-a weak point: a busier machine can still pass 150, and a 2-core machine takes about 70 minutes. The largest item
-left is the model's transistor transient at the reference, which 35 of the 38 searches run to
-scale the model (about 16 CPU minutes); a model that needs no scale would remove it.
+82d181a. The runs of 82d181a and a4e522e kept 4 and 10% of the 150 CPU minutes to spare, a weak
+point that the runs of 17ddca7 and e176f5e show: both pass 150.
+
+In the run of 17ddca7 the mended dummy buffer had changed the held operating point's latch state.
+The held start asked for the ramp at 0.5 V charging, but on the former circuit the operating point
+had put the latch into the other state, so the oscillator discharged first and its first rising edge
+came 0.16 us after release; a run near 1 MHz that settles one period and measures one ended on the
+rising edge at 2.16 us, just after its 2.06 us mark. On the mended circuit the oscillator charged
+first, its rising edges fell at 0.84, 1.84 and 2.84 us, and such runs ran to 2.84 us with the same
+number of time points per microsecond (f25 at tt by hand, both circuits side by side). The held start
+now asks for the discharging state, with the latch's own nodes held, and the runs end at 2.14 to
+2.22 us again. The run of e176f5e still took 164.5 CPU minutes. The former circuit costs as much on
+this machine today: lin at tt took 8.50 CPU minutes on 8b5846c and 8.99 on e176f5e side by side
+(``signoff sim``), against 6.4 in the CI run of 82d181a; iq took 8.02 and 9.79, the latter with
+one run stopped on its time step and rerun; and startup's 10 us run from power-down took 8,017 and
+8,016 time points on the two circuits. The row
+ci_cpu in signoff/pending holds it. The largest item left is the model's transistor transient at the
+reference, which 35 of the 38 searches run to scale the model (about 16 CPU minutes); a model that
+needs no scale would remove it, and a 2-core machine takes about 85 minutes.
 
 The table gives each command bench's own CPU time (cpu_min, user and sys of its ngspice, Icarus and
-OpenROAD runs) in the run of 82d181a. Faults rerun their benches in a patched copy: rz_too_short
-runs loop_delay at the three corners again (10.5 CPU minutes), and vl_wrong_tap runs caltime (3.0).
+OpenROAD runs) in the run of e176f5e. Faults rerun their benches in a patched copy: rz_too_short
+runs loop_delay at the three corners again (13.0 CPU minutes), and vl_wrong_tap runs caltime (3.5).
 
 .. list-table::
    :header-rows: 1
@@ -954,59 +983,59 @@ runs loop_delay at the three corners again (10.5 CPU minutes), and vl_wrong_tap 
      - ss_cold
      - ff_hot
    * - f25
-     - 2.2
-     - 2.2
-     - 2.2
+     - 2.3
+     - 1.6
+     - 2.1
    * - lin (ten points)
-     - 6.4
+     - 8.5
      -
      -
    * - startup
-     - 5.1
-     - 4.0
-     - 4.1
+     - 6.3
+     - 5.0
+     - 6.4
    * - iq (with the logic's flow)
-     - 6.1
+     - 8.7
      -
      -
    * - psr
-     - 1.9
+     - 2.6
      - 3.7
      - 1.9
    * - vfc, nominal
-     - 2.4
-     - 2.6
-     - 2.6
+     - 2.7
+     - 2.5
+     - 2.7
    * - vfc, five mismatch samples
-     - 2.5, 2.4, 2.9, 2.8, 2.6
+     - 3.5, 3.0, 2.9, 4.2, 3.4
      -
      -
    * - loop_delay
      - 3.9
      - 4.4
-     - 4.3
+     - 3.7
    * - coverage, five mismatch samples
      -
-     - 1.5, 1.3, 1.2, 1.1, 0.9
-     - 1.7, 1.4, 1.3, 1.4, 1.4
+     - 1.5, 1.4, 1.5, 1.4, 2.5
+     - 1.7, 1.7, 1.8, 1.8, 2.0
    * - wake
-     - 15.6
+     - 18.6
      -
      -
    * - caltime
      - 1.0
-     - 1.6
-     - 1.0
+     - 1.2
+     - 1.1
    * - terr
-     - 1.0
+     - 1.4
      - 1.5
-     - 0.9
+     - 1.1
    * - agree
-     - 5.0
-     - 4.5
+     - 3.6
      - 3.8
+     - 3.5
    * - flow (no corner)
-     - 3.3
+     - 3.0
      -
      -
 

@@ -203,8 +203,9 @@ table gives the failing case, its severity, what the design does about it, and t
        (about 25%). The wake keeps trtol at 7 where ngspice would cut it to 1 for its XSPICE
        instances (a third of its 21 CPU minutes), and loop_delay reads each turn against its own
        approach, which lets its windows shrink by a third. CI took 143.7 and 134.6 CPU minutes (28.1
-       and 26.9 minutes) on clean clones of 82d181a and a4e522e, with 4 to 10% to spare; the
-       model's reference transients (about 16 CPU minutes) are the largest item left.
+       and 26.9 minutes) on clean clones of 82d181a and a4e522e, with 4 to 10% to spare, and 164.5
+       on e176f5e (signoff/pending); the model's reference transients (about 16 CPU minutes) are the
+       largest item left.
      - CI's CPU time, reported with each landing
    * - R6-1
      - The dummy buffer had 43 to 48 degrees of phase margin while sourcing Ix; no row measured it.

@@ -55,8 +55,9 @@ def label(axes, xlabel, ylabel, legend=True):
 
 
 def save(figure, target, run, what):
-    figure.suptitle(f"{what}; {run}", fontsize=7, y=0.02, va="bottom")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    # the caption on two lines, what and which run, so that it fits the figure's width
+    figure.suptitle(f"{what};\n{run}", fontsize=7, y=0.02, va="bottom")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(target, dpi=110)
     plt.close(figure)
     print(f"plots: wrote {target}")

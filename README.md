@@ -35,7 +35,7 @@ In power-down tvfc_logic_power switches the logic's own rail off, so the logic d
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 82d181a, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e176f5e, which ran
 `make test`: `signoff run signoff/tvfc.toml` and `signoff run signoff/tvfc_core.toml` at the
 specification's three corners, with both ending in SIGNOFF PASS. The source column says what was
 simulated. W is the whole circuit as transistors with the core, tvfc_core, as its extracted layout
@@ -48,7 +48,7 @@ gives the same rows as minimum, typical and maximum.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
-| Frequency at 25 C after calibration (MHz) | 0.985 to 1.015 | 0.999 | 0.990 | 0.994 | W f25 |
+| Frequency at 25 C after calibration (MHz) | 0.985 to 1.015 | 0.999 | 0.990 | 1.007 | W f25 |
 | Linearity, ten points -5 to 40 C (% of span) | 1.5 | 1.31 |  |  | W lin |
 | Power-down to 1% of final frequency (us) | 20 | 3.60 | 4.50 | 3.59 | W startup, code 16 and the model's code |
 | Power-down to calibrated output (us) | 100 | 76.7 | 79.1 | 75.8 | M caltime |
@@ -58,19 +58,19 @@ gives the same rows as minimum, typical and maximum.
 | Phase margin, mirror's dummy-node buffer, least of charging and discharging at -5 and 40 C (deg, own row) | 55 min | 74.5 | 73.8 | 73.5 | B pm_dummy |
 | Active current, worse of 40 C and calibration (uA) | 400 | 382.5 |  |  | W iq, with the logic's clock current by OpenSTA (L) |
 | Power-down current, clock running (uA) | 2 |  |  | 0.23 | W ipd, the synthesised logic as transistors behind its switch |
-| Temperature error, -5 to 40 C (C) | 1.5 | 0.107 | 0.216 | 0.112 | M terr, read back with the held count |
-| Temperature error, typical (C, stretch) | 0.75 | 0.107 |  |  | M terr |
-| Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.124 | 0.086 | 0.136 | W psr |
-| Whole wake-up, error at 25 C (%) | 1.5 | 0.11 |  |  | W wake, logic in Icarus through d_cosim |
-| Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.27 / 0.10 | 0.01 / 0.04 | 0.60 / 0.24 | W vfc |
-| Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.03 to 0.88 |  |  | W vfc, nominal code kept |
+| Temperature error, -5 to 40 C (C) | 1.5 | 0.104 | 0.215 | 0.178 | M terr, read back with the held count |
+| Temperature error, typical (C, stretch) | 0.75 | 0.104 |  |  | M terr |
+| Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.116 | 0.095 | 0.136 | W psr |
+| Whole wake-up, error at 25 C (%) | 1.5 | 0.10 |  |  | W wake, logic in Icarus through d_cosim |
+| Transfer ratio error at -5 / 40 C (%) | 1.0 | 0.27 / 0.10 | 0.01 / 0.04 | 0.60 / 0.25 | W vfc |
+| Transfer ratio error, 5 mismatch samples (%) | 1.0 | 0.04 to 0.56 |  |  | W vfc, nominal code kept |
 | Bias start-up to 90%, enable edge / supply ramp (us) | 5 | 0.23 / 0.00 | 0.29 / 0.00 | 0.19 / 0.00 | B bias |
-| Model against transistors at -5, 25, 40 C (%) | 1 | 0.35 | 0.34 | 0.33 | M and W agree |
-| Model against transistors at the reference (%, own row) | 0.25 | 0.001 | 0.009 | 0.011 | M and W agree, next code |
-| Effective loop delay, signed worst (ns, own row) | 4 | 0.50 | -1.61 | 2.19 | W loop_delay, codes 0, 31 and the model's |
+| Model against transistors at -5, 25, 40 C (%) | 1 | 0.34 | 0.34 | 0.32 | M and W agree |
+| Model against transistors at the reference (%, own row) | 0.25 | 0.007 | 0.018 | 0.015 | M and W agree, next code |
+| Effective loop delay, signed worst (ns, own row) | 4 | 0.57 | -1.61 | 2.25 | W loop_delay, codes 0, 31 and the model's |
 | Switch on-resistance (Ohm, own row) | 50 | 17.4 | 16.4 | 18.7 | B switches |
 | Switch mismatch, 5 samples (Ohm, own row) | 31 | 0.08 to 0.33 |  |  | B switches |
-| Trim steps to spare, 5 samples (own row) | 1 min |  | 2.14 to 4.21 | 1.94 to 5.31 | W coverage |
+| Trim steps to spare, 5 samples (own row) | 1 min |  | 2.30 to 3.70 | 2.33 to 5.01 | W coverage |
 | Logic testbench failures, at three corners' parameters | 0 | 0 |  |  | L logic, RTL around the model |
 | Unknown outputs after reset | 0 | 0 |  |  | L reset |
 | Setup slack, slow corner (ns) | 0 min | 3.063 |  |  | L flow |
@@ -80,16 +80,15 @@ gives the same rows as minimum, typical and maximum.
 | Routing violations | 0 | 0 |  |  | L flow |
 
 The transistor benches run the code that the model's search finds at their corner: 13 at tt, 4 at
-ss_cold and 26 at ff_hot. startup scales the model with its own run at code 16 in place of a
-reference transient, and at ff_hot that put it on code 25, the neighbour of a near tie (reference
-counts 508 and 515). The two stretch rows are met at every corner where they are judged.
+ss_cold and 25 at ff_hot, the same in every bench (startup scales the model with its own run at
+code 16 in place of a reference transient). The two stretch rows are met at every corner where they
+are judged.
 
-That `.ci/run` took 28.1 minutes on this machine's 8 cores and 143.7 CPU minutes (142.4 user, 1.3
+That `.ci/run` took 33.6 minutes on this machine's 8 cores and 164.5 CPU minutes (163.5 user, 1.0
 sys, printed at its end), against the 150 CPU minutes that CI keeps to and the 30 minutes that it
-aims at. A run on a clean clone of a4e522e, with the same decks and the same values.csv, took 26.9
-minutes and 134.6 CPU minutes (133.4 user, 1.2 sys). That is 4 to 10% to spare, a weak point,
-because the same decks cost 15 to 30% more in one run than in another on this shared machine, and
-a 2-core machine takes about 70 minutes.
+aims at: signoff/pending lists it as ci_cpu. The runs of 82d181a and a4e522e took 143.7 and 134.6
+CPU minutes; the same benches cost more on this shared machine on some days than on others, and a
+2-core machine takes about 85 minutes.
 doc/design_notes.rst (Sign-off time) gives each bench's share, what was tried, and the largest item
 left.
 
@@ -110,10 +109,10 @@ Two commands do all the set-up on a fresh machine:
 `make main` prints the calibration's held code and reference count, the calibration time, and the
 frequency and the temperature read back from it at three thermistor temperatures, as figures. A run
 on the schematic leaf cells with the extracted core (`signoff sim signoff/tvfc.toml main --corner
-tt`, the command that `make main` runs, at commit 82d181a; 16.2 CPU minutes), printed:
+tt`, the command that `make main` runs, at commit e176f5e; 20.7 CPU minutes), printed:
 
 ```
-main tt: code=13, ref_count=512, cal_time_us=75.78, f_m5c_mhz=0.59083, t_m5c_c=-4.92, f_25c_mhz=0.99895, t_25c_c=24.926, f_40c_mhz=1.1932, t_40c_c=39.788, cpu_min=16.19
+main tt: code=13, ref_count=512, cal_time_us=75.78, f_m5c_mhz=0.59088, t_m5c_c=-4.916, f_25c_mhz=0.99899, t_25c_c=24.929, f_40c_mhz=1.1933, t_40c_c=39.794, cpu_min=20.7
 ```
 
 The bench's own log, build/signoff/tvfc.sim.main/spec/main/tt/command.log, gives the same as a table:
@@ -127,22 +126,22 @@ cal_time_us = 75.78
 running thermistor_-05c: thermistor -5.0 C from the held operating point, 0.0 us: thermistor code 13, to the first rising edge of osc after 3.22 us, at most 5.4 us
 running thermistor_+40c: thermistor 40.0 C from the held operating point, 0.0 us: thermistor code 13, to the first rising edge of osc after 1.90 us, at most 2.8 us
 thermistor C   frequency MHz   read back C
-        -5.0         0.59083        -4.920
-f_m5c_mhz = 0.59083
-t_m5c_c = -4.920
-        25.0         0.99895        24.926
-f_25c_mhz = 0.99895
-t_25c_c = 24.926
-        40.0         1.19324        39.788
-f_40c_mhz = 1.19324
-t_40c_c = 39.788
+        -5.0         0.59088        -4.916
+f_m5c_mhz = 0.59088
+t_m5c_c = -4.916
+        25.0         0.99899        24.929
+f_25c_mhz = 0.99899
+t_25c_c = 24.929
+        40.0         1.19332        39.794
+f_40c_mhz = 1.19332
+t_40c_c = 39.794
 ngspice runs: 3
-cpu_min = 16.19
+cpu_min = 20.70
 ```
 
 The read-back temperatures carry the count's quantisation and the transfer's own ratio error. The
 logic held 512 where the transistors' reference at code 13 is 512.5 counts (f25 in the CI run of
-82d181a), and 40 C reads as 39.79 C. The temperature error row gives each term over the whole range
+e176f5e), and 40 C reads as 39.79 C. The temperature error row gives each term over the whole range
 on the model (terr).
 
 `make test` prints signoff/pending before the sign-off. Other targets, run outside CI:
