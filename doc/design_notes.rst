@@ -964,8 +964,9 @@ now asks for the discharging state, with the latch's own nodes held, and the run
 2.22 us again. The run of e176f5e still took 164.5 CPU minutes. The former circuit costs as much on
 this machine today: lin at tt took 8.50 CPU minutes on 8b5846c and 8.99 on e176f5e side by side
 (``signoff sim``), against 6.4 in the CI run of 82d181a; iq took 8.02 and 9.79, the latter with
-one run stopped on its time step and rerun; and startup's 10 us run from power-down took 8,017 and
-8,016 time points on the two circuits. The row
+one run stopped on its time step and rerun; startup's 10 us run from power-down took 8,017 and
+8,016 time points on the two circuits; and the wake of 8b5846c took 18.1 CPU minutes alone that
+day, against 14.5 alone when it was committed. The row
 ci_cpu in signoff/pending holds it. The largest item left is the model's transistor transient at the
 reference, which 35 of the 38 searches run to scale the model (about 16 CPU minutes); a model that
 needs no scale would remove it, and a 2-core machine takes about 85 minutes.
