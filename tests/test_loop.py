@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from tvfc import loop
+from tvfc import loop, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).with_name("cases") / "loop_gain"
@@ -29,8 +29,8 @@ def exact_margins():
 
 
 def case_runs():
-    voltage = loop.read_ac(CASES / "voltage.txt", ["v(a)", "v(g)"])
-    current = loop.read_ac(CASES / "current.txt", ["i(vprobe)"])
+    voltage = measure.read_ac(CASES / "voltage.txt", ["v(a)", "v(g)"])
+    current = measure.read_ac(CASES / "current.txt", ["i(vprobe)"])
     return voltage, current
 
 
@@ -77,8 +77,8 @@ def test_read_ac_takes_real_then_imaginary(tmp_path):
         words = line.split()
         swapped.append(" ".join([words[0], words[2], words[1]] + words[3:]))
     (tmp_path / "voltage.txt").write_text("\n".join(swapped) + "\n")
-    right = loop.read_ac(CASES / "voltage.txt", ["v(a)"])["v(a)"]
-    wrong = loop.read_ac(tmp_path / "voltage.txt", ["v(a)"])["v(a)"]
+    right = measure.read_ac(CASES / "voltage.txt", ["v(a)"])["v(a)"]
+    wrong = measure.read_ac(tmp_path / "voltage.txt", ["v(a)"])["v(a)"]
     np.testing.assert_allclose(wrong.real, right.imag)
     np.testing.assert_allclose(wrong.imag, right.real)
 
@@ -86,12 +86,12 @@ def test_read_ac_takes_real_then_imaginary(tmp_path):
 def test_read_ac_refuses_a_transient(tmp_path):
     (tmp_path / "wave.txt").write_text(" time v(a)\n 0 1\n 1e-9 1\n 2e-9 1\n")
     with pytest.raises(ValueError):
-        loop.read_ac(tmp_path / "wave.txt", ["v(a)"])
+        measure.read_ac(tmp_path / "wave.txt", ["v(a)"])
 
 
 def test_read_ac_missing_vector_fails():
     with pytest.raises(ValueError):
-        loop.read_ac(CASES / "current.txt", ["i(vother)"])
+        measure.read_ac(CASES / "current.txt", ["i(vother)"])
 
 
 def test_runs_at_other_frequencies_fail():

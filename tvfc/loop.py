@@ -11,7 +11,6 @@ injects a voltage through that source, a second injects a current into the drive
 R. D. Middlebrook, "Measurement of loop gain in feedback systems", Int. J. Electronics 38 (1975).
 """
 
-import os
 import pathlib
 import re
 import string
@@ -20,7 +19,7 @@ import sys
 
 import numpy as np
 
-from . import network, thermistor
+from . import bench, measure, network, thermistor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -66,40 +65,6 @@ def probe_gate(text, cell, net, port, suffix="_probed"):
     head[1] += suffix
     body[0] = " ".join(head + [port])
     return "\n".join(body) + "\n"
-
-
-def read_ac(path, names):
-    """Frequency and the named complex vectors of an ngspice wrdata file of an AC run.
-
-    With wr_singlescale and wr_vecnames ngspice writes 'frequency' and then each complex vector's
-    name twice, over its real and its imaginary column.
-    """
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ValueError(f"can't read {path}: {error}") from None
-    if len(lines) < 3:
-        raise ValueError(f"{path} is empty")
-    header = [word.lower() for word in lines[0].split()]
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path} is garbled: {error}") from None
-    if not header or header[0] != "frequency" or len(header) != data.shape[1] or len(header) % 2 != 1:
-        raise ValueError(f"{path} is not an AC run's complex vectors: {' '.join(header[:5])}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} holds a value that is not finite")
-    columns = {"frequency": data[:, 0]}
-    for name in names:
-        key = name.lower()
-        if key not in header[1:]:
-            raise ValueError(f"{path} has no vector {name}")
-        k = header.index(key)
-        if header[k + 1] != key:
-            raise ValueError(f"{path}: {name} has no imaginary column")
-        columns[key] = data[:, k] + 1j * data[:, k + 1]
-    return columns
 
 
 def middlebrook(tv, ti):
@@ -171,15 +136,15 @@ ENDS = (-5.0, 40.0)
 # steering held at the rails: charging sends the discharge sink into the dummy node, which the buffer
 # then sources; discharging sends the charge source there, which it sinks
 STATES = {"charging": (True, False), "discharging": (False, True)}
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|no such vector|singular matrix", re.M)
 
 
 def trim_sources(code, vdd):
     return "\n".join(f"vt{bit} trim{bit}_h 0 {vdd if code >> bit & 1 else 0}" for bit in range(BITS))
 
 
-def pm_dummy(header, netlist, folder, vdd):
+def pm_dummy(ctx):
     """Phase margin of the dummy buffer at both thermistor ends, charging and discharging."""
+    header, netlist, folder, vdd = ctx.header, ctx.netlist, ctx.folder, ctx.vdd
     probed = probe_gate(pathlib.Path(netlist).read_text(), "tvfc_mirror", "dummy", "dummy_g")
     template = string.Template((ROOT / "benches/pm_dummy.cir").read_text())
     worst = None
@@ -195,11 +160,11 @@ def pm_dummy(header, netlist, folder, vdd):
             path.write_text(deck)
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
             (folder / f"{case}.log").write_text(done.stdout + done.stderr)
-            found = ERRORS.search(done.stdout + done.stderr)
+            found = bench.ERRORS.search(done.stdout + done.stderr)
             if done.returncode or found:
                 raise ValueError(f"ngspice failed in {case}: {found.group(0) if found else done.returncode}")
-            frequency, gain = loop_gain(read_ac(folder / f"{case}_v.txt", ["v(xmirror.dummy)", "v(dummy_g)"]),
-                                        read_ac(folder / f"{case}_i.txt", ["i(vprobe)"]),
+            frequency, gain = loop_gain(measure.read_ac(folder / f"{case}_v.txt", ["v(xmirror.dummy)", "v(dummy_g)"]),
+                                        measure.read_ac(folder / f"{case}_i.txt", ["i(vprobe)"]),
                                         "v(xmirror.dummy)", "v(dummy_g)", "i(vprobe)")
             pm, ugf, gm = margins(frequency, gain)
             turn = f"gain margin {gm:.1f} dB" if np.isfinite(gm) else "its phase never reaches -180 deg"
@@ -214,14 +179,8 @@ def pm_dummy(header, netlist, folder, vdd):
 
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"Error: {missing} is not set: run this bench through signoff")
-        return 1
-    try:
-        pm_dummy(header, netlist, folder, vdd)
-    except ValueError as error:
+        pm_dummy(bench.Context())
+    except (bench.SimulationError, ValueError) as error:
         print(f"Error: {error}")
         return 1
     return 0

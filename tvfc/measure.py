@@ -45,6 +45,40 @@ def read_wrdata(path, names):
     return columns
 
 
+def read_ac(path, names):
+    """Frequency and the named complex vectors of an ngspice wrdata file of an AC run.
+
+    With wr_singlescale and wr_vecnames ngspice writes 'frequency' and then each complex vector's
+    name twice, over its real and its imaginary column.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"can't read {path}: {error}") from None
+    if len(lines) < 3:
+        raise ValueError(f"{path} is empty")
+    header = [word.lower() for word in lines[0].split()]
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path} is garbled: {error}") from None
+    if not header or header[0] != "frequency" or len(header) != data.shape[1] or len(header) % 2 != 1:
+        raise ValueError(f"{path} is not an AC run's complex vectors: {' '.join(header[:5])}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    columns = {"frequency": data[:, 0]}
+    for name in names:
+        key = name.lower()
+        if key not in header[1:]:
+            raise ValueError(f"{path} has no vector {name}")
+        k = header.index(key)
+        if header[k + 1] != key:
+            raise ValueError(f"{path}: {name} has no imaginary column")
+        columns[key] = data[:, k] + 1j * data[:, k + 1]
+    return columns
+
+
 def _is_number(word):
     try:
         float(word)
