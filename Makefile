@@ -90,7 +90,8 @@ crossings: setup netlists rtl
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  tail -n 3 build/crossings/$$corner.log; \
 	done
-	$(PYTHON) -m tvfc.report crossings build/crossings doc/crossings.rst $(CROSSING_CORNERS) $(PM_CORNERS)
+	$(PYTHON) -m tvfc.report crossings build/crossings doc/crossings.rst "commit $(shell git rev-parse --short HEAD)" \
+	  $(CROSSING_CORNERS) $(PM_CORNERS)
 
 # thirty mismatch samples of the comparators' offset and of the trim coverage (outside CI)
 coverage: setup netlists rtl

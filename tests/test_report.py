@@ -25,7 +25,7 @@ def test_list_table_keeps_every_cell():
 
 def test_crossings_without_a_run_fails(tmp_path):
     with pytest.raises(SystemExit):
-        report.crossings(tmp_path, tmp_path / "out.rst", ["ss_hot"])
+        report.crossings(tmp_path, tmp_path / "out.rst", "commit 1a2b3c4", ["ss_hot"])
 
 
 def test_crossings_collects_each_corner(tmp_path):
@@ -34,8 +34,9 @@ def test_crossings_collects_each_corner(tmp_path):
         (tmp_path / corner / "spec" / "table.md").write_text(FIXTURE.read_text())
         (tmp_path / f"{corner}.log").write_text(f"ipd {corner}: i_pd_ua=1.0\nrow i_powerdown, met\n")
     out = tmp_path / "crossings.rst"
-    report.crossings(tmp_path, out, ["ss_hot", "ff_cold"])
+    report.crossings(tmp_path, out, "commit 1a2b3c4", ["ss_hot", "ff_cold"])
     text = out.read_text()
+    assert "at commit 1a2b3c4" in text.splitlines()[3]
     assert text.index("ss_hot\n------") < text.index("ff_cold\n-------")
     assert "   ipd ff_cold: i_pd_ua=1.0" in text
     assert "row i_powerdown" not in text
