@@ -39,9 +39,9 @@ The active current row is judged at tt (iq), where it keeps only 4% of its limit
 Thin margins
 ------------
 
-Six rows keep less than a fifth of their limit to spare in the sign-off run on a clean clone of
-commit e176f5e (``.ci/run``), or did in the run of 82d181a. None is widened yet, for the reasons
-below.
+Seven rows keep less than a fifth of their limit to spare in the sign-off run on a clean clone of
+commit e176f5e (``.ci/run``), in ``make crossings`` at commit 2e8e016, or in the sign-off run of
+82d181a. None is widened yet, for the reasons below.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +80,14 @@ below.
      - 19.6 and 19.8%
      - Just short of a fifth at ff_hot, and pm_lin reads 65.1 to 65.4 at ff_cold, ff_cold_low and
        ss_fast_passives (``make crossings``, commit 2e8e016). Not widened, for the same reason.
+   * - Trim coverage at the crossings (trim_coverage_crossings, ff_slow_passives; whole circuit with
+       the extracted core, nominal devices, ``make crossings`` at commit 2e8e016)
+     - 1.06 of 1 step
+     - 6%
+     - The two ends' spares add to about 2.3 steps over the crossings, so centring cannot give both
+       more (Trim range). Widening it means a wider trim range or a window that moves less with
+       process, neither made here; the mirror's matching (transfer over mismatch, above) bears on
+       it too.
 
 CI's CPU time passed its 150 minutes in the run of e176f5e (164.5; Sign-off time, and signoff/pending).
 
@@ -248,7 +256,8 @@ Threshold read over the whole window
    the extracted core; the former bench in the CI run of commit 50e3c68, the new one in ``signoff
    sim`` at each corner, and the same in the CI run of 82d181a). The planted fault rz_too_short
    still reads 5.98 ns at tt (``signoff sim`` on a patched copy). ``make crossings`` (commit
-   2e8e016, with the mended dummy buffer) reads 0.49 to 2.01 ns in magnitude at the six crossings.
+   2e8e016, with the mended dummy buffer; whole circuit with the extracted core) reads 0.49 to 2.01
+   ns in magnitude at the six crossings.
 
 Trim range
 ----------
@@ -337,17 +346,20 @@ Dummy node slow to settle
 Dummy buffer phase margin of 43 to 48 degrees while charging
    While the mirror charges C1, the discharge sink is steered to the dummy node and the buffer
    sources Ix, so its sink M34 carries its 12 uA source less Ix, 4 to 6 uA with the thermistor at
-   40 C. M34's 1/gm then rose to 6.7 to 9.6 kOhm, above the 3.6 kOhm nulling resistor, which left the
+   40 C. M34's 1/gm then rose to 6.7 to 9.6 kOhm (operating points of the pm_dummy deck by hand), above the 3.6 kOhm nulling resistor, which left the
    Miller zero in the right half plane near the 30 to 45 MHz crossover, and the gate of sixteen 2/1 um
    units held the output pole low. No row measured this loop, and mirror_turn's settling passed with
-   it. pm_dummy (Middlebrook's double injection at M31's gate, tvfc/loop.py) read 48.4, 46.7 and 47.9
-   degrees at tt, ss_cold and ff_hot and 43.1 at ff, 3.0 V, -20 C, charging with the thermistor at
-   40 C; 62.7 to 72.2 discharging. A 10.3 kOhm resistor alone gave 60.1 degrees at that crossing, a
+   it. pm_dummy (Middlebrook's double injection at M31's gate, tvfc/loop.py; ``signoff sim`` on the
+   schematic at commit d0a818c) read 48.4, 46.7 and 47.9 degrees at tt, ss_cold and ff_hot and 43.1
+   at ff, 3.0 V, -20 C, charging with the thermistor at 40 C; 62.7 to 72.2 discharging. In hand runs
+   of the same deck on the schematic, a 10.3 kOhm resistor alone gave 60.1 degrees at that crossing, a
    0.44 pF capacitor 57.5 with the crossover halved, an 18 uA source 59.6 for 6 uA more supply current,
    and the smaller sink alone 55.4. The resistor is now 9.3 kOhm (rppd, 1/36 um; 8.5 kOhm at ff_hot
    and 10.2 kOhm at ss_cold), above M34's 1/gm at its least current (6.2 to 8.6 kOhm over the same
-   corners), and M34 is eight 2/0.5 um units, the same width over length at a quarter of the gate area. pm_dummy reads 74.5, 73.8 and 73.5 degrees at tt, ss_cold and ff_hot and
-   at least 71.1 at the ten crossings, with at least 22 dB of gain margin (signoff sim, commit 2e8e016).
+   corners), and M34 is eight 2/0.5 um units, the same width over length at a quarter of the gate
+   area. pm_dummy reads 74.5, 73.8 and 73.5 degrees at tt, ss_cold and ff_hot and at least 71.1 at
+   the ten crossings, with at least 22 dB of gain margin (``signoff sim`` on the schematic, commit
+   2e8e016; the same at the three corners in the CI run of e176f5e).
 
 Steering spikes on the ramp node
    s1 and s2 switched the steering gates rail to rail in about 0.1 ns. Because Rz ties the ramp node
@@ -1108,14 +1120,14 @@ reference selected, but Newton failed from it with the thermistor selected, whic
 failed attempt as well (signoff sim f25 on a copy), so few runs would gain. In each CI run 11 or
 12 runs stopped on their time step about 4.5 ns before an edge of osc, at the
 comparators' decision, and were run again at 1.7 ns (reference_04 at ss_cold at 1.673 us each
-time, in seven benches). itl4 = 20 left that stop in place (signoff sim f25 on a copy), and so did
+time, in seven benches, until the held start changed in e176f5e; 8 runs in its CI run). itl4 = 20 left that stop in place (signoff sim f25 on a copy), and so did
 itl4 = 50, with the same figures to the last digit (signoff sim f25 at ss_cold and loop_delay at tt
 on a copy). ngspice writes that stop to standard error, so a hand run that keeps only its output
 seems to run through. A step limit of 1.7 ns from the start cost a reference run at tt 13% more (hand runs),
-more than the reruns cost. In the held operating point the oscillator latch holds the state
-opposite to the held steering, and a larger gmin factor (100 or 1000) saves up to 2 CPU seconds an
-operating point but lands the latch the other way round (hand runs of the reference at tt), so
-every held run would start from another state; the direct Newton attempt did not converge with
+more than the reruns cost. In the held operating point before e176f5e the oscillator latch held
+the state opposite to the held steering, and a larger gmin factor (100 or 1000) saved up to 2 CPU
+seconds an operating point but landed the latch the other way round (hand runs of the reference at
+tt), so every held run would have started from another state; the direct Newton attempt did not converge with
 itl1 of 400 or 1000 either, with or without the latch's nodes held as well. In the core deck a
 larger gmin factor was slower. The logic's flow with the platform's own routing tracks in place of
 flow/make_tracks.tcl took 9.5 CPU minutes against 2.8, with 336 violations after the first detailed
