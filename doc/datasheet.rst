@@ -246,9 +246,9 @@ D1 = 6.383091e-8. ``tvfc.network.invert`` does the same in Python.
 
 The temperature error row splits into these terms, each the largest over -5 to 40 C, in the same
 CI run (terr, model). The count term is the held integer count against the model's exact reference
-frequency at the held code, the ratio term the analog part's own error with ideal switches, the
-switch term what the switches' resistance adds, and the trim-step term the error of a host that
-took 1.00 MHz for the reference instead of the held count.
+frequency at the held code, the ratio term the model's error of the analog part with ideal
+switches, the switch term what the switches' resistance adds, and the trim-step term the error of a
+host that took 1.00 MHz for the reference instead of the held count.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ took 1.00 MHz for the reference instead of the held count.
      - 0.034
      - 0.117
      - counts 512, 517 and 509
-   * - Ratio error, ideal switches
+   * - Ratio error, ideal switches (model)
      - 0.069
      - 0.218
      - 0.090
@@ -286,6 +286,11 @@ took 1.00 MHz for the reference instead of the held count.
      - avoided by the held count
 
 The terms do not add, because each is its own worst over the range and they partly cancel.
+
+These are the model's figures, and the transistors read back worse. The whole circuit's ratio error
+at -5 C is 0.60% at ff_hot (transfer row, vfc, extracted core, CI run of e176f5e), about 0.32 C by
+``tvfc.network``, and ``make main`` read 40 C as 39.79 C at tt (whole circuit, extracted core, run
+at e176f5e).
 
 Using ref_count in place of a nominal 1.00 MHz removes the trim step from the error. The count is an
 integer, so it carries up to half a count of quantisation, 0.1% of the reference frequency at 512.
