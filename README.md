@@ -58,7 +58,7 @@ gives the same rows as minimum, typical and maximum.
 | Phase margin, mirror's dummy-node buffer, least of charging and discharging at -5 and 40 C (deg, own row) | 55 min | 74.5 | 73.8 | 73.5 | B pm_dummy |
 | Active current, worse of 40 C and calibration (uA) | 400 | 382.5 |  |  | W iq, with the logic's clock current by OpenSTA (L) |
 | Power-down current, clock running (uA) | 2 |  |  | 0.23 | W ipd, the synthesised logic as transistors behind its switch |
-| Temperature error, -5 to 40 C (C) | 1.5 | 0.104 | 0.215 | 0.178 | M terr, read back with the held count. The model's figure: the transistors read back worse, 0.60% (about 0.32 C) at -5 C at ff_hot in W vfc, and make main read 40 C as 39.79 C at tt |
+| Temperature error, -5 to 40 C (C) | 1.5 | 0.104 | 0.215 | 0.178 | M terr, read back with the held count. The model's figure: the transistors read back worse, 0.60% (about 0.32 C) at -5 C at ff_hot in W vfc, and make main at e176f5e read 40 C as 39.79 C at tt |
 | Temperature error, typical (C, stretch) | 0.75 | 0.104 |  |  | M terr |
 | Frequency change, 3.0 to 3.6 V (%, stretch) | 0.5 | 0.116 | 0.095 | 0.136 | W psr |
 | Whole wake-up, error at 25 C (%) | 1.5 | 0.10 |  |  | W wake, logic in Icarus through d_cosim |
